@@ -14,19 +14,25 @@ build/ron/%/ron.txt: sweeps/ron/ron_%.spice sweeps/ron/ron_body.spice
 
 # Sequencer synthesis and transistor netlist
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-SEQUENCER_RTL := rtl/reeve_line.sv rtl/reeve_window.sv rtl/reeve_sequencer.sv
+SEQUENCER_RTL := rtl/reeve_line.sv rtl/reeve_window.sv rtl/reeve_phase_state.sv \
+  rtl/reeve_sequencer_drive.sv rtl/reeve_sequencer.sv
 KIT_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 KIT_DEFINES := -DFUNCTIONAL -DUNIT_DELAY=\#1
 
 .PHONY: rtl logic-bench
-rtl: build/rtl/reeve_sequencer.spice
+rtl: build/rtl/reeve_sequencer.spice build/rtl/reeve_sequencer_drive.spice build/rtl/reeve_phase_cosim.vvp
 
-build/rtl/reeve_sequencer.v: $(SEQUENCER_RTL) rtl/synth.tcl
+build/rtl/reeve_sequencer.v build/rtl/reeve_sequencer_drive.v &: $(SEQUENCER_RTL) rtl/synth.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -c rtl/synth.tcl
 
-build/rtl/reeve_sequencer.spice: build/rtl/reeve_sequencer.v python/reeve/gatenet.py
-	$(PYTHON) -m reeve.gatenet $< -o $@
+build/rtl/%.spice: build/rtl/%.v python/reeve/gatenet.py
+	$(PYTHON) -m reeve.gatenet $< -o $@ --top $*
+
+# Phase state for d_cosim in the whole-circuit benches
+build/rtl/reeve_phase_cosim.vvp: rtl/reeve_phase_state.sv rtl/reeve_phase_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s reeve_phase_cosim -o $@ rtl/reeve_phase_state.sv rtl/reeve_phase_cosim.sv
 
 # Self-checking bench and reset test
 build/rtl/verilator/tb_sequencer: $(SEQUENCER_RTL) rtl/tb_sequencer.sv

@@ -5,6 +5,7 @@
 // rises, by which time the registers and the decode have settled.
 module reeve_window (
   input  logic clk,
+  input  logic hold,
   output logic clock_state,
   output logic enable_early,
   output logic enable_late,
@@ -25,10 +26,12 @@ module reeve_window (
   (* keep *) sky130_fd_sc_hd__clkbuf_2 state_clock (.A(tap[STATE_TAP]), .X(clock_state));
 
   // enable windows
-  logic window_end_b, early_open, late_open;
+  // Both windows stay open while hold is high, so the clear lines do not dip.
+  logic window_end_b, hold_b, early_open, late_open;
   (* keep *) sky130_fd_sc_hd__inv_1 window_end (.A(tap[TAPS]), .Y(window_end_b));
-  (* keep *) sky130_fd_sc_hd__nand2_1 early_gate (.A(tap[0]), .B(window_end_b), .Y(early_open));
-  (* keep *) sky130_fd_sc_hd__nand2_1 late_gate (.A(tap[LEAD_TAP]), .B(window_end_b), .Y(late_open));
+  (* keep *) sky130_fd_sc_hd__inv_1 hold_invert (.A(hold), .Y(hold_b));
+  (* keep *) sky130_fd_sc_hd__nand3_1 early_gate (.A(tap[0]), .B(window_end_b), .C(hold_b), .Y(early_open));
+  (* keep *) sky130_fd_sc_hd__nand3_1 late_gate (.A(tap[LEAD_TAP]), .B(window_end_b), .C(hold_b), .Y(late_open));
   (* keep *) sky130_fd_sc_hd__buf_4 early_drive (.A(early_open), .X(enable_early));
   (* keep *) sky130_fd_sc_hd__buf_4 late_drive (.A(late_open), .X(enable_late));
 

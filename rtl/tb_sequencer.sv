@@ -5,7 +5,7 @@
 module tb_sequencer;
 
   localparam real HALF = 90.9;
-  localparam int CLEAR_CYCLES = 88;
+  localparam int CLEAR_CYCLES = 2 * 11;
   localparam int SYNC_CYCLES = 3;
 
   logic clk = 1'b0;
@@ -148,8 +148,8 @@ module tb_sequencer;
     // recovery from every counter state
     for (int state = 0; state < 16; state++) begin
       @(negedge clk);
-      force dut.count = 4'(state);
-      #1 release dut.count;
+      force dut.state.count = 4'(state);
+      #1 release dut.state.count;
       phase = phase_of(4'(state));
       forced_illegal = phase == 0;
       repeat (14) begin
