@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build test pytest signoff demo filter-step
+.PHONY: all setup build test pytest signoff demo filter-step startup
 all: build demo
 
 setup:
@@ -16,6 +16,9 @@ build: setup rtl
 WHOLE := benches/whole/reeve_whole.toml
 demo: build
 	$(SIGNOFF) sim $(WHOLE) filter_ook --corner tt
+
+startup: build
+	$(SIGNOFF) sim $(WHOLE) startup --corner $(or $(CORNER),tt)
 
 filter-step: build
 	$(SIGNOFF) sim $(WHOLE) filter_step --corner $(or $(CORNER),tt)

@@ -157,3 +157,63 @@ Changes after the review
        stay selected across a boundary (sh6, and the clear lines) now open in every gap and reclose onto
        a shorted or cleared capacitor.
      - make cpu-slice and the README's run times; seq_gap at three corners, with ff_cold open as above.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 12
+     - The all-transistor deck needs about 1,445 time points and 27 s of one core for each simulated
+       microsecond, so no filter_step or filter_ook run finished within an hour.
+     - high
+     - The sequencer is split into its phase state (rtl/reeve_phase_state.sv), which the whole-circuit
+       benches run event-driven in d_cosim, and its timing half (reeve_sequencer_drive), which stays kit
+       transistors. The clear is two samples instead of eight.
+     - Open. The startup deck in this form did not leave t = 0 (123 s of one core at tt with the
+       transient's reference time still 0, and signoff's 30-minute limit reached), so no whole-circuit
+       figure exists yet and the rows stand in signoff/pending.
+   * - 13
+     - An event-driven window has no gap under the kit's functional models.
+     - high
+     - Every cell that times the switches stays transistors in the whole-circuit benches: clock input,
+       windows, line gates and drivers, CMFB clocks, strobe and data flops.
+     - The cell split in benches/common/reeve_sequencer_cosim.spice. The in-run gap rows are not built yet
+       and are pending.
+   * - 21
+     - The CMFB refresh onto the outputs at mid-phase kicks the settling tail by 24 mV at ss_hot, and the
+       heaviest phase settles only at 115 ns.
+     - high
+     - The refresh moves into the non-overlap gap at the start of each phase (cm2 from 1 to 6 ns after
+       the rising clk in ota_settle), and the second part of each phase sees no CMFB switching.
+     - ota_settle (signoff sim at each corner: 57.6 ns at tt, 68.9 ns at ss_cold, 69.3 ns at ss_hot and
+       44.5 ns at ff_cold, within the 80 ns stretch row).
+   * - 17
+     - The 0.4 V step drives x5 to 0.661 V and the OTA output jumps by up to 0.97 V between phases, while
+       ota_settle stepped 0.6 V.
+     - medium
+     - The synthesis prints every level and the largest jump into each phase over the step, the
+       full-scale sines and the OOK patterns. ota_settle steps 0.708 V into p8 and 0.969 V into the
+       lighter p9, and judges the worse.
+     - tests/test_levels.py holds the printed figures; ota_settle as above (p9 is the worse case at tt
+       and ss_cold).
+   * - 22
+     - filter_step and filter_ook ran their transient twice and voided the first pass's power measure.
+     - medium
+     - One transient in .control, the power measure on saved vectors.
+     - The decks as committed; no whole run has been made with them yet.
+   * - 24
+     - The first whole-circuit step response at tt sat about 9% above the ideal model, 39.9 mV at worst.
+     - high
+     - Capacitors of a dump group that sample in the same phase get a top plate of their own, joined to
+       the group's plate on the dump line, and C6 is cleared with both plates to vcm instead of shorted.
+     - A diagnostic deck at tt with PWL switch lines (not kept): 39.0 mV before, 1.1 mV after, the rest
+       finite OTA gain; tests/test_netlist.py holds both changes. No filter_step run with the new network
+       yet.

@@ -101,17 +101,30 @@ node), with the filter netlist's wire estimates.
 
 ``ota_settle`` runs the heaviest update phase, phase 8. C3 is in feedback, and
 Ca13, Ca23, Ca33, Ca43 and Ca53 are sampled from the output, 5.24 pF per side at
-typical. The table has no Cc3, because only x5 reaches the output sum. C3 is
-loaded with 0.3 V per side while the OTA is held at its input common mode, and
-the update phase, which starts at a rising clock edge, is lengthened to 1 us.
-The CMFB clocks run as the sequencer runs them (``cm1`` while the clock is high,
-``cm2`` while it is low) through the reset and through the phase's own clock
-period, and ``cm2`` is then held. The refresh at mid-phase kicks the
-differential output by several mV, and the settling time is the time to
-recover from it.
+typical. The table has no Cc3, because only x5 reaches the output sum. Its step
+is the largest jump into phase 8 that the synthesis prints over the step, the
+passband sines and the OOK patterns, 0.708 V differential. A lighter update
+phase with a larger jump is run too when it moves more charge (load times
+step), because it could then slew longer. That is phase 9, C4 in feedback with
+Ca14 to Ca54 sampled, 4.75 pF per side at typical and a 0.969 V step. Each case
+is its own copy in the same deck with its own line drivers. The integrating
+capacitor is loaded with the step while the OTA is held at its input common
+mode, and the update phase, which starts at a rising clock edge, is lengthened
+to 1 us.
 
-``ota_settle`` also prints ``cm_shift_mv``, the shift of the output common mode
-from just before the step to the end of the phase's clock period. A correct
+The CMFB clocks run as the sequencer runs them through the reset and through
+the phase's own clock period. ``cm2`` is high from 1 to 6 ns after each rising
+clock edge, within the first part of the phase, and ``cm1`` from 8 ns until 1 ns
+before the next edge. After that period ``cm1`` is held. The refresh capacitors
+thus meet the outputs only while the phase starts to slew, and the settling
+tail sees no CMFB switching.
+
+``settle_ns`` and ``cm_shift_mv`` are the worst over the cases, and each case
+prints its own as ``settle_p8_ns``, ``settle_p9_ns``, ``cm_shift_p8_mv`` and
+``cm_shift_p9_mv``.
+
+``cm_shift_mv`` is the shift of the output common mode from just before the
+step to the end of the phase's clock period. A correct
 CMFB holds it to a few mV. A sense capacitor on the wrong output makes the CMFB
 follow half the differential output, and the figure rises above 200 mV.
 
@@ -131,36 +144,42 @@ network.
 The control node, the summing nodes of the update phases and the shorted input
 plates of Cd have no DC path. The benches set them through 1 Gohm, from a
 bench source for ``cmc`` and from the opposite output for the summing nodes.
-These paths act only far below every frequency and time used.
+These paths act only far below every frequency and time used. The source on
+``cmc`` is a behavioural source, an operating-point aid of these block benches
+only, and no whole-circuit bench has it.
 
 Results
 -------
 
 All figures are from the schematic with junction areas and estimated wire
-loads. The specification's limits are 160 ns for ``settle_ns``, 60 degrees for
-``pm_deg``, 45 degrees for ``cm_pm_deg`` and 66 dB for ``dc_gain_db`` at
-ss_cold and 1.62 V. The project's own limit on ``cm_shift_mv`` is 20 mV.
+loads, printed by ``signoff sim signoff/reeve.toml BENCH --corner CORNER`` on
+the decks generated from the committed capacitor table with the CMFB clocks
+above. The specification's limits are 160 ns for ``settle_ns`` (80 ns
+stretch), 60 degrees for ``pm_deg``, 45 degrees for ``cm_pm_deg`` and 66 dB for
+``dc_gain_db`` at ss_cold and 1.62 V. The project's own limit on
+``cm_shift_mv`` is 20 mV.
 
 =============== ============ ====== ======= ======= =======
 Figure          Bench        tt     ss_hot  ss_cold ff_cold
 =============== ============ ====== ======= ======= =======
-settle_ns       ota_settle   110.3  116.6   111.1   106.1
-cm_shift_mv     ota_settle   1.30   4.45    1.68    1.29
-pm_deg          ota_loop     66.0   58.6    51.6    69.8
-cm_pm_deg       ota_loop     86.2   86.7    85.8    85.4
-dc_gain_db      ota_loop     68.8   57.4    66.8    69.7
+settle_ns       ota_settle   57.6   69.3    68.9    44.5
+settle_p8_ns    ota_settle   53.1   69.3    65.8    40.9
+settle_p9_ns    ota_settle   57.6   68.7    68.9    44.5
+cm_shift_mv     ota_settle   3.27   4.21    2.54    3.94
+pm_deg          ota_loop     77.0   76.5    73.4    76.5
+cm_pm_deg       ota_loop     86.2   86.7    85.9    85.6
+dc_gain_db      ota_loop     68.8   57.9    66.9    69.7
 =============== ============ ====== ======= ======= =======
 
-The worst common-mode margin is in the non-overlap gap at every corner, about
-86 degrees near 22 MHz, and phase 11 keeps more than 110 degrees. With the
-sense capacitor on the wrong output, ``cm_shift_mv`` is 218 mV at tt.
+Phase 8 is the slower case at ss_hot and phase 9 at the other corners, so both
+cases set ``settle_ns`` somewhere. Every corner settles within the 80 ns
+stretch row. The deck with the earlier clocks, where ``cm2`` refreshed at
+mid-phase and phase 8 alone stepped by 0.6 V, gave 114.9 ns and 4.53 mV at
+ss_hot in the same command, so the refresh kick, not the load, set that figure.
 
-Two figures miss. The clear configuration misses 60 degrees at ss_hot and
-ss_cold, because the series resistance of its three LVT switches and the
-junctions on the summing node put a pole near the crossover. The OTA's
-compensation cannot fix it without slowing phase 8, and the switch counts of
-the filter netlist need to change. The gain at ss_hot is 57 dB at the swing
-limits, because at 85 C the PMOS pair at 1.2 V out leaves saturation; the
-specification's gain row is at ss_cold, where it is met, but the model will see
-the lower figure. The input pair is unchanged from the first cut, and its input
-capacitance has not been measured here.
+The worst common-mode margin is in the non-overlap gap at every corner, about
+86 degrees between 20 and 23 MHz, and phase 11 keeps more than 120 degrees. The gain at
+ss_hot is 58 dB at the swing limits, because at 85 C the PMOS pair at 1.2 V out
+leaves saturation. The specification's gain row is at ss_cold, where it is
+met, but the model will see the lower figure. The input pair is unchanged from
+the first cut, and its input capacitance has not been measured here.

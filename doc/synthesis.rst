@@ -205,12 +205,62 @@ ports and indexing of the phase schedule. With an ideal OTA it reproduces the
 table's state space exactly and the summing-node parasitic has no effect.
 Finite gain and parasitic enter by first-order charge sharing.
 
+Levels and jumps at the OTA output
+----------------------------------
+
+The synthesis run also prints, for the table as built, the largest level of
+every state and of the output and the largest jump of the OTA output into each
+of the eleven phases. The output of each phase follows the phase schedule: in
+phase i (1 to 5) it is the new x_i, phases 6 to 10 hold x_1 to x_5, and phase
+11 is y. A jump is the change from the settled output of the phase before, and
+the first phase after clear starts from zero. The phase outputs come from
+``reeve.sampled.phase_outputs`` with an ideal OTA. The stimuli are the 0.4 V
+differential step, the full-scale sine of 0.4 V peak on 0.25 to 100 kHz in
+0.25 kHz steps, and the OOK input of 0.2 V steps with 10 samples a bit (20 us
+at 50 kb/s), once with the pattern 1011 and once with 32 bits drawn with seed
+11 (00101110000110101111100101101001). The sines are taken in steady state
+over every input phase, from the model's impulse response. The figures below
+were printed by ``PYTHONPATH=python python3 -m reeve.synthesis`` on the
+committed table.
+
+================ ====== ====== ====== ====== ====== ======
+Largest level, V x1     x2     x3     x4     x5     y
+================ ====== ====== ====== ====== ====== ======
+Step 0.4 V       0.319  0.242  0.350  0.323  0.661  0.453
+Sine 0.4 V peak  0.503  0.596  0.600  0.600  0.600  0.400
+OOK 1011         0.159  0.121  0.175  0.161  0.330  0.227
+OOK 32 bits      0.159  0.121  0.175  0.161  0.330  0.227
+================ ====== ====== ====== ====== ====== ======
+
+The step drives x5 to 0.661 V differential (0.33 V per side), 10% above the
+0.600 V that the scaling allows for sines, because the step response overshoots.
+
+=============== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+Largest jump, V p1    p2    p3    p4    p5    p6    p7    p8    p9    p10   p11
+=============== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+Step 0.4 V      0.721 0.199 0.223 0.622 0.437 0.928 0.199 0.223 0.622 0.437 0.207
+Sine 0.4 V peak 0.862 0.682 0.708 0.968 0.621 0.875 0.682 0.708 0.968 0.621 0.200
+OOK 1011        0.360 0.108 0.111 0.311 0.219 0.464 0.108 0.111 0.311 0.219 0.104
+OOK 32 bits     0.360 0.123 0.112 0.311 0.219 0.464 0.123 0.112 0.311 0.219 0.104
+=============== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+
+The heaviest update phase, phase 8, sees at most 0.708 V, on a 100 kHz sine.
+Lighter phases see more: 0.928 V into phase 6 on the step, and 0.968 V into
+phases 4 and 9 on a 98 kHz sine. With an ideal OTA the jump into phase 5 + i
+equals the jump into phase i for i from 2 to 5, because both go from x_(i-1) to
+x_i. ``ota_settle`` takes its steps from the worst row (see the OTA notes).
+
+The synthesis, the capacitor table and the model share the filter order, the
+sample rate and the kit's MIM model through ``python/reeve/common.py``, so
+that none of them imports another in a cycle.
+
 Tests
 -----
 
-``tests/test_synthesis.py``, ``test_captable.py``, ``test_sampled.py`` and
-``test_netlist.py`` hold every root to 0.001, every ratio to 0.1%, the table's
-response to 64 dB and 0.05 dB, the model to the table, and the netlist to the
-table and to the phase lines. They also check that the committed table and
+``tests/test_synthesis.py``, ``test_captable.py``, ``test_sampled.py``,
+``test_levels.py`` and ``test_netlist.py`` hold every root to 0.001, every
+ratio to 0.1%, the table's response to 64 dB and 0.05 dB, the model to the
+table, the levels and jumps to the figures above within 1.5 mV, and the
+netlist to the table and to the phase lines. They also check that the committed table and
 netlist are what the generators write now. Run them with
 ``PYTHONPATH=python python3 -m pytest tests -q``.

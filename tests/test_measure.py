@@ -101,3 +101,31 @@ def test_bits_correct_rejects_bad_levels_and_lengths():
         measure.bits_correct([1.8, 0.0], [1, 0, 1, 1], 1.8)
     with pytest.raises(measure.MeasurementError):
         measure.bits_correct([1.8], [2], 1.8)
+
+
+def test_settling_time_of_an_exponential():
+    time = np.linspace(0.0, 10e-6, 10001)
+    tau = 1e-6
+    rising = 0.9 * (1.0 - np.exp(-time / tau))
+    # within 5 mV of 0.9 V after tau * ln(0.9 / 0.005), 5.19 us
+    settled = measure.settling_time(time, rising, 10e-6, 5e-3)
+    assert settled == pytest.approx(tau * np.log(0.9 / 0.005), rel=2e-3)
+    falling = 0.9 * np.exp(-time / tau) + 0.45
+    assert measure.settling_time(time, falling, 10e-6, 5e-3) == pytest.approx(settled, rel=2e-3)
+    # a band twice as wide settles ln 2 time constants earlier
+    wider = measure.settling_time(time, rising, 10e-6, 10e-3)
+    assert settled - wider == pytest.approx(tau * np.log(2.0), rel=1e-2)
+
+
+def test_settling_time_sees_a_late_kick():
+    time = np.linspace(0.0, 10e-6, 10001)
+    signal = np.where((time > 7e-6) & (time < 7.5e-6), 0.02, 0.0)
+    assert measure.settling_time(time, signal, 10e-6, 5e-3) == pytest.approx(7.5e-6, abs=2e-9)
+
+
+def test_settling_time_rejects_an_end_outside_the_run():
+    time = np.linspace(0.0, 1e-6, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.settling_time(time, np.zeros(101), 2e-6, 1e-3)
+    with pytest.raises(measure.MeasurementError):
+        measure.settling_time(time, np.zeros(101), 0.0, 1e-3)

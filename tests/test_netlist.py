@@ -135,3 +135,19 @@ def test_rejects_garbled_table(tmp_path):
     path.write_text("name,role\nC1,integrating\n")
     with pytest.raises(ValueError):
         netlist.main(["--table", str(path), "--output", str(tmp_path / "out.spice")])
+
+
+def test_shared_top_plates_sample_in_one_phase(text):
+    # A top plate that went back to vcm after a signal plate opened would keep that switch's charge.
+    lines_at = collections.defaultdict(set)
+    for fields in instances(text):
+        if fields[-1] == "reeve_tgate" and fields[3].startswith("vcm"):
+            lines_at[fields[1]].add(fields[3])
+    assert lines_at
+    assert all(len(lines) == 1 for lines in lines_at.values())
+
+
+def test_output_capacitor_clears_to_vcm(text):
+    cleared = {fields[1] for fields in instances(text) if fields[-1] == "reeve_tgate" and fields[3] == "sh6"}
+    assert cleared == {"c6tp", "c6bp", "c6tn", "c6bn"}
+    assert all(fields[2] == "vcm" for fields in instances(text) if fields[-1] == "reeve_tgate" and fields[3] == "sh6")

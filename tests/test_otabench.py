@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from reeve import captable, netlist, otabench
+from reeve import captable, netlist, otabench, synthesis
 
 TABLE = "design/reeve_captable.csv"
 
@@ -35,22 +37,24 @@ def test_settle_deck_switch_counts(table):
     switches = [fields for fields in instances(text) if fields[-1] == "reeve_tgate"]
     summing, output = otabench.filter_units(table)
     # every node carries the filter's own count, plus the two bench hold switches
-    for node, count in (("st_sump", summing), ("st_outp", output)):
-        touching = [fields for fields in switches if node in fields[1:3]]
-        assert len(touching) == count + 1
+    for prefix in ("p8", "p9"):
+        for node, count in ((f"{prefix}_sump", summing), (f"{prefix}_outp", output)):
+            touching = [fields for fields in switches if node in fields[1:3]]
+            assert len(touching) == count + 1
     for cap in otabench.update_phase_caps(table, 8):
         counts = netlist.switch_counts(cap.value())
-        name = f"xsst_{cap.name.lower()}p_smp"
+        name = f"xsp8_{cap.name.lower()}p_smp"
         assert len([f for f in switches if f[0].startswith(name)]) == counts.signal
 
 
 def test_sampled_signs_pick_the_output(table):
     text = otabench.settle_deck(table, TABLE)
     smp = {fields[0]: fields[2] for fields in instances(text) if fields[-1] == "reeve_tgate"}
-    for cap in otabench.update_phase_caps(table, 8):
-        name = f"xsst_{cap.name.lower()}p_smp"
-        found = smp.get(name) or smp.get(name + "_0")
-        assert found == ("st_outn" if cap.sign > 0 else "st_outp")
+    for phase in (8, 9):
+        for cap in otabench.update_phase_caps(table, phase):
+            name = f"xsp{phase}_{cap.name.lower()}p_smp"
+            found = smp.get(name) or smp.get(name + "_0")
+            assert found == (f"p{phase}_outn" if cap.sign > 0 else f"p{phase}_outp")
 
 
 def test_loop_deck_prints_its_figures(table):
@@ -58,8 +62,10 @@ def test_loop_deck_prints_its_figures(table):
     for figure in ("pm_deg", "cm_pm_deg", "dc_gain_db"):
         assert f'echo "{figure} = ' in text
     settle = otabench.settle_deck(table, TABLE)
-    for figure in ("settle_ns", "cm_shift_mv"):
+    for figure in ("settle_ns", "cm_shift_mv", "settle_p8_ns", "settle_p9_ns", "cm_shift_p8_mv", "cm_shift_p9_mv"):
         assert f'echo "{figure} = ' in settle
+    assert "let settle = max(settle_p8, settle_p9)" in settle
+    assert "let shift = max(shift_p8, shift_p9)" in settle
     for prefix in otabench.CM_COPIES:
         assert f"v{prefix}_probe {prefix}_cmc {prefix}_cmfb dc 0 ac 1" in text
 
@@ -77,3 +83,76 @@ def test_rejects_garbled_table(tmp_path):
     with pytest.raises(ValueError):
         otabench.main(["--table", str(path), "--settle", str(tmp_path / "s.spice"),
                        "--loop", str(tmp_path / "l.spice")])
+
+
+def test_settle_cases_of_the_committed_table(table):
+    # phase 8 steps by its largest jump, 0.708 V on a 100 kHz sine, and phase 9 moves more
+    # charge with 0.968 V into 4.75 pF
+    assert otabench.settle_cases(table) == [(8, 0.708), (9, 0.969)]
+
+
+def _jumps(**into):
+    jumps = [0.1] * synthesis.PHASES
+    for phase, value in into.items():
+        jumps[int(phase[1:]) - 1] = value
+    return jumps
+
+
+def test_settle_cases_known_answers(table):
+    # a larger jump into a much lighter phase moves less charge and is left out
+    assert otabench.settle_cases(table, _jumps(p8=0.7, p6=1.0)) == [(8, 0.7)]
+    # a smaller jump into a lighter phase is left out
+    assert otabench.settle_cases(table, _jumps(p8=0.7, p9=0.6, p10=0.5)) == [(8, 0.7)]
+    # of two lighter phases that move more charge, the one that moves the most, in either order
+    assert otabench.settle_cases(table, _jumps(p8=0.5, p9=0.9, p10=0.7)) == [(8, 0.5), (9, 0.9)]
+    assert otabench.settle_cases(table, _jumps(p8=0.5, p9=0.7, p10=0.9)) == [(8, 0.5), (10, 0.9)]
+
+
+def test_settle_cases_reject_garbled_jumps(table):
+    with pytest.raises(ValueError):
+        otabench.settle_cases(table, [0.5] * 10)
+    with pytest.raises(ValueError):
+        otabench.settle_cases(table, _jumps(p8=float("nan")))
+    with pytest.raises(ValueError):
+        otabench.settle_cases(table, _jumps(p8=0.0))
+
+
+def test_settle_deck_steps_each_case(table):
+    text = otabench.settle_deck(table, TABLE, [(8, 0.5), (10, 0.9)])
+    assert "vp8_prep p8_presp 0 1.15" in text and "vp8_pren p8_presn 0 0.65" in text
+    assert "vp10_prep p10_presp 0 1.35" in text and "vp10_pren p10_presn 0 0.45" in text
+    assert "p9_" not in text
+
+
+def _midpoints(line):
+    """50% rise and fall of a pulse source with 1 ns edges, in ns."""
+    delay, rise, fall, width = (float(v.rstrip("n")) for v in line.split("(")[1].split()[2:6])
+    assert rise == fall == 1.0
+    return delay + rise / 2, delay + rise + width + fall / 2
+
+
+def test_cmfb_clocks_follow_the_sequencer(table):
+    text = otabench.settle_deck(table, TABLE)
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("vck")}
+    cm2 = _midpoints(sources["vck2"].replace("{tperiod}", ""))
+    cm1 = _midpoints(sources["vck1"].replace("{tperiod}", ""))
+    assert cm2 == pytest.approx((1.0, 6.0))
+    assert cm1 == pytest.approx((8.0, otabench.PERIOD_NS - 1.0))
+    assert re.search(r"vck[12] \S+ 0 pulse\(0 \{vdd\} \S+ 1n 1n \S+ \{tperiod\}\)", sources["vck1"])
+    # cm1 is held high and cm2 low after the update phase's own clock period
+    assert "xgck1 ck1src holdsrc 0 0 vdd vdd ck1 sky130_fd_sc_hd__or2_2" in text
+    assert "xgck2 ck2src hold_b 0 0 vdd vdd ck2 sky130_fd_sc_hd__and2_2" in text
+    # each CMFB takes cm1 and cm2 in its port order
+    for phase in (8, 9):
+        assert (f"xp{phase}_cmfb p{phase}_outp p{phase}_outn p{phase}_cmfb p{phase}_vcm p{phase}_vbn"
+                f" cm1_p{phase} cm1_p{phase}_b cm2_p{phase} cm2_p{phase}_b vdd 0 reeve_cmfb") in text
+
+
+def test_operating_point_aid_only_in_block_benches(table):
+    for text in (otabench.settle_deck(table, TABLE), otabench.loop_text(table, TABLE)):
+        lines = text.splitlines()
+        aids = [k for k, line in enumerate(lines) if line.startswith("b")]
+        assert aids
+        for k in aids:
+            assert "_cmdc" in lines[k]
+            assert lines[k - 1].startswith("* Operating-point aid of this block bench")

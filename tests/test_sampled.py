@@ -72,3 +72,18 @@ def test_rejects_garbled_input(table):
         sampled.simulate(table, np.zeros((3, 3)))
     with pytest.raises(ValueError):
         sampled.simulate(table, np.zeros(3), gain=-1.0)
+
+
+def test_phase_outputs_follow_the_schedule(table):
+    u = np.random.default_rng(5).normal(0, 0.1, 200)
+    outputs = sampled.phase_outputs(table, u)
+    assert outputs.shape == (200, 11)
+    assert np.array_equal(outputs[:, 10], sampled.simulate(table, u))
+    # phases 1 to 5 integrate x(k), phases 6 to 10 hold it, phase 11 is y(k)
+    a, b, c, d = table.state_space()
+    states = np.zeros((200, 5))
+    for k in range(1, 200):
+        states[k] = states[k - 1] + a @ states[k - 1] + b * u[k - 1]
+    assert np.max(np.abs(outputs[:, :5] - states)) < 1e-12
+    assert np.max(np.abs(outputs[:, 5:10] - states)) < 1e-12
+    assert not np.allclose(outputs[:, 0], outputs[:, 1])

@@ -1,7 +1,8 @@
 * bench fixture of reeve_top: supplies, clock, reset, references and pin loads
 .include design/reeve_top.spice
 .include design/reeve_filter.spice
-.include build/rtl/reeve_sequencer.spice
+.include build/rtl/reeve_sequencer_drive.spice
+.include benches/common/reeve_sequencer_cosim.spice
 
 .param tclk = {1/5.5e6}
 .param tsupply = 1u

@@ -13,3 +13,8 @@ The signal plates of the capacitors that are not sampling float, so their charge
 kept, and bottom-plate sampling is unchanged because the shared vcm switch is on an
 early line. The summing node now carries 18 units per side, about 216 fF by the
 generator's estimate.
+
+The shared top plate broke bottom-plate sampling for every capacitor of a group that is not sampled
+last, because the plate returns to vcm in each sampling phase of the group and keeps the channel charge
+of the earlier signal-side switches. Capacitors that sample in the same phase now share a top plate of
+their own, joined to the group's plate on the dump line (see filter_step_excess.md).

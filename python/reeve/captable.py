@@ -6,9 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from reeve import synthesis
-from reeve.synthesis import (FRACTION_MIN_UM, MIM_CA_NOM, MIM_DW_NOM, ORDER, UNIT_SIDE_UM,
-                             mim_capacitance)
+from reeve.common import (FRACTION_MIN_UM, MIM_CA_NOM, MIM_DW_NOM, ORDER, SAMPLE_RATE, UNIT_F,
+                          UNIT_SIDE_UM, delta_response, mim_capacitance)
 
 COLUMNS = ["name", "role", "from", "to", "sign", "units", "fraction_w_um", "fraction_l_um",
            "value_ff", "coefficient"]
@@ -74,10 +73,10 @@ class Table:
                 a[i, STATES.index(cap.source)] += ratio
         return a, b, c, d
 
-    def response(self, frequency_hz, sample_rate=synthesis.SAMPLE_RATE, ca=MIM_CA_NOM, dw=MIM_DW_NOM):
+    def response(self, frequency_hz, sample_rate=SAMPLE_RATE, ca=MIM_CA_NOM, dw=MIM_DW_NOM):
         a, b, c, d = self.state_space(ca, dw)
         z = np.exp(2j * np.pi * np.atleast_1d(frequency_hz) / sample_rate)
-        return synthesis.delta_response(a, b, c, d, z)
+        return delta_response(a, b, c, d, z)
 
 
 # Rounding to units and one fraction
@@ -97,7 +96,7 @@ def fraction_for(value_f, ca=MIM_CA_NOM, dw=MIM_DW_NOM):
 
 def realize(target_f, tolerance=RATIO_TOLERANCE / 2):
     """Units and fraction for a target value, or None when the rounding cannot hold."""
-    unit = synthesis.UNIT_F
+    unit = UNIT_F
     units = int(math.floor(target_f / unit))
     for whole in (units, units + 1):
         if whole > 0 and abs(whole * unit - target_f) <= tolerance * target_f:
@@ -123,7 +122,7 @@ def build(realization, sizing, search=8):
     """Table of the realization, moving each integrating capacitor up by whole units
     until every capacitor of its row rounds within tolerance."""
     a, b, c, d = realization.a, realization.b, realization.c, realization.d
-    unit = synthesis.UNIT_F
+    unit = UNIT_F
     rows = []
     for i in range(ORDER):
         base = int(round(sizing.integrating_f[i] / unit))

@@ -90,3 +90,21 @@ def bits_correct(levels, pattern, high):
         if 0.2 * high < level < 0.8 * high:
             raise MeasurementError(f"decision level {level} V is between logic levels")
     return sum(int(level > high / 2) == bit for level, bit in zip(levels, pattern))
+
+
+def settling_time(time, signal, until, band):
+    """Last instant before until at which signal lies outside band of its value at until."""
+    if not time[0] < until <= time[-1]:
+        raise MeasurementError(f"settling end {until:.4e} s lies outside the simulated time")
+    final = np.interp(until, time, signal)
+    before = time <= until
+    outside = np.nonzero(before & (np.abs(signal - final) > band))[0]
+    if len(outside) == 0:
+        return float(time[0])
+    index = outside[-1]
+    if index + 1 >= len(time):
+        return float(time[index])
+    # interpolate the crossing into the band
+    v0, v1 = signal[index] - final, signal[index + 1] - final
+    edge = band if v0 > 0 else -band
+    return float(time[index] + (edge - v0) * (time[index + 1] - time[index]) / (v1 - v0))

@@ -111,13 +111,21 @@ def generate(table, table_path=TABLE_PATH):
             w.capacitor(f"{cap.name.lower()}{half}", top, bottom, cap)
             w.switch(f"{cap.name.lower()}{half}_fbe", nets["summing"], top, f"fb{index}e", counts.summing)
             w.switch(f"{cap.name.lower()}{half}_fb", bottom, nets["straight_out"], f"fb{index}", counts.signal)
-            short = "clr" if index <= ORDER else "sh6"
-            w.switch(f"{cap.name.lower()}{half}_sh", top, bottom, short, 1)
+            if index <= ORDER:
+                w.switch(f"{cap.name.lower()}{half}_sh", top, bottom, "clr", 1)
+            else:
+                # Both plates go to vcm. A short alone would leave the charge of the plates' switch
+                # capacitance, which the next phase 11 moves onto C6 as a fraction of the last output.
+                w.switch(f"{cap.name.lower()}{half}_sht", top, "vcm", "sh6", 1)
+                w.switch(f"{cap.name.lower()}{half}_shb", bottom, "vcm", "sh6", 1)
             if index == 1:
                 w.switch(f"clr{half}", nets["summing"], nets["straight_out"], "clr", CLEAR_UNITS)
 
     # coefficient and input capacitors, grouped by dump phase
-    # Every capacitor of a group shares its top plate, so one switch per group reaches the summing node.
+    # One switch per group reaches the summing node. The capacitors sampled in one phase share a
+    # top plate of their own behind a switch of the same dump line, because a top plate that went
+    # back to vcm in a later phase would keep the charge that the earlier signal-side switches
+    # injected as they opened.
     groups = {}
     for cap in table.coefficients():
         groups.setdefault(dump_phase(cap.target), []).append(cap)
@@ -126,11 +134,14 @@ def generate(table, table_path=TABLE_PATH):
         w.add("")
         w.add(f"* dump group of phase {dump}, {group_f * 1e12:.3f} pF")
         for half, nets in HALVES.items():
-            top = f"g{dump}t{half}"
-            w.switch(f"g{dump}{half}_dmpe", nets["summing"], top, f"dmp{dump}e", switch_counts(group_f).summing)
+            group_top = f"g{dump}t{half}"
+            w.switch(f"g{dump}{half}_dmpe", nets["summing"], group_top, f"dmp{dump}e", switch_counts(group_f).summing)
             for sample in sorted({sample_phase(cap.source) for cap in caps}):
                 sampled_f = sum(cap.value() for cap in caps if sample_phase(cap.source) == sample)
-                w.switch(f"g{dump}{half}_vcm{sample}", top, "vcm", f"vcm{sample}e", switch_counts(sampled_f).summing)
+                top = f"g{dump}s{sample}t{half}"
+                count = switch_counts(sampled_f).summing
+                w.switch(f"g{dump}s{sample}{half}_dmpe", group_top, top, f"dmp{dump}e", count)
+                w.switch(f"g{dump}s{sample}{half}_vcm", top, "vcm", f"vcm{sample}e", count)
         for cap in caps:
             counts = switch_counts(cap.value())
             sample = sample_phase(cap.source)
@@ -138,7 +149,7 @@ def generate(table, table_path=TABLE_PATH):
             sign = "crossed" if cap.sign < 0 else "straight"
             w.add(f"* {cap.name}, {cap.source} to {cap.target}, {sign}, {cap.value() * 1e15:.1f} fF")
             for half, nets in HALVES.items():
-                top, bottom = f"g{dump}t{half}", f"{name}b{half}"
+                top, bottom = f"g{dump}s{sample}t{half}", f"{name}b{half}"
                 w.capacitor(f"{name}{half}", top, bottom, cap)
                 if cap.source == "u":
                     w.switch(f"{name}{half}_smp", bottom, nets[f"{sign}_in"], "smp6", counts.signal)

@@ -1,10 +1,11 @@
 """Writes the OTA block benches ota_settle and ota_loop from the capacitor table."""
 
 import argparse
+import math
 import sys
 
-from reeve import captable, netlist
-from reeve.synthesis import ORDER
+from reeve import captable, netlist, synthesis
+from reeve.common import ORDER
 
 TABLE_PATH = "design/reeve_captable.csv"
 SETTLE_PATH = "benches/ota_settle/ota_settle.spice"
@@ -16,8 +17,14 @@ PERIOD_NS = 1e3 / 5.5
 RESET_PERIODS = 8
 EDGE_NS = RESET_PERIODS * PERIOD_NS
 UPDATE_NS = 1000.0
-STEP_PER_SIDE_V = 0.3
+GAIN_SWING_PER_SIDE_V = 0.3
 VCM_V = 0.9
+# CMFB clocks against the clk rising edge that starts each phase, at the 50% points of
+# their sources: cm2 through the non-overlap gap, cm1 over the rest of the phase
+CM2_RISE_NS = 1.0
+CM2_FALL_NS = 6.0
+CM1_RISE_NS = 8.0
+CM1_END_BEFORE_NS = 1.0
 
 
 def update_phase_caps(table, phase):
@@ -36,6 +43,30 @@ def heaviest_update_phase(table):
 
 def lightest_update_phase(table):
     return min(range(6, 6 + ORDER), key=lambda phase: update_load_f(table, phase))
+
+
+def settle_cases(table, jumps=None):
+    """Update phases that ota_settle steps, each with its differential step in volts.
+
+    The heaviest phase steps by the largest jump into it. A lighter phase with a larger jump
+    is added when it moves more charge (load times step) than the heaviest, because it could
+    then slew longer; of several, the one that moves the most.
+    """
+    if jumps is None:
+        jumps = synthesis.worst_jumps(synthesis.excursions(table))[0]
+    jumps = list(jumps)
+    if len(jumps) != synthesis.PHASES or not all(math.isfinite(j) and j > 0 for j in jumps):
+        raise ValueError(f"expected {synthesis.PHASES} positive jumps, got {jumps}")
+    step = lambda phase: math.ceil(jumps[phase - 1] * 1e3) / 1e3
+    charge = lambda phase: update_load_f(table, phase) * step(phase)
+    heaviest = heaviest_update_phase(table)
+    cases = [(heaviest, step(heaviest))]
+    lighter = [phase for phase in range(6, 6 + ORDER) if phase != heaviest
+               and step(phase) > step(heaviest) and charge(phase) > charge(heaviest)]
+    if lighter:
+        phase = max(lighter, key=charge)
+        cases.append((phase, step(phase)))
+    return cases
 
 
 def filter_units(table):
@@ -178,8 +209,9 @@ class Copy:
 
     def cmc_aid(self, node="cmfb"):
         p = self.prefix
-        self.add(f"* The SC control node has no DC path, so a 1 Gohm path from a bench source sets the")
-        self.add(f"* charge state that the clocked refresh keeps (cmc - vbn = output CM - vcm).")
+        self.add("* The SC control node has no DC path, so a 1 Gohm path from a bench source sets the")
+        self.add("* charge state that the clocked refresh keeps (cmc - vbn = output CM - vcm).")
+        self.add("* Operating-point aid of this block bench only, never part of a whole-circuit bench")
         self.add(f"b{p}_cmdc {self.net('cmdc')} 0 v=(v({self.net('outp')})+v({self.net('outn')}))/2"
                  f"-v({self.net('vcm')})+v({self.net('vbn')})")
         self.add(f"r{p}_cmdc {self.net('cmdc')} {self.net(node)} 1e9")
@@ -202,78 +234,102 @@ def static_lines():
     ]
 
 
-def clock_lines():
+def lines_of(prefix):
+    return {name: f"{name}_{prefix}" for name in ("rst", "upd", "cm1", "cm2")}
+
+
+def clock_lines(prefixes):
     period = PERIOD_NS
     edge = RESET_PERIODS * period
-    hold = edge + 0.75 * period
-    return [
-        "* phase lines through kit gates, 1 ns edges at the sources",
+    hold = edge + 0.5 * period
+    cm2_width = CM2_FALL_NS - CM2_RISE_NS - 1
+    cm1_width = period - CM1_END_BEFORE_NS - CM1_RISE_NS - 1
+    lines = [
+        "* phase lines through kit gates, 1 ns edges at the sources, one driver chain for each copy",
         f".param tperiod={period:.4f}n tedge={edge:.4f}n",
-        f"vrst rstsrc 0 pulse(0 {{vdd}} 0 1n 1n {{tedge-4n}} 20u)",
+        "vrst rstsrc 0 pulse(0 {vdd} 0 1n 1n {tedge-4n} 20u)",
         f"vupd updsrc 0 pulse(0 {{vdd}} {{tedge+1n}} 1n 1n {UPDATE_NS:g}n 20u)",
-        "xirst1 rstsrc 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_4",
-        "xirst2 rst_b 0 0 vdd vdd rst sky130_fd_sc_hd__inv_4",
-        "xiupd1 updsrc 0 0 vdd vdd upd_b sky130_fd_sc_hd__inv_4",
-        "xiupd2 upd_b 0 0 vdd vdd upd sky130_fd_sc_hd__inv_4",
-    ] + static_lines() + [
         "",
-        "* CMFB clocks as the sequencer runs them, cm1 while clk is high and cm2 while it is low.",
-        "* They stop with cm2 held after the update phase's own clock period, because the phase",
-        "* is lengthened to 1 us only to find the final value.",
-        "vck1 ck1src 0 pulse(0 {vdd} 2n 1n 1n {tperiod/2-5n} {tperiod})",
-        "vck2 ck2src 0 pulse(0 {vdd} {tperiod/2+2n} 1n 1n {tperiod/2-5n} {tperiod})",
+        "* CMFB clocks as the sequencer runs them, cm2 from 1 to 6 ns after each clk rising edge",
+        "* and cm1 from 8 ns until 1 ns before the next. They stop with cm1 held after the update",
+        "* phase's own clock period, because the phase is lengthened to 1 us only to find the final value.",
+        f"vck2 ck2src 0 pulse(0 {{vdd}} {CM2_RISE_NS - 0.5:g}n 1n 1n {cm2_width:g}n {{tperiod}})",
+        f"vck1 ck1src 0 pulse(0 {{vdd}} {CM1_RISE_NS - 0.5:g}n 1n 1n {cm1_width:.4f}n {{tperiod}})",
         f"vhold holdsrc 0 pulse(0 {{vdd}} {hold:.4f}n 1n 1n 20u 40u)",
         "xihold holdsrc 0 0 vdd vdd hold_b sky130_fd_sc_hd__inv_2",
-        "xgck1 ck1src hold_b 0 0 vdd vdd ck1 sky130_fd_sc_hd__and2_2",
-        "xgck2 ck2src holdsrc 0 0 vdd vdd ck2 sky130_fd_sc_hd__or2_2",
-        "xick11 ck1 0 0 vdd vdd cm1_b sky130_fd_sc_hd__inv_2",
-        "xick12 cm1_b 0 0 vdd vdd cm1 sky130_fd_sc_hd__inv_2",
-        "xick21 ck2 0 0 vdd vdd cm2_b sky130_fd_sc_hd__inv_2",
-        "xick22 cm2_b 0 0 vdd vdd cm2 sky130_fd_sc_hd__inv_2",
+        "xgck1 ck1src holdsrc 0 0 vdd vdd ck1 sky130_fd_sc_hd__or2_2",
+        "xgck2 ck2src hold_b 0 0 vdd vdd ck2 sky130_fd_sc_hd__and2_2",
     ]
+    for prefix in prefixes:
+        line = lines_of(prefix)
+        lines += [
+            f"xirst1_{prefix} rstsrc 0 0 vdd vdd {line['rst']}_b sky130_fd_sc_hd__inv_4",
+            f"xirst2_{prefix} {line['rst']}_b 0 0 vdd vdd {line['rst']} sky130_fd_sc_hd__inv_4",
+            f"xiupd1_{prefix} updsrc 0 0 vdd vdd {line['upd']}_b sky130_fd_sc_hd__inv_4",
+            f"xiupd2_{prefix} {line['upd']}_b 0 0 vdd vdd {line['upd']} sky130_fd_sc_hd__inv_4",
+            f"xick11_{prefix} ck1 0 0 vdd vdd {line['cm1']}_b sky130_fd_sc_hd__inv_2",
+            f"xick12_{prefix} {line['cm1']}_b 0 0 vdd vdd {line['cm1']} sky130_fd_sc_hd__inv_2",
+            f"xick21_{prefix} ck2 0 0 vdd vdd {line['cm2']}_b sky130_fd_sc_hd__inv_2",
+            f"xick22_{prefix} {line['cm2']}_b 0 0 vdd vdd {line['cm2']} sky130_fd_sc_hd__inv_2",
+        ]
+    return lines + static_lines()
 
 
-def step_copy(prefix, table):
-    """Heaviest update phase after a reset that loads its integrating capacitor."""
-    phase = heaviest_update_phase(table)
+def step_copy(table, phase, step_v):
+    """An update phase after a reset that loads its integrating capacitor with the step."""
+    prefix = f"p{phase}"
+    line = lines_of(prefix)
     index = phase - 5
     copy = Copy(prefix, table, ("on", "off"))
-    copy.core("cm1", "cm2")
+    copy.core(line["cm1"], line["cm2"])
     cap = table.integrating(index)
     counts = netlist.switch_counts(cap.value())
     copy.add(f"* {prefix}: {cap.name} in feedback in phase {phase}, {cap.value() * 1e12:.3f} pF")
     for half, nets in netlist.HALVES.items():
         top, bottom = f"{cap.name.lower()}t{half}", f"{cap.name.lower()}b{half}"
         copy.capacitor(f"{cap.name.lower()}{half}", top, bottom, cap)
-        copy.switch(f"{cap.name.lower()}{half}_fbe", nets["summing"], top, "upd", counts.summing)
-        copy.switch(f"{cap.name.lower()}{half}_fb", bottom, nets["straight_out"], "upd", counts.signal)
+        copy.switch(f"{cap.name.lower()}{half}_fbe", nets["summing"], top, line["upd"], counts.summing)
+        copy.switch(f"{cap.name.lower()}{half}_fb", bottom, nets["straight_out"], line["upd"], counts.signal)
         copy.switch(f"{cap.name.lower()}{half}_sh", top, bottom, "off", 1)
-        copy.switch(f"{cap.name.lower()}{half}_prt", top, "vcm", "rst", 1)
-        copy.switch(f"{cap.name.lower()}{half}_prb", bottom, f"pre{half}", "rst", 1)
+        copy.switch(f"{cap.name.lower()}{half}_prt", top, "vcm", line["rst"], 1)
+        copy.switch(f"{cap.name.lower()}{half}_prb", bottom, f"pre{half}", line["rst"], 1)
     for sampled in update_phase_caps(table, phase):
-        copy.sampled(sampled, "upd", "on", "off", "rst")
-    copy.add(f"* {prefix}: state preset through 1 kohm, {STEP_PER_SIDE_V:g} V per side")
-    copy.add(f"v{prefix}_prep {copy.net('presp')} 0 {VCM_V + STEP_PER_SIDE_V:g}")
-    copy.add(f"v{prefix}_pren {copy.net('presn')} 0 {VCM_V - STEP_PER_SIDE_V:g}")
+        copy.sampled(sampled, line["upd"], "on", "off", line["rst"])
+    copy.add(f"* {prefix}: state preset through 1 kohm, {step_v:g} V differential")
+    copy.add(f"v{prefix}_prep {copy.net('presp')} 0 {VCM_V + step_v / 2:g}")
+    copy.add(f"v{prefix}_pren {copy.net('presn')} 0 {VCM_V - step_v / 2:g}")
     copy.add(f"r{prefix}_prep {copy.net('presp')} {copy.net('prep')} 1k")
     copy.add(f"r{prefix}_pren {copy.net('presn')} {copy.net('pren')} 1k")
     copy.add(f"* {prefix}: OTA held at its input common mode while the state is loaded")
-    copy.add(f"xs{prefix}_hldp {copy.net('outp')} {copy.net('sumn')} rst rst_b vdd 0 reeve_tgate")
-    copy.add(f"xs{prefix}_hldn {copy.net('outn')} {copy.net('sump')} rst rst_b vdd 0 reeve_tgate")
+    copy.add(f"xs{prefix}_hldp {copy.net('outp')} {copy.net('sumn')} {line['rst']} {line['rst']}_b vdd 0 reeve_tgate")
+    copy.add(f"xs{prefix}_hldn {copy.net('outn')} {copy.net('sump')} {line['rst']} {line['rst']}_b vdd 0 reeve_tgate")
     copy.loads()
     copy.cmc_aid()
     copy.add(f"v{prefix}_cmlink {copy.net('cmfb')} {copy.net('cmc')} 0")
-    return copy, phase
+    return copy
 
 
-def step_measure(prefix, start):
-    out = f"{prefix}_outp"
-    outn = f"{prefix}_outn"
+def step_measure(prefix):
+    """Settling from the 50% point of the update edge, and the common-mode shift at the end
+    of the phase's clock period."""
+    start = EDGE_NS - 5
     return [
-        f"let vd_{prefix} = v({out}) - v({outn})",
-        f"let vc_{prefix} = (v({out}) + v({outn})) / 2",
+        f"* {prefix}: settling and common-mode shift",
+        f"meas tran tupd_{prefix} when v(upd_{prefix})=$&vhalf rise=1",
+        f"let vd_{prefix} = v({prefix}_outp) - v({prefix}_outn)",
+        f"let vc_{prefix} = (v({prefix}_outp) + v({prefix}_outn)) / 2",
         f"meas tran vstart_{prefix} find vd_{prefix} at={start:.4f}n",
         f"meas tran vfinal_{prefix} find vd_{prefix} at={EDGE_NS + UPDATE_NS - 10:.4f}n",
+        f"let band_{prefix} = 1e-3 * abs(vfinal_{prefix} - vstart_{prefix})",
+        f"let error_{prefix} = abs(vd_{prefix} - vfinal_{prefix})",
+        f"meas tran tlast_{prefix} when error_{prefix}=$&band_{prefix} cross=last",
+        f"let settle_{prefix} = (tlast_{prefix} - tupd_{prefix}) * 1e9",
+        f"echo \"settle_{prefix}_ns = $&settle_{prefix}\"",
+        f"meas tran cm_before_{prefix} find vc_{prefix} at={start:.4f}n",
+        f"meas tran cm_after_{prefix} find vc_{prefix} at={EDGE_NS + PERIOD_NS - 4:.4f}n",
+        f"let shift_{prefix} = abs(cm_after_{prefix} - cm_before_{prefix}) * 1e3",
+        f"echo \"cm_shift_{prefix}_mv = $&shift_{prefix}\"",
+        "",
     ]
 
 
@@ -290,35 +346,41 @@ def bench_sources():
     ]
 
 
-def settle_deck(table, table_path=TABLE_PATH):
-    copy, phase = step_copy("st", table)
-    loads = [cap.name for cap in update_phase_caps(table, phase)]
-    load_f = update_load_f(table, phase)
+def settle_deck(table, table_path=TABLE_PATH, cases=None):
+    cases = settle_cases(table) if cases is None else cases
+    copies = [step_copy(table, phase, step_v) for phase, step_v in cases]
+    prefixes = [copy.prefix for copy in copies]
+    phases = " and ".join(str(phase) for phase, _ in cases)
     lines = [
-        f"* ota_settle: OTA settling in phase {phase}, generated by `{COMMAND}` from {table_path}; do not edit",
-        f"* {table.integrating(phase - 5).name} in feedback, {', '.join(loads)} sampled from the output"
-        f" ({load_f * 1e12:.2f} pF per side at typical)",
-        "",
-    ] + bench_sources() + clock_lines() + [""] + copy.lines + [
+        f"* ota_settle: OTA settling in phase {phases}, generated by `{COMMAND}` from {table_path}; do not edit",
+    ]
+    for phase, step_v in cases:
+        loads = [cap.name for cap in update_phase_caps(table, phase)]
+        lines.append(f"* phase {phase}: {table.integrating(phase - 5).name} in feedback, {', '.join(loads)} sampled"
+                     f" ({update_load_f(table, phase) * 1e12:.2f} pF per side at typical), {step_v:g} V step")
+    lines += [""] + bench_sources() + clock_lines(prefixes)
+    for copy in copies:
+        lines += [""] + copy.lines
+    lines += [
         "",
         ".control",
-        "save v(st_outp) v(st_outn) v(upd) v(vdd)",
+        "save " + " ".join(f"v({p}_outp) v({p}_outn) v(upd_{p})" for p in prefixes) + " v(vdd)",
         f"tran 0.1n {EDGE_NS + UPDATE_NS:.4f}n",
-        "",
-        "* settling from the 50% point of the update edge",
         "let vhalf = 0.5 * v(vdd)[0]",
-        "meas tran tupd when v(upd)=$&vhalf rise=1",
-    ] + step_measure("st", EDGE_NS - 5) + [
-        "let band = 1e-3 * abs(vfinal_st - vstart_st)",
-        "let error = abs(vd_st - vfinal_st)",
-        "meas tran tlast when error=$&band cross=last",
-        "let settle = (tlast - tupd) * 1e9",
-        "echo \"settle_ns = $&settle\"",
         "",
-        "* common-mode shift at the end of the phase",
-        f"meas tran cm_before find vc_st at={EDGE_NS - 5:.4f}n",
-        f"meas tran cm_after find vc_st at={EDGE_NS + PERIOD_NS - 4:.4f}n",
-        "let shift = abs(cm_after - cm_before) * 1e3",
+    ]
+    for prefix in prefixes:
+        lines += step_measure(prefix)
+    settle = f"settle_{prefixes[0]}"
+    shift = f"shift_{prefixes[0]}"
+    for prefix in prefixes[1:]:
+        settle = f"max({settle}, settle_{prefix})"
+        shift = f"max({shift}, shift_{prefix})"
+    lines += [
+        "* worst of the cases",
+        f"let settle = {settle}",
+        "echo \"settle_ns = $&settle\"",
+        f"let shift = {shift}",
         "echo \"cm_shift_mv = $&shift\"",
         ".endc",
         ".end",
@@ -458,7 +520,7 @@ def loop_copies(table):
         copies.append(copy)
 
     for name in GAIN_COPIES:
-        level = {"gh": 2 * STEP_PER_SIDE_V, "gz": 0.0, "gl": -2 * STEP_PER_SIDE_V}[name]
+        level = {"gh": 2 * GAIN_SWING_PER_SIDE_V, "gz": 0.0, "gl": -2 * GAIN_SWING_PER_SIDE_V}[name]
         copy = Copy(name, table, ("on", "off"))
         copy.core("off", "on", gates=("gp", "gn"))
         copy.add(f"v{name}_injp {name}_gp {name}_sump dc 0 ac 0.5")
@@ -485,10 +547,13 @@ def main(argv=None):
     parser.add_argument("--loop", default=LOOP_PATH)
     args = parser.parse_args(argv)
     table = captable.load(args.table)
-    for path, text in ((args.settle, settle_deck(table, args.table)), (args.loop, loop_text(table, args.table))):
+    cases = settle_cases(table)
+    for path, text in ((args.settle, settle_deck(table, args.table, cases)), (args.loop, loop_text(table, args.table))):
         with open(path, "w") as handle:
             handle.write(text)
         print(f"wrote {path}")
+    for phase, step_v in cases:
+        print(f"ota_settle phase {phase}, {update_load_f(table, phase) * 1e12:.2f} pF per side, {step_v:g} V step")
     print(f"heaviest update phase {heaviest_update_phase(table)}, "
           f"{update_load_f(table, heaviest_update_phase(table)) * 1e12:.2f} pF per side")
     print(f"lightest update phase {lightest_update_phase(table)}, "

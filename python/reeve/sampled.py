@@ -5,10 +5,11 @@ import math
 import numpy as np
 
 from reeve.captable import STATES
-from reeve.synthesis import ORDER
+from reeve.common import ORDER
 
 INPUT = ORDER
 OUTPUT = ORDER
+PHASES = 2 * ORDER + 1
 
 
 class _Network:
@@ -42,6 +43,11 @@ def simulate(table, u, gain=math.inf, parasitic_f=0.0, offset=0.0):
     Sample 0 starts as clear is released, with every capacitor empty. parasitic_f is the
     summing-node capacitance of each side to ground, offset the OTA input offset in volts.
     """
+    return phase_outputs(table, u, gain, parasitic_f, offset)[:, PHASES - 1]
+
+
+def phase_outputs(table, u, gain=math.inf, parasitic_f=0.0, offset=0.0):
+    """Settled differential OTA output in each of the eleven phases, one row a sample."""
     u = np.asarray(u, dtype=float)
     if u.ndim != 1 or not np.all(np.isfinite(u)):
         raise ValueError("input must be a finite one-dimensional sequence")
@@ -52,7 +58,7 @@ def simulate(table, u, gain=math.inf, parasitic_f=0.0, offset=0.0):
     charge = np.zeros(ORDER)
     inverse = 0.0 if math.isinf(gain) else 1.0 / gain
     node = offset / (1.0 + inverse)
-    y = np.empty(len(u))
+    outputs = np.empty((len(u), PHASES))
 
     for k, sample in enumerate(u):
         # phases 1 to 5: dump into C_i
@@ -63,12 +69,14 @@ def simulate(table, u, gain=math.inf, parasitic_f=0.0, offset=0.0):
             out, node = _close(net.integrating[i], island, on_node, gain, offset)
             charge[i] = net.integrating[i] * (node + out)
             held[dumped] = net.values[dumped] * node
+            outputs[k, i] = out
 
         # phases 6 to 10: sample x_j, and u in phase 6
         for j in range(ORDER):
             island = charge[j] + parasitic_f * node
             out, node = _close(net.integrating[j], island, parasitic_f, gain, offset)
             charge[j] = net.integrating[j] * (node + out)
+            outputs[k, ORDER + j] = out
             picked = net.sampled[j]
             held[picked] = net.values[picked] * net.signs[picked] * out
             if j == 0:
@@ -81,8 +89,8 @@ def simulate(table, u, gain=math.inf, parasitic_f=0.0, offset=0.0):
         on_node = net.values[dumped].sum() + parasitic_f
         out, node = _close(net.output, island, on_node, gain, offset)
         held[dumped] = net.values[dumped] * node
-        y[k] = out
-    return y
+        outputs[k, PHASES - 1] = out
+    return outputs
 
 
 def state_space_output(table, u):

@@ -7,8 +7,11 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy import optimize, signal
 
+from reeve import captable, sampled
+from reeve.common import (MIM_CA_HIGH, MIM_CA_LOW, MIM_DW_HIGH, MIM_DW_LOW, ORDER, SAMPLE_RATE,
+                          UNIT_F, UNIT_SIDE_UM, delta_response, mim_capacitance)
+
 # Specification of the prototype
-ORDER = 5
 EDGE_PASS = math.tan(0.2 * math.pi)
 EDGE_STOP = math.tan(0.3 * math.pi)
 LISTED_POLES = (-0.2294, complex(-0.1685, 0.4730), complex(-0.0553, 0.7216))
@@ -19,21 +22,10 @@ EDGE_RANGE = (0.998, 1.002)
 ATTENUATION_MIN_DB = 66.0
 
 # Operating point
-SAMPLE_RATE = 500e3
 STATE_PEAK = 1.5
 TEMPERATURE_K = 273.15 + 85.0
 BOLTZMANN = 1.380649e-23
 KTC_BUDGET_VRMS = 260e-6
-
-# Kit MIM model, C = ca (w + dw) (l + dw) with w, l in um
-MIM_CA_NOM = 2.0e-15
-MIM_DW_NOM = 0.15
-MIM_CA_HIGH = 2.23e-15
-MIM_DW_HIGH = 0.245
-MIM_CA_LOW = 1.78e-15
-MIM_DW_LOW = 0.055
-UNIT_SIDE_UM = 5.0
-FRACTION_MIN_UM = 1.0
 
 # Settling chain at ss_hot with cap high
 SUMMING_PARASITIC_F = 0.33e-12
@@ -54,13 +46,6 @@ SUPPLY_V = 1.8
 # could not hold 0.1%.
 ZERO_COEFFICIENT = 1e-9
 MIN_COEFFICIENT_F = 25e-15
-
-
-def mim_capacitance(width_um, length_um, ca=MIM_CA_NOM, dw=MIM_DW_NOM):
-    return ca * (width_um + dw) * (length_um + dw)
-
-
-UNIT_F = mim_capacitance(UNIT_SIDE_UM, UNIT_SIDE_UM)
 
 
 # Elliptic prototype
@@ -228,14 +213,6 @@ class StateSpace:
         z = np.exp(2j * np.pi * np.atleast_1d(frequency_hz) / sample_rate)
         n = len(self.b)
         return np.array([np.linalg.solve((zk - 1.0) * np.eye(n) - self.a, self.b) for zk in z])
-
-
-def delta_response(a, b, c, d, z):
-    n = len(b)
-    out = []
-    for zk in np.atleast_1d(z):
-        out.append(c @ np.linalg.solve((zk - 1.0) * np.eye(n) - a, b) + d)
-    return np.array(out)
 
 
 def _lambda_to_delta(coefficients_high_first, order=ORDER):
@@ -506,6 +483,132 @@ def settling_chain(loads):
     return Chain(heaviest, cap_high, current, gm, slew, linear, core, core * SUPPLY_V)
 
 
+# Levels and jumps at the OTA output
+
+PHASES = sampled.PHASES
+STEP_V = 0.4
+STEP_SAMPLE = 2
+SINE_PEAK_V = 0.4
+SINE_GRID_HZ = np.arange(1, 401) * 250.0
+OOK_STEP_V = 0.2
+OOK_SAMPLES_PER_BIT = 10
+OOK_SHORT = "1011"
+OOK_LONG_BITS = 32
+OOK_SEED = 11
+# Samples after the last change of the input, and of the impulse response, long enough for
+# the slowest pole (radius 0.93) to fall below 1e-15.
+TAIL_SAMPLES = 600
+IMPULSE_SAMPLES = 1500
+
+
+@dataclass
+class Excursion:
+    """Largest differential OTA output and largest jump into each phase, for one stimulus."""
+    name: str
+    levels: np.ndarray
+    jumps: np.ndarray
+
+    def state_levels(self):
+        return np.maximum(self.levels[:ORDER], self.levels[ORDER:2 * ORDER])
+
+    @property
+    def output_level(self):
+        return float(self.levels[PHASES - 1])
+
+
+def phase_jumps(outputs):
+    """Change of the OTA output into each phase from the phase before it.
+
+    The first phase of sample 0 starts from the clear configuration, where the output is zero.
+    """
+    outputs = np.asarray(outputs, dtype=float)
+    if outputs.ndim != 2 or outputs.shape[1] != PHASES or not np.all(np.isfinite(outputs)):
+        raise ValueError(f"phase outputs must be finite rows of {PHASES} phases")
+    flat = outputs.ravel()
+    return np.diff(np.concatenate([[0.0], flat])).reshape(outputs.shape)
+
+
+def step_input(samples=TAIL_SAMPLES):
+    return np.where(np.arange(samples) > STEP_SAMPLE, STEP_V, 0.0)
+
+
+def ook_long_pattern(bits=OOK_LONG_BITS, seed=OOK_SEED):
+    return "".join(str(b) for b in np.random.default_rng(seed).integers(0, 2, bits))
+
+
+def ook_input(pattern, tail=TAIL_SAMPLES):
+    """Input samples of an OOK pattern, each bit held for its samples and the last bit held on."""
+    if not pattern or set(pattern) - {"0", "1"}:
+        raise ValueError(f"OOK pattern {pattern!r} is not a string of 0 and 1")
+    levels = np.array([OOK_STEP_V * int(bit) for bit in pattern])
+    held = np.repeat(levels, OOK_SAMPLES_PER_BIT)
+    return np.concatenate([[0.0] * STEP_SAMPLE, held, np.full(tail, levels[-1])])
+
+
+def transient_excursion(table, name, u):
+    outputs = sampled.phase_outputs(table, u)
+    return Excursion(name, np.max(np.abs(outputs), axis=0), np.max(np.abs(phase_jumps(outputs)), axis=0))
+
+
+def sine_excursion(table, frequencies_hz=SINE_GRID_HZ, peak_v=SINE_PEAK_V):
+    """Steady-state sines from the model's impulse response, over every input phase.
+
+    Returns the excursion and the frequency at which each level and jump peaks.
+    """
+    impulse = np.zeros(IMPULSE_SAMPLES)
+    impulse[0] = 1.0
+    outputs = sampled.phase_outputs(table, impulse)
+    jumps = phase_jumps(outputs)
+    turns = np.exp(-2j * np.pi * np.outer(frequencies_hz, np.arange(IMPULSE_SAMPLES)) / SAMPLE_RATE)
+    levels = peak_v * np.abs(turns @ outputs)
+    moves = peak_v * np.abs(turns @ jumps)
+    excursion = Excursion(f"sine {peak_v:g} V peak", levels.max(axis=0), moves.max(axis=0))
+    return excursion, (frequencies_hz[levels.argmax(axis=0)], frequencies_hz[moves.argmax(axis=0)])
+
+
+def excursions(table):
+    """Step, passband sines and the two OOK patterns, in that order."""
+    return [
+        transient_excursion(table, f"step {STEP_V:g} V", step_input()),
+        sine_excursion(table)[0],
+        transient_excursion(table, f"OOK {OOK_SHORT}", ook_input(OOK_SHORT)),
+        transient_excursion(table, f"OOK {OOK_LONG_BITS} bits", ook_input(ook_long_pattern())),
+    ]
+
+
+def worst_jumps(found):
+    """Largest jump into each phase over all stimuli, and the stimulus that sets it."""
+    jumps = np.array([e.jumps for e in found])
+    picks = jumps.argmax(axis=0)
+    return jumps.max(axis=0), [found[k].name for k in picks]
+
+
+def levels_report(found, sine_peaks=None):
+    width = max(len(e.name) for e in found)
+    names = [f"x{i + 1}" for i in range(ORDER)] + ["y"]
+    lines = ["", "Levels and jumps at the OTA output, ideal OTA"]
+    lines.append(f"  sines on {SINE_GRID_HZ[0] / 1e3:g} to {SINE_GRID_HZ[-1] / 1e3:g} kHz"
+                 f" in {(SINE_GRID_HZ[1] - SINE_GRID_HZ[0]) / 1e3:g} kHz steps, steady state over every input phase")
+    lines.append(f"  OOK {OOK_STEP_V:g} V steps, {OOK_SAMPLES_PER_BIT} samples a bit,"
+                 f" {OOK_LONG_BITS} bits {ook_long_pattern()} (seed {OOK_SEED})")
+    lines.append("")
+    lines.append("Largest OTA output, V differential")
+    lines.append("  " + "stimulus".ljust(width) + "".join(f"{n:>7s}" for n in names))
+    for e in found:
+        values = list(e.state_levels()) + [e.output_level]
+        lines.append("  " + e.name.ljust(width) + "".join(f"{v:7.3f}" for v in values))
+    lines.append("")
+    lines.append("Largest jump of the OTA output into each phase, V differential")
+    lines.append("  " + "stimulus".ljust(width) + "".join(f"{'p' + str(p + 1):>7s}" for p in range(PHASES)))
+    for e in found:
+        lines.append("  " + e.name.ljust(width) + "".join(f"{v:7.3f}" for v in e.jumps))
+    worst, _ = worst_jumps(found)
+    lines.append("  " + "worst".ljust(width) + "".join(f"{v:7.3f}" for v in worst))
+    if sine_peaks is not None:
+        lines.append("  " + "sine at kHz".ljust(width) + "".join(f"{f / 1e3:7.2f}" for f in sine_peaks))
+    return "\n".join(lines)
+
+
 # Whole flow
 
 @dataclass
@@ -640,8 +743,6 @@ def table_report(result, table):
 def main(argv=None):
     import argparse
 
-    from reeve import captable
-
     parser = argparse.ArgumentParser(description="REEVE filter synthesis")
     parser.add_argument("--table", help="write the capacitor table to this CSV file")
     parser.add_argument("--plot", help="write a PNG of the synthesized and built responses")
@@ -650,6 +751,7 @@ def main(argv=None):
     table = captable.build(result.realization, result.sizing)
     print(report(result))
     print(table_report(result, table))
+    print(levels_report(excursions(table), sine_excursion(table)[1][1]))
     if args.table:
         captable.write(table, args.table)
         print(f"wrote {args.table}")

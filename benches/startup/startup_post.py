@@ -1,0 +1,36 @@
+"""Output common mode at the first strobe after clear, and when the CMFB and bias settled."""
+
+import os
+import sys
+from pathlib import Path
+
+from reeve import measure
+
+VCM = 0.9
+READ_LEAD = 2e-9
+# Bands for settled: the output common mode against the 20 mV row, the biases to a few mV
+BANDS_V = {"common": 5e-3, "vbn": 2e-3, "vbp": 2e-3}
+
+
+def main(run_dir):
+    time, signals = measure.read_wrdata(run_dir / "startup.txt", ["common", "strobe", "vdd", "vbn", "vbp"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    strobes = measure.rising_edges(time, signals["strobe"], vdd / 2)
+    if len(strobes) == 0:
+        raise measure.MeasurementError("no strobe after clear")
+    common = measure.sample_before(time, signals["common"], strobes[:1], READ_LEAD)[0]
+    supply_up = measure.rising_edges(time, signals["vdd"], 0.99 * vdd)
+    if len(supply_up) == 0:
+        raise measure.MeasurementError("the supply never reaches 99% of vdd")
+    print(f"startup_cm_mv = {abs(common - VCM) * 1e3:.3f}")
+    for name in ("common", "vbn", "vbp"):
+        settled = measure.settling_time(time, signals[name], strobes[0] - READ_LEAD, BANDS_V[name])
+        print(f"{name}_settle_us = {(settled - supply_up[0]) * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(Path(os.environ["SIGNOFF_DIR"]))
+    except (KeyError, measure.MeasurementError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -65,11 +65,11 @@ ff_cold (1.98 V, -20 C, cap and res low).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| ota_settle | at most 160 ns | 108.9 | 110.0 | 114.9 | 105.0 | ota_settle |
-| ota_settle_stretch | at most 80 ns | missed | missed | missed | missed | ota_settle |
+| ota_settle | at most 160 ns | 57.6 | 68.9 | 69.3 | 44.5 | ota_settle |
+| ota_settle_stretch | at most 80 ns | 57.6 | 68.9 | 69.3 | 44.5 | ota_settle |
 | ota_pm | at least 60 deg | 77.0 | 73.4 | 76.5 | 76.5 | ota_loop |
 | ota_cm_pm | at least 45 deg | 86.2 | 85.9 | 86.7 | 85.6 | ota_loop |
-| ota_cm_shift (own) | at most 20 mV | 1.44 | 1.73 | 4.53 | 1.51 | ota_settle |
+| ota_cm_shift (own) | at most 20 mV | 3.27 | 2.54 | 4.21 | 3.94 | ota_settle |
 | ota_gain (own) | at least 66 dB at ss_cold | 68.8 | 66.86 | 57.9 (not judged) | 69.7 | ota_loop |
 | step_agreement, power, ook_transistor | 5 mV, 1.2 mW, 4 bits | pending | pending | pending | pending | filter_step, filter_ook |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | logic_bench |
@@ -93,23 +93,26 @@ Synthesis figures from `make synthesis`: root error 0.000979 against 0.001, kT/C
 
 ## Run times
 
-The whole-circuit benches run from `benches/whole/reeve_whole.toml` (`make demo`, `make filter-step
-CORNER=tt`) and not in CI yet, because one run takes more than an hour of one core. On a 5 us slice of the
-whole deck at tt (`make cpu-slice`), ngspice spent about 85 s expanding and parsing the netlist (242 sequencer
-cells, 272 switches, 1,458 MIM units) and then 27 s for each simulated microsecond while its largest step was
-1 ns. With a 10 ns largest step the first microsecond took 137 time points instead of 1,010. A filter_step run of
-66.7 us had not finished after 56 minutes with five such runs on eight cores, which is why step_agreement, power
-and ook_transistor stand in signoff/pending.
+The settling figures above come from `signoff sim signoff/reeve.toml ota_settle --corner C` after the CMFB refresh
+moved into the non-overlap gap (cm2 from 1 to 6 ns after the rising clk), with the step set to the largest jump
+into each benched phase (0.708 V into p8 and 0.969 V into the lighter p9, printed by `make synthesis`). With the
+refresh at mid-phase the same bench gave 114.9 ns at ss_hot.
 
-| Bench | Run time at tt |
+The whole-circuit benches run from `benches/whole/reeve_whole.toml` (`make startup`, `make filter-step
+CORNER=tt`, `make demo`) and not in CI, because none of them has finished a run yet. In them the sequencer is
+split: its timing half (clock input, enable windows, line gates and drivers, CMFB clocks, strobe and data flops,
+`build/rtl/reeve_sequencer_drive.spice`) is kit transistors, and its phase state and decode
+(`rtl/reeve_phase_state.sv`) run event-driven in Icarus through d_cosim, clocked from the transistor state clock
+(`benches/common/reeve_sequencer_cosim.spice`). Every analog block is transistors. The first startup run at tt
+in this form had not finished 9 us of simulated time after 30 minutes of one core, which is why the startup,
+step_agreement, power and ook_transistor rows stand in signoff/pending.
+
+| Bench | CPU time at tt, one core |
 |---|---|
-| ota_settle | about 1 minute |
-| ota_loop | about 1 minute |
+| ota_settle (two phases) | 286 to 327 s of wall time a corner |
+| ota_loop | 37 to 53 s |
 | logic_bench | under 1 minute |
-| seq_gap | 11 minutes |
-| filter_step, filter_ook | more than 56 minutes, not finished in the run above |
-
-A clean-clone run of `bash .ci/run` with an empty HOME took 269 s on eight cores: build, 87 pytest cases, `signoff run signoff/reeve.toml` (spec 128 s, planted faults 123 s), ending in SIGNOFF OPEN.
+| startup, filter_step, filter_ook | not finished: startup over 30 minutes for 9 us |
 
 ## Alias bands
 
