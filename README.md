@@ -114,6 +114,9 @@ step_agreement, power and ook_transistor rows stand in signoff/pending.
 | logic_bench | under 1 minute |
 | startup, filter_step, filter_ook | not finished: startup over 30 minutes for 9 us |
 
+A clean-clone run of `bash .ci/run` with an empty HOME took 703 s on eight cores: build, 129 pytest cases, and
+`signoff run signoff/reeve.toml` (spec 376 s, planted faults 304 s), ending in SIGNOFF OPEN.
+
 ## Alias bands
 
 The filter samples at 500 kS/s, so tones within 150 kHz of every multiple of 500 kHz, from 350 kHz upward, fold
