@@ -36,14 +36,19 @@ of each line hides that.
 Reset and clear
 ---------------
 
-``rst_n`` clears the synchronizer at once and is released through its two
-flops. The counter leaves reset at p11, so the first edge after the release
-starts a whole sample. ``cleared`` counts the sample starts while ``clear`` is
-asserted, and ``clear`` is the NAND of its bits 3 and 0, so it falls when
-``cleared`` reaches 9, at the ninth sample start after the release. The clear
-therefore lasts exactly eight samples (88 clocks), and the first normal phase
-is a p1. While ``clear`` is asserted, p1 to p11 are held low and fb1, fb1e,
-sh6, clr, every vcm*e line and every dmp line are selected.
+The state lives in ``reeve_phase_state`` (``rtl/reeve_phase_state.sv``) and the
+timing half in ``reeve_sequencer_drive`` (``rtl/reeve_sequencer_drive.sv``), and
+``reeve_sequencer`` joins the two. ``rst_n`` clears the synchronizer at once
+and is released through its two flops. The counter leaves reset at p11, so the
+first edge after the release starts a whole sample. ``cleared`` counts the
+sample starts while ``clear`` is asserted, and ``clear`` falls at sample start
+``CLEAR_SAMPLES + 1``, so the clear lasts ``CLEAR_SAMPLES`` whole samples (two,
+a first cut until the startup bench has measured the CMFB and bias settling)
+and the first normal phase is a p1. While ``clear`` is asserted, p1 to p11 are
+held low and fb1, fb1e, sh6, clr, every vcm*e line and every dmp line are
+selected. ``hold`` keeps both enable windows open through the clear, so those
+lines stay steady, and falls one clock before the clear ends, so that the clear
+lets go inside a gap.
 
 Clocks and enable windows
 -------------------------
