@@ -25,6 +25,7 @@ astate_out [reset_n_d fb_d_6_d fb_d_5_d fb_d_4_d fb_d_3_d fb_d_2_d fb_d_1_d dmp_
 + [reset_n fb_d_6 fb_d_5 fb_d_4 fb_d_3 fb_d_2 fb_d_1 dmp_d_6 dmp_d_5 dmp_d_4 dmp_d_3 dmp_d_2 dmp_d_1 dmpe_d_6 dmpe_d_5 dmpe_d_4 dmpe_d_3 dmpe_d_2 dmpe_d_1 smp_d_10 smp_d_9 smp_d_8 smp_d_7 smp_d_6 vcm_d_10 vcm_d_9 vcm_d_8 vcm_d_7 vcm_d_6 sh6_d clear hold p11] state_out
 .model state_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
 .model state_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/reeve_phase_cosim.vvp"]
-* Edges of a kit flop's output stage, one clock-to-output after the state clock
+* The decode reaches the line gates 10 ps after the state clock crosses, with 150 ps edges, earlier
+* than the transistor flops and decode would, so the seq_gap bench judges that path, not this one.
 .model state_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=150p t_fall=150p
 .ends reeve_sequencer
