@@ -10,7 +10,7 @@
 * timing half, kit cells
 xdrive clk q reset_n fb_d_6 fb_d_5 fb_d_4 fb_d_3 fb_d_2 fb_d_1 dmp_d_6 dmp_d_5 dmp_d_4 dmp_d_3
 + dmp_d_2 dmp_d_1 dmpe_d_6 dmpe_d_5 dmpe_d_4 dmpe_d_3 dmpe_d_2 dmpe_d_1 smp_d_10 smp_d_9 smp_d_8
-+ smp_d_7 smp_d_6 vcm_d_10 vcm_d_9 vcm_d_8 vcm_d_7 vcm_d_6 sh6_d clear hold p11 clock_state fb1e
++ smp_d_7 smp_d_6 vcm_d_10 vcm_d_9 vcm_d_8 vcm_d_7 vcm_d_6 sh6_d clear hold dmpe_d_6 clock_state fb1e
 + fb1e_b fb2e fb2e_b fb3e fb3e_b fb4e fb4e_b fb5e fb5e_b fb6e fb6e_b fb1 fb1_b fb2 fb2_b fb3 fb3_b
 + fb4 fb4_b fb5 fb5_b fb6 fb6_b smp6 smp6_b smp7 smp7_b smp8 smp8_b smp9 smp9_b smp10 smp10_b vcm6e
 + vcm6e_b vcm7e vcm7e_b vcm8e vcm8e_b vcm9e vcm9e_b vcm10e vcm10e_b dmp1 dmp1_b dmp2 dmp2_b dmp3
@@ -18,11 +18,11 @@ xdrive clk q reset_n fb_d_6 fb_d_5 fb_d_4 fb_d_3 fb_d_2 fb_d_1 dmp_d_6 dmp_d_5 d
 + dmp4e_b dmp5e dmp5e_b dmp11e dmp11e_b sh6 sh6_b clr clr_b cm1 cm1_b cm2 cm2_b strobe data vdd vss
 + reeve_sequencer_drive
 
-* phase state and decode
+* phase state and decode; the strobe flop's p11 input is dmpe_d[6], which equals it by the decode
 astate_in [clock_state rst_n] [clock_state_d rst_n_d] state_in
-astate [clock_state_d rst_n_d] [reset_n_d fb_d_6_d fb_d_5_d fb_d_4_d fb_d_3_d fb_d_2_d fb_d_1_d dmp_d_6_d dmp_d_5_d dmp_d_4_d dmp_d_3_d dmp_d_2_d dmp_d_1_d dmpe_d_6_d dmpe_d_5_d dmpe_d_4_d dmpe_d_3_d dmpe_d_2_d dmpe_d_1_d smp_d_10_d smp_d_9_d smp_d_8_d smp_d_7_d smp_d_6_d vcm_d_10_d vcm_d_9_d vcm_d_8_d vcm_d_7_d vcm_d_6_d sh6_d_d clear_d hold_d p11_d] state_model
-astate_out [reset_n_d fb_d_6_d fb_d_5_d fb_d_4_d fb_d_3_d fb_d_2_d fb_d_1_d dmp_d_6_d dmp_d_5_d dmp_d_4_d dmp_d_3_d dmp_d_2_d dmp_d_1_d dmpe_d_6_d dmpe_d_5_d dmpe_d_4_d dmpe_d_3_d dmpe_d_2_d dmpe_d_1_d smp_d_10_d smp_d_9_d smp_d_8_d smp_d_7_d smp_d_6_d vcm_d_10_d vcm_d_9_d vcm_d_8_d vcm_d_7_d vcm_d_6_d sh6_d_d clear_d hold_d p11_d]
-+ [reset_n fb_d_6 fb_d_5 fb_d_4 fb_d_3 fb_d_2 fb_d_1 dmp_d_6 dmp_d_5 dmp_d_4 dmp_d_3 dmp_d_2 dmp_d_1 dmpe_d_6 dmpe_d_5 dmpe_d_4 dmpe_d_3 dmpe_d_2 dmpe_d_1 smp_d_10 smp_d_9 smp_d_8 smp_d_7 smp_d_6 vcm_d_10 vcm_d_9 vcm_d_8 vcm_d_7 vcm_d_6 sh6_d clear hold p11] state_out
+astate [clock_state_d rst_n_d] [reset_n_d fb_d_6_d fb_d_5_d fb_d_4_d fb_d_3_d fb_d_2_d fb_d_1_d dmp_d_6_d dmp_d_5_d dmp_d_4_d dmp_d_3_d dmp_d_2_d dmp_d_1_d dmpe_d_6_d dmpe_d_5_d dmpe_d_4_d dmpe_d_3_d dmpe_d_2_d dmpe_d_1_d smp_d_10_d smp_d_9_d smp_d_8_d smp_d_7_d smp_d_6_d vcm_d_10_d vcm_d_9_d vcm_d_8_d vcm_d_7_d vcm_d_6_d sh6_d_d clear_d hold_d] state_model
+astate_out [reset_n_d fb_d_6_d fb_d_5_d fb_d_4_d fb_d_3_d fb_d_2_d fb_d_1_d dmp_d_6_d dmp_d_5_d dmp_d_4_d dmp_d_3_d dmp_d_2_d dmp_d_1_d dmpe_d_6_d dmpe_d_5_d dmpe_d_4_d dmpe_d_3_d dmpe_d_2_d dmpe_d_1_d smp_d_10_d smp_d_9_d smp_d_8_d smp_d_7_d smp_d_6_d vcm_d_10_d vcm_d_9_d vcm_d_8_d vcm_d_7_d vcm_d_6_d sh6_d_d clear_d hold_d]
++ [reset_n fb_d_6 fb_d_5 fb_d_4 fb_d_3 fb_d_2 fb_d_1 dmp_d_6 dmp_d_5 dmp_d_4 dmp_d_3 dmp_d_2 dmp_d_1 dmpe_d_6 dmpe_d_5 dmpe_d_4 dmpe_d_3 dmpe_d_2 dmpe_d_1 smp_d_10 smp_d_9 smp_d_8 smp_d_7 smp_d_6 vcm_d_10 vcm_d_9 vcm_d_8 vcm_d_7 vcm_d_6 sh6_d clear hold] state_out
 .model state_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
 .model state_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/reeve_phase_cosim.vvp"]
 * The decode reaches the line gates 10 ps after the state clock crosses, with 150 ps edges, earlier
