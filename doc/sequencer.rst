@@ -53,38 +53,64 @@ lets go inside a gap.
 Clocks and enable windows
 -------------------------
 
-``reeve_window`` (``rtl/reeve_window.sv``) buffers ``clk`` and passes it down a
-chain of fifteen clkdlybuf4s50_1 cells, all kept through synthesis. With the
-buffered clock as tap 0:
+``reeve_window`` (``rtl/reeve_window.sv``) orders the events of each clock by
+cause rather than by matched delays, so that the order holds at every corner.
+The buffered ``clk`` runs down a lead chain of seven clkdlybuf4s50_1 cells. A
+settle flop (dfrbp_1, D tied high) is clocked with the state registers and
+cleared while the end of the lead chain is low, and its inverted output runs
+down a reopen chain of seven more cells to ``reopen_b``.
 
-============== ======================================= ==================================
-Signal         Made from                               Low (or active)
-============== ======================================= ==================================
-en_early       NAND of tap 0 and NOT tap 15            from the rising clk to tap 15
-en_late        NAND of tap 6 and NOT tap 15            from tap 6 to tap 15
-clock_state    tap 7 through clkbuf_2                  clocks the synchronizer and counters
-cm1            tap 0 AND tap 15                        high from tap 15 until clk falls
-cm2            NOT tap 0 AND NOT tap 15                high from tap 15 falling until clk rises
-============== ======================================= ==================================
+============== ========================================= ====================================
+Signal         Made from                                 Event at each rising clk
+============== ========================================= ====================================
+en_early       NAND of clk, reopen_b and NOT hold        falls with clk
+en_late        NAND of lead chain end, reopen_b, NOT     falls seven cells after en_early
+               hold
+clock_state    NAND of en_late and the late request      rises once en_late has fallen
+               delayed by one cell
+reopen_b       settle flop through the reopen chain      falls clock-to-output plus seven
+                                                         cells after clock_state, and both
+                                                         windows rise together
+cm2            cm1_b AND reopen_b delayed by one cell    on once cm1_b has risen, off one
+                                                         cell after the windows reopen
+cm1            NAND of clk and (reopen_b delayed OR      off with clk, on once cm2_b has
+               NOT cm2_b)                                risen
+============== ========================================= ====================================
 
 Every early line is its decode AND en_early and every late line its decode
-AND en_late. Both windows fall before ``clock_state`` rises and rise together
-at tap 15, well after the registers and the decode have settled, so the old
-phase is switched off, early lines first, and the new phase is switched on at
-one instant. The six taps between the two falling edges are the early lead,
-and the eight taps from tap 7 to tap 15 cover clock-to-output and decode at the
-slow corner. A line that stays selected across a boundary (sh6 from p1 to p5,
-and the clear lines during the clear) dips low in each gap. Its switch only
-re-closes onto a shorted or cleared capacitor, so this does no harm, and the
-heaviest lines do not even cross vdd/2 in the dip.
+AND en_late. The state registers take their clock from en_late itself, so
+the decode can only change once the late gates are already closed. The
+reopen chain starts at the settle flop, whose clock-to-output tracks that of
+the state registers, and its seven cells cover the decode with more than a
+nanosecond to spare at ff_cold and ss_cold. The settle flop is cleared from
+the end of the lead chain, so ``reopen_b`` rises again only after the falling
+clk has already opened both windows. The lead chain sets the early lead, and
+the reopen chain with the flop sets the gap. The lines themselves turn off
+about 1 ns slower than they turn on at ff_cold (the heavy complements rise
+through hvt PMOS), and the two chains are sized to cover that.
+
+While ``hold`` is high (the clear, up to its last clock) both windows stay
+open and the clear lines do not dip. ``clock_state`` then follows the late
+request, which is not gated by ``hold``. Its one-cell delay makes sure that
+with ``hold`` low the state clock still rises from ``en_late``, and a glitch of
+``hold`` cannot reach the state clock.
+
+The CMFB clocks take the gap. cm2 connects the refresh capacitors to the OTA
+outputs from just after the rising clk until shortly after the windows
+reopen, and cm1 recharges them for the rest of the period, so the second part
+of each phase sees no CMFB switching on the outputs. Each clock turns on only
+once the other's heavier complement has turned its switch off. The cm1 line
+has its two outputs swapped, so that its gate is the NAND of clk and its
+hold-off term.
 
 We use clkdlybuf4s50_1 rather than the dlygate4sd cells, because the kit's ss
 model bin of the long PMOS in dlygate4sd3_1 has negative parameters and gives
-a shorter delay at ss than at tt.
+a shorter delay at ss than at tt. The chain has 15 delay cells in all (seven,
+seven and one for the late request) and one more for the end of cm2.
 
-The strobe and data flops take ``clk`` itself, ahead of the chain, so strobe
-rises before fb6e falls at the edge that ends p11. Strobe stays high for one
-clock, and data takes ``q`` at the rising edge that ends strobe.
+The strobe and data flops take ``clk`` itself, ahead of the windows, so
+strobe rises before fb6e falls at the edge that ends p11. Strobe stays high
+for one clock, and data takes ``q`` at the rising edge that ends strobe.
 
 Line drivers
 ------------
@@ -120,17 +146,20 @@ netlist's first line.
 Part                               Cells   Transistors
 ================================== ======= ============
 line gates and drivers (36 lines)  144     590
-flops                              12      344
-decode, counters and tie cell      54      323
-clock buffers, chain and windows   23      164
-cm1 and cm2                        8       26
+flops                              10      288
+decode, counters and tie cell      54      299
+clock input, chains, windows,      26      208
+settle flop and state clock
+cm1 and cm2                        11      42
 strobe driver                      1       6
-whole sequencer                    242     1453
+whole sequencer                    246     1433
 ================================== ======= ============
 
-The flops, counters and decode take about 670 transistors before any
-line is driven, and the line drivers are sized for about 20 pF of switch gates
-in all, so the netlist stays near 1450 transistors rather than 1000.
+``make rtl`` prints 246 kit cells and 1433 transistors for the whole
+sequencer and 185 cells and 914 transistors for ``reeve_sequencer_drive``, the
+timing half that the whole-circuit benches keep as transistors. The flops,
+counters and decode take about 590 transistors before any line is driven, and
+the line drivers are sized for about 20 pF of switch gates in all.
 
 Verification
 ------------
@@ -139,7 +168,8 @@ Verification
 functional Verilog models of the instantiated cells, and prints
 ``failures`` and ``unknown_outputs``. It exits non-zero if either simulator
 fails to build or run. The functional models have no delay, so the windows
-are invisible there and the benches check the logic only.
+and the cm2 pulse are invisible there, and the benches check the logic only:
+cm1 on and cm2 off in each half of the clock, and never both on once settled.
 
 ``rtl/tb_sequencer.sv`` (Verilator) checks every line, every complement,
 ``strobe`` and ``data`` in each half of every clock against a reference model
@@ -153,32 +183,61 @@ The planted fault ``tests/faults/sequencer_phase_swap.patch`` swaps steps 1 and
 2 of the step decode, which swaps p2 with p3 and p7 with p8.
 
 The ``seq_gap`` bench simulates the transistor netlist with ``clk`` from a kit
-buffer on a 1 ns-edge pulse and ``rst_n`` released between the third and
-fourth edges, with every line loaded by its estimate. It judges the twelve
-phase boundaries from the p1 where the clear lets go (the 94th edge) to the
-next p1, at vdd/2. The gap runs from the last late line or complement turning
-its switch off to the first line or complement of the next phase turning one
-on, the lead from the last early crossing to the first late one, and the
-strobe lead from strobe rising to fb6e falling.
+buffer on a 1 ns-edge pulse and ``rst_n`` released just before the first edge,
+with every line loaded by its estimate. The clear lets go at the 25th edge.
+The bench keeps only the sample after that, the twelve boundaries from its
+first p1 (the 36th edge) to the next one, which skips the clear-to-p1
+boundary where fb1 and the clear lines do not switch. ngspice writes the
+lines of that window with ``wrdata``, and ``benches/seq_gap/seq_gap_post.py``
+judges them at vdd/2 with ``reeve.gaps``. The gap runs from the last late line
+or complement turning its switch off to the first line or complement of the
+next phase turning one on, the lead from the last early crossing to the first
+late one, and the strobe lead from strobe rising to fb6e falling at both
+edges that end a p11.
 
-Results on the schematic gate netlist (1453 transistors), with the wall time
-of each ``signoff sim signoff/reeve.toml seq_gap --corner CORNER`` run on one
-core of a shared machine:
+Results of ``signoff sim signoff/reeve.toml seq_gap --corner CORNER`` on the
+schematic gate netlist, with the wall time of each run on one core of a
+shared machine. The tt run was made before the CMFB clocks took their final
+form (1435 transistors, cm2 sensing cm1 instead of cm1_b), which moves no
+phase line.
 
 ========= ============ ============ ============ ================ ===========
 Corner    gap_min_ns   gap_max_ns   lead_min_ns  strobe_lead_ns   Wall time
 ========= ============ ============ ============ ================ ===========
-tt        1.97         3.73         1.33         0.36             11.0 min
-ss_cold   3.39         6.60         2.24         0.22             11.1 min
-ff_cold   -2.49        2.88         0.78         0                13.6 min
+tt        1.792        3.687        1.744        0.347            5.8 min
+ss_cold   3.180        6.313        2.711        0.196            7.0 min
+ss_hot    2.831        5.500        2.642        0.344            6.0 min
+ff_cold   none         none         none         none             8.0 min
 ========= ============ ============ ============ ================ ===========
 
-At ff_cold every second boundary from the third on (p2 to p3, p4 to p5 and so
-on) has no early line falling in its window and a line turning on 2.5 ns
-before the last late line turns off, and strobe does not rise at the edge
-after p11. The other boundaries there give a gap of 1.27 to 1.36 ns and a lead
-of 0.78 ns. The cause is not settled yet, so ff_cold is an open failure of this
-bench.
+At ff_cold the post script stops with no late line turning off, because the
+sequencer is still in the clear. The simulator flips a state flop in one
+large step across a falling clk edge (see the note on the gap bench at the
+fast corner), so ff_cold is an open failure of this bench. Scratch copies of
+the deck with Gear integration or with a truncation-error tolerance of 1 kept
+the state and gave a least gap of 0.985 and 0.947 ns, a lead of 0.816 and
+0.841 ns and a strobe lead of 0.151 and 0.173 ns, so the reopen chain is also
+one cell short at ff_cold.
+
+The deck accepts about 1,100 time points for each simulated microsecond in
+the judged window at tt and ss_cold, against 1,134 for the old deck over its
+whole run.
+
+CMFB clocks, taken from the same runs (time after the rising ``clk`` at which
+the line or its complement crosses vdd/2, over the eleven judged clocks):
+
+========= ================== ================== ================== ==================
+Corner    cm1 and cm1_b off  cm2 and cm2_b on   cm2 and cm2_b off  cm1 and cm1_b on
+========= ================== ================== ================== ==================
+tt        0.26 to 0.69 ns    0.75 to 0.93 ns    6.67 to 7.42 ns    7.93 to 8.43 ns
+ss_cold   0.64 to 1.39 ns    2.31 to 2.46 ns    11.39 to 13.05 ns  14.21 to 14.80 ns
+ss_hot    0.55 to 1.06 ns    1.81 to 2.10 ns    10.04 to 11.22 ns  11.93 to 12.77 ns
+========= ================== ================== ================== ==================
+
+At tt cm2 turns on only 0.06 ns after cm1_b has turned cm1's PMOS off, in the
+run made before cm2 sensed cm1_b. At ss the refresh lasts to about 13 ns
+after the edge, longer than the 6 ns of the ota_settle bench's idealized
+timing.
 
 ================================= ============ ================================
 Check                             Result       Run

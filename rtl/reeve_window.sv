@@ -1,8 +1,10 @@
-// Clock tree and enable windows of the sequencer. The buffered clk runs down
-// a chain of kit delay cells. The state registers take a tap of that chain,
-// and both enable windows are low from their own rising tap (the buffered
-// clk for the early window, a later tap for the late one) until the last tap
-// rises, by which time the registers and the decode have settled.
+// Clock and enable windows of the sequencer. The rising clk closes the early
+// window, and a short delay chain closes the late one. The state registers are
+// clocked from the late window net once it has fallen, and a settle flop on
+// that same clock reopens both windows through a second delay chain that
+// covers clock-to-output and decode at every corner. The CMFB clocks take the
+// gap: cm2 is on from the rising clk until just after the windows reopen, and
+// cm1 for the rest of the period, each turned on only once the other is off.
 module reeve_window (
   input  logic clk,
   input  logic hold,
@@ -12,35 +14,60 @@ module reeve_window (
   output logic cm1, cm1_b, cm2, cm2_b
 );
 
-  localparam int TAPS = 15;
-  localparam int LEAD_TAP = 6;
-  localparam int STATE_TAP = 7;
+  localparam int LEAD = 7;
+  localparam int SETTLE = 7;
 
-  // clock input and delay chain
-  logic [TAPS:0] tap;
-  (* keep *) sky130_fd_sc_hd__clkbuf_2 clock_input (.A(clk), .X(tap[0]));
-  for (genvar k = 0; k < TAPS; k++) begin : g_delay
-    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 delay (.A(tap[k]), .X(tap[k+1]));
+  // clock input and lead chain
+  logic [LEAD:0] lead;
+  (* keep *) sky130_fd_sc_hd__clkbuf_2 clock_input (.A(clk), .X(lead[0]));
+  for (genvar k = 0; k < LEAD; k++) begin : g_lead
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 delay (.A(lead[k]), .X(lead[k+1]));
   end
 
-  (* keep *) sky130_fd_sc_hd__clkbuf_2 state_clock (.A(tap[STATE_TAP]), .X(clock_state));
+  // Settle flop and reopen chain. The flop is cleared while the late end of
+  // the lead chain is low, so reopen_b rises only after both windows have
+  // already been opened by the falling clk.
+  logic one, settled_b;
+  logic [SETTLE:0] settle;
+  (* keep *) sky130_fd_sc_hd__conb_1 tie (.HI(one), .LO());
+  (* keep *) sky130_fd_sc_hd__dfrbp_1 settle_flop (
+    .CLK(clock_state), .D(one), .RESET_B(lead[LEAD]), .Q(), .Q_N(settle[0])
+  );
+  for (genvar k = 0; k < SETTLE; k++) begin : g_settle
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 delay (.A(settle[k]), .X(settle[k+1]));
+  end
 
   // enable windows
   // Both windows stay open while hold is high, so the clear lines do not dip.
-  logic window_end_b, hold_b, early_open, late_open;
-  (* keep *) sky130_fd_sc_hd__inv_1 window_end (.A(tap[TAPS]), .Y(window_end_b));
+  logic reopen_b, hold_b, early_open, late_open;
+  assign reopen_b = settle[SETTLE];
   (* keep *) sky130_fd_sc_hd__inv_1 hold_invert (.A(hold), .Y(hold_b));
-  (* keep *) sky130_fd_sc_hd__nand3_1 early_gate (.A(tap[0]), .B(window_end_b), .C(hold_b), .Y(early_open));
-  (* keep *) sky130_fd_sc_hd__nand3_1 late_gate (.A(tap[LEAD_TAP]), .B(window_end_b), .C(hold_b), .Y(late_open));
+  (* keep *) sky130_fd_sc_hd__nand3_1 early_gate (.A(lead[0]), .B(reopen_b), .C(hold_b), .Y(early_open));
+  (* keep *) sky130_fd_sc_hd__nand3_1 late_gate (.A(lead[LEAD]), .B(reopen_b), .C(hold_b), .Y(late_open));
   (* keep *) sky130_fd_sc_hd__buf_4 early_drive (.A(early_open), .X(enable_early));
   (* keep *) sky130_fd_sc_hd__buf_4 late_drive (.A(late_open), .X(enable_late));
 
+  // State clock
+  // It rises when enable_late has fallen. While hold keeps the windows open
+  // it follows the late request instead, delayed by one cell so that it
+  // never rises ahead of enable_late when hold is low.
+  logic request_b, request_late_b, state_pulse;
+  (* keep *) sky130_fd_sc_hd__nand2_1 request_gate (.A(lead[LEAD]), .B(reopen_b), .Y(request_b));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 request_delay (.A(request_b), .X(request_late_b));
+  (* keep *) sky130_fd_sc_hd__nand2_1 state_gate (.A(enable_late), .B(request_late_b), .Y(state_pulse));
+  (* keep *) sky130_fd_sc_hd__clkbuf_2 state_clock (.A(state_pulse), .X(clock_state));
+
   // CMFB clocks
-  // cm1 rises with the window end and falls with clk. cm2 rises when the
-  // window end falls after clk, and falls with the next rising clk.
-  logic clock_b;
-  (* keep *) sky130_fd_sc_hd__inv_1 clock_invert (.A(tap[0]), .Y(clock_b));
-  reeve_line #(.LINE(1), .COMPLEMENT(2)) cm1_line (.decode(tap[TAPS]), .enable(tap[0]), .line(cm1), .line_b(cm1_b));
-  reeve_line #(.LINE(1), .COMPLEMENT(2)) cm2_line (.decode(window_end_b), .enable(clock_b), .line(cm2), .line_b(cm2_b));
+  // cm2 turns on once cm1_b has risen and off one cell after the windows
+  // reopen. cm1 turns on once cm2_b has risen, and off at the rising clk. Each
+  // senses the other's heavier complement, which is the last to switch off.
+  // The cm1 driver has its outputs swapped, so its gate is the NAND of clk
+  // and its hold-off term.
+  logic cm_end_b, cm2_on, cm1_hold_off;
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 cm_end_delay (.A(reopen_b), .X(cm_end_b));
+  (* keep *) sky130_fd_sc_hd__inv_1 cm2_sense (.A(cm2_b), .Y(cm2_on));
+  (* keep *) sky130_fd_sc_hd__or2_1 cm1_hold (.A(cm_end_b), .B(cm2_on), .X(cm1_hold_off));
+  reeve_line #(.LINE(1), .COMPLEMENT(2)) cm2_line (.decode(cm1_b), .enable(cm_end_b), .line(cm2), .line_b(cm2_b));
+  reeve_line #(.LINE(2), .COMPLEMENT(1)) cm1_line (.decode(lead[0]), .enable(cm1_hold_off), .line(cm1_b), .line_b(cm1));
 
 endmodule

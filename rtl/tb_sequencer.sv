@@ -46,7 +46,10 @@ module tb_sequencer;
              fb1_b, fb6e_b, fb5e_b, fb4e_b, fb3e_b, fb2e_b, fb1e_b};
   endfunction
 
-  // Expected lines for a phase (1 to 11, 0 for none) with clear and clk.
+  // Expected lines for a phase (1 to 11, 0 for none) with clear and clk. The
+  // CMFB clock cm2 is on only from the rising clk until the windows reopen,
+  // a pulse of delays that the functional models shorten to nothing, so both
+  // halves expect cm1 on and cm2 off.
   function automatic logic [LINES-1:0] expected(int phase, bit clearing, bit clock);
     logic [LINES-1:0] want = '0;
     for (int i = 1; i <= 5; i++) begin
@@ -67,8 +70,8 @@ module tb_sequencer;
     end
     want[34] = (phase >= 1 && phase <= 5) || clearing;
     want[35] = clearing;
-    want[36] = clock;
-    want[37] = !clock;
+    want[36] = 1'b1;
+    want[37] = 1'b0;
     return want;
   endfunction
 
@@ -113,6 +116,11 @@ module tb_sequencer;
     end
     forced_illegal <= 1'b0;
   end
+
+  // CMFB clocks never overlap once settled. The functional models switch
+  // both within one time step, so the check waits 10 ps.
+  always @(cm1 or cm2)
+    #0.01 if (cm1 === 1'b1 && cm2 === 1'b1) fail("cm1 and cm2 are on together");
 
   // compare in each half of the clock
   task automatic check(bit clock);

@@ -9,8 +9,8 @@ vsup vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 89.909n 181.818n)
 xclk_buf clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 
-* rst_n released between the third and fourth clock edges
-vrst rst_src 0 pwl(0 0 650n 0 651n {vdd})
+* rst_n released just before the first clock edge
+vrst rst_src 0 pwl(0 0 5n 0 6n {vdd})
 xrst_buf rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
 
 * slicer decision held low
@@ -111,156 +111,12 @@ cl_data data 0 20f
 .option klu
 
 .control
-save vdd clk fb1e fb1e_b fb2e fb2e_b fb3e fb3e_b fb4e fb4e_b fb5e fb5e_b fb6e fb6e_b fb1 fb1_b fb2 fb2_b fb3 fb3_b fb4 fb4_b fb5 fb5_b fb6 fb6_b smp6 smp6_b smp7 smp7_b smp8 smp8_b smp9 smp9_b smp10 smp10_b vcm6e vcm6e_b vcm7e vcm7e_b vcm8e vcm8e_b vcm9e vcm9e_b vcm10e vcm10e_b dmp1 dmp1_b dmp2 dmp2_b dmp3 dmp3_b dmp4 dmp4_b dmp5 dmp5_b dmp11 dmp11_b dmp1e dmp1e_b dmp2e dmp2e_b dmp3e dmp3e_b dmp4e dmp4e_b dmp5e dmp5e_b dmp11e dmp11e_b sh6 sh6_b clr clr_b cm1 cm1_b cm2 cm2_b strobe
-* Clear lets go at the 94th clock edge (two edges of release synchronizer, then
-* eight samples of eleven clocks). We save from just before it and judge the
-* twelve phase boundaries from that p1 to the next one.
-tran 0.1n 19.4u 16.9u 2n
-
-let period = 181.818n
-let first_edge = 10.5n + 94 * period
-let vth = v(vdd)[0] / 2
-let n = length(time)
-let t_now = time[1,n-1]
-let t_before = time[0,n-2]
-
-let gap_min = 1
-let gap_max = -1
-let lead_min = 1
-let k = 0
-while k < 12
-  let t_edge = first_edge + k * period
-  let window = (t_now ge t_edge) * (t_now lt t_edge + 40n)
-  let late_off_first = 1
-  let late_off_last = -1
-  let early_off_last = -1
-  let on_first = 1
-  let on_last = -1
-  * late lines turn their switches off falling, complements rising
-  foreach sig fb1 fb2 fb3 fb4 fb5 fb6 smp6 smp7 smp8 smp9 smp10 dmp1 dmp2 dmp3 dmp4 dmp5 dmp11 sh6 clr
-    let v_now = v($sig)[1,n-1]
-    let v_before = v($sig)[0,n-2]
-    let up = (v_now ge vth) * (v_before lt vth) * window
-    let down = (v_now lt vth) * (v_before ge vth) * window
-    let t_cross = t_before + (vth - v_before) * (t_now - t_before) / (v_now - v_before + 1e-12)
-    let up_first = minimum(t_cross * up + (1 - up))
-    let up_last = maximum(t_cross * up - (1 - up))
-    let down_first = minimum(t_cross * down + (1 - down))
-    let down_last = maximum(t_cross * down - (1 - down))
-    if down_first lt late_off_first
-      let late_off_first = down_first
-    end
-    if down_last gt late_off_last
-      let late_off_last = down_last
-    end
-    if up_first lt on_first
-      let on_first = up_first
-    end
-    if up_last gt on_last
-      let on_last = up_last
-    end
-  end
-  foreach sig fb1_b fb2_b fb3_b fb4_b fb5_b fb6_b smp6_b smp7_b smp8_b smp9_b smp10_b dmp1_b dmp2_b dmp3_b dmp4_b dmp5_b dmp11_b sh6_b clr_b
-    let v_now = v($sig)[1,n-1]
-    let v_before = v($sig)[0,n-2]
-    let up = (v_now ge vth) * (v_before lt vth) * window
-    let down = (v_now lt vth) * (v_before ge vth) * window
-    let t_cross = t_before + (vth - v_before) * (t_now - t_before) / (v_now - v_before + 1e-12)
-    let up_first = minimum(t_cross * up + (1 - up))
-    let up_last = maximum(t_cross * up - (1 - up))
-    let down_first = minimum(t_cross * down + (1 - down))
-    let down_last = maximum(t_cross * down - (1 - down))
-    if up_first lt late_off_first
-      let late_off_first = up_first
-    end
-    if up_last gt late_off_last
-      let late_off_last = up_last
-    end
-    if down_first lt on_first
-      let on_first = down_first
-    end
-    if down_last gt on_last
-      let on_last = down_last
-    end
-  end
-  * early lines and their complements
-  foreach sig fb1e fb2e fb3e fb4e fb5e fb6e vcm6e vcm7e vcm8e vcm9e vcm10e dmp1e dmp2e dmp3e dmp4e dmp5e dmp11e
-    let v_now = v($sig)[1,n-1]
-    let v_before = v($sig)[0,n-2]
-    let up = (v_now ge vth) * (v_before lt vth) * window
-    let down = (v_now lt vth) * (v_before ge vth) * window
-    let t_cross = t_before + (vth - v_before) * (t_now - t_before) / (v_now - v_before + 1e-12)
-    let up_first = minimum(t_cross * up + (1 - up))
-    let up_last = maximum(t_cross * up - (1 - up))
-    let down_first = minimum(t_cross * down + (1 - down))
-    let down_last = maximum(t_cross * down - (1 - down))
-    if down_last gt early_off_last
-      let early_off_last = down_last
-    end
-    if up_first lt on_first
-      let on_first = up_first
-    end
-    if up_last gt on_last
-      let on_last = up_last
-    end
-  end
-  foreach sig fb1e_b fb2e_b fb3e_b fb4e_b fb5e_b fb6e_b vcm6e_b vcm7e_b vcm8e_b vcm9e_b vcm10e_b dmp1e_b dmp2e_b dmp3e_b dmp4e_b dmp5e_b dmp11e_b
-    let v_now = v($sig)[1,n-1]
-    let v_before = v($sig)[0,n-2]
-    let up = (v_now ge vth) * (v_before lt vth) * window
-    let down = (v_now lt vth) * (v_before ge vth) * window
-    let t_cross = t_before + (vth - v_before) * (t_now - t_before) / (v_now - v_before + 1e-12)
-    let up_first = minimum(t_cross * up + (1 - up))
-    let up_last = maximum(t_cross * up - (1 - up))
-    let down_first = minimum(t_cross * down + (1 - down))
-    let down_last = maximum(t_cross * down - (1 - down))
-    if up_last gt early_off_last
-      let early_off_last = up_last
-    end
-    if down_first lt on_first
-      let on_first = down_first
-    end
-    if down_last gt on_last
-      let on_last = down_last
-    end
-  end
-  let gap_low = on_first - late_off_last
-  let gap_high = on_last - late_off_first
-  let lead = late_off_first - early_off_last
-  echo "boundary $&k: gap $&gap_low to $&gap_high, early lead $&lead"
-  if gap_low lt gap_min
-    let gap_min = gap_low
-  end
-  if gap_high gt gap_max
-    let gap_max = gap_high
-  end
-  if lead lt lead_min
-    let lead_min = lead
-  end
-  let k = k + 1
-end
-
-* strobe against fb6e at the edge that ends p11
-let t_edge = first_edge + 11 * period
-let window = (t_now ge t_edge) * (t_now lt t_edge + 40n)
-let v_now = v(strobe)[1,n-1]
-let v_before = v(strobe)[0,n-2]
-let up = (v_now ge vth) * (v_before lt vth) * window
-let t_cross = t_before + (vth - v_before) * (t_now - t_before) / (v_now - v_before + 1e-12)
-let strobe_rise = minimum(t_cross * up + (1 - up))
-let v_now = v(fb6e)[1,n-1]
-let v_before = v(fb6e)[0,n-2]
-let down = (v_now lt vth) * (v_before ge vth) * window
-let t_cross = t_before + (vth - v_before) * (t_now - t_before) / (v_now - v_before + 1e-12)
-let fb6e_fall = minimum(t_cross * down + (1 - down))
-
-let gap_min_ns = gap_min / 1n
-let gap_max_ns = gap_max / 1n
-let lead_min_ns = lead_min / 1n
-let strobe_lead_ns = (fb6e_fall - strobe_rise) / 1n
-echo "gap_min_ns = $&gap_min_ns"
-echo "gap_max_ns = $&gap_max_ns"
-echo "lead_min_ns = $&lead_min_ns"
-echo "strobe_lead_ns = $&strobe_lead_ns"
+* The clear lets go at the 25th clock edge (two edges of release synchronizer,
+* then two samples of eleven clocks). The twelve boundaries judged are those of
+* the sample after it, from its first p1 to the next one, so the run keeps
+* only the 36th to 47th edges and the 40 ns after the last.
+save clk strobe fb1e fb1e_b fb2e fb2e_b fb3e fb3e_b fb4e fb4e_b fb5e fb5e_b fb6e fb6e_b vcm6e vcm6e_b vcm7e vcm7e_b vcm8e vcm8e_b vcm9e vcm9e_b vcm10e vcm10e_b dmp1e dmp1e_b dmp2e dmp2e_b dmp3e dmp3e_b dmp4e dmp4e_b dmp5e dmp5e_b dmp11e dmp11e_b fb1 fb1_b fb2 fb2_b fb3 fb3_b fb4 fb4_b fb5 fb5_b fb6 fb6_b smp6 smp6_b smp7 smp7_b smp8 smp8_b smp9 smp9_b smp10 smp10_b dmp1 dmp1_b dmp2 dmp2_b dmp3 dmp3_b dmp4 dmp4_b dmp5 dmp5_b dmp11 dmp11_b sh6 sh6_b clr clr_b cm1 cm1_b cm2 cm2_b
+tran 0.2n 8.42u 6.35u 2n
+wrdata seq_gap.txt clk strobe fb1e fb1e_b fb2e fb2e_b fb3e fb3e_b fb4e fb4e_b fb5e fb5e_b fb6e fb6e_b vcm6e vcm6e_b vcm7e vcm7e_b vcm8e vcm8e_b vcm9e vcm9e_b vcm10e vcm10e_b dmp1e dmp1e_b dmp2e dmp2e_b dmp3e dmp3e_b dmp4e dmp4e_b dmp5e dmp5e_b dmp11e dmp11e_b fb1 fb1_b fb2 fb2_b fb3 fb3_b fb4 fb4_b fb5 fb5_b fb6 fb6_b smp6 smp6_b smp7 smp7_b smp8 smp8_b smp9 smp9_b smp10 smp10_b dmp1 dmp1_b dmp2 dmp2_b dmp3 dmp3_b dmp4 dmp4_b dmp5 dmp5_b dmp11 dmp11_b sh6 sh6_b clr clr_b cm1 cm1_b cm2 cm2_b
 .endc
 .end
