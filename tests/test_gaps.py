@@ -168,3 +168,40 @@ def test_garbled_input_fails(garble):
         edges = []
     with pytest.raises(MeasurementError):
         gaps.judge(time, waves, threshold, edges)
+
+
+def write_window(path, waves, clk_edges):
+    """A whole-run window as wrdata writes it: a time column before every vector."""
+    clk = np.zeros_like(TIME)
+    for edge in clk_edges:
+        clk = np.maximum(clk, VDD * np.clip((TIME - edge) / RAMP + 0.5, 0, 1) * (TIME < edge + 50e-9))
+    waves = dict(waves, clk=clk, strobe=waves.get("strobe", np.zeros_like(TIME)))
+    for name in ("cm1", "cm2"):
+        waves[name] = np.zeros_like(TIME)
+        waves[name + "_b"] = np.full_like(TIME, VDD)
+    columns = []
+    for name in ["clk", "strobe"] + gaps.SAVED_LINES:
+        columns += [TIME, waves[name]]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_judge_wrdata_finds_the_clk_edges(tmp_path):
+    waves = boundary_p1_p2()
+    waves["strobe"] = VDD * np.clip((TIME - 11.0e-9) / RAMP + 0.5, 0, 1)
+    turn_off(waves, "fb6e", 11.3e-9, 11.6e-9)
+    write_window(tmp_path / "lines.txt", waves, [10e-9])
+    result = gaps.judge_wrdata(tmp_path / "lines.txt", VDD / 2, 1)
+    assert result.gap_min == pytest.approx(2.0e-9, abs=1e-13)
+    assert result.lead_min == pytest.approx(0.4e-9, abs=1e-13)
+    assert result.strobe_lead == pytest.approx(0.3e-9, abs=1e-13)
+
+
+def test_judge_wrdata_wrong_edge_count_fails(tmp_path):
+    write_window(tmp_path / "lines.txt", boundary_p1_p2(), [10e-9])
+    with pytest.raises(MeasurementError):
+        gaps.judge_wrdata(tmp_path / "lines.txt", VDD / 2, 12)
+
+
+def test_judge_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        gaps.judge_wrdata(tmp_path / "none.txt", VDD / 2, 12)

@@ -5,9 +5,11 @@
 + smp8_b smp9 smp9_b smp10 smp10_b vcm6e vcm6e_b vcm7e vcm7e_b vcm8e vcm8e_b vcm9e vcm9e_b vcm10e
 + vcm10e_b dmp1 dmp1_b dmp2 dmp2_b dmp3 dmp3_b dmp4 dmp4_b dmp5 dmp5_b dmp11 dmp11_b dmp1e dmp1e_b
 + dmp2e dmp2e_b dmp3e dmp3e_b dmp4e dmp4e_b dmp5e dmp5e_b dmp11e dmp11e_b sh6 sh6_b clr clr_b cm1
-+ cm1_b cm2 cm2_b strobe data vdd vss
++ cm1_b cm2 cm2_b strobe data vpwr vgnd
 
 * timing half, kit cells
+* The supply ports are not named vdd: with that name, ngspice expanded this instance's supply into a
+* local node {vdd} and left the timing half unpowered.
 xdrive clk q reset_n fb_d_6 fb_d_5 fb_d_4 fb_d_3 fb_d_2 fb_d_1 dmp_d_6 dmp_d_5 dmp_d_4 dmp_d_3
 + dmp_d_2 dmp_d_1 dmpe_d_6 dmpe_d_5 dmpe_d_4 dmpe_d_3 dmpe_d_2 dmpe_d_1 smp_d_10 smp_d_9 smp_d_8
 + smp_d_7 smp_d_6 vcm_d_10 vcm_d_9 vcm_d_8 vcm_d_7 vcm_d_6 sh6_d clear hold dmpe_d_6 clock_state fb1e
@@ -15,7 +17,7 @@ xdrive clk q reset_n fb_d_6 fb_d_5 fb_d_4 fb_d_3 fb_d_2 fb_d_1 dmp_d_6 dmp_d_5 d
 + fb4 fb4_b fb5 fb5_b fb6 fb6_b smp6 smp6_b smp7 smp7_b smp8 smp8_b smp9 smp9_b smp10 smp10_b vcm6e
 + vcm6e_b vcm7e vcm7e_b vcm8e vcm8e_b vcm9e vcm9e_b vcm10e vcm10e_b dmp1 dmp1_b dmp2 dmp2_b dmp3
 + dmp3_b dmp4 dmp4_b dmp5 dmp5_b dmp11 dmp11_b dmp1e dmp1e_b dmp2e dmp2e_b dmp3e dmp3e_b dmp4e
-+ dmp4e_b dmp5e dmp5e_b dmp11e dmp11e_b sh6 sh6_b clr clr_b cm1 cm1_b cm2 cm2_b strobe data vdd vss
++ dmp4e_b dmp5e dmp5e_b dmp11e dmp11e_b sh6 sh6_b clr clr_b cm1 cm1_b cm2 cm2_b strobe data vpwr vgnd
 + reeve_sequencer_drive
 
 * phase state and decode; the strobe flop's p11 input is dmpe_d[6], which equals it by the decode

@@ -6,9 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from reeve import captable, measure, sampled
+from reeve import captable, gaps, measure, sampled
 
 SAMPLES = 24
+# the deck's gap window holds the rising clk edges of one whole sample and the next p1
+GAP_BOUNDARIES = 12
 STEP_VOLTS = 0.4
 STEP_SAMPLE = 2
 STEP_PHASE = 8
@@ -36,6 +38,7 @@ def main(run_dir, table_path):
     expected = sampled.simulate(captable.load(table_path), inputs)
     np.savetxt(run_dir / "step_samples.txt", np.column_stack([measured, expected]), header="transistors model")
     print(f"step_error_mv = {measure.worst_error_mv(measured, expected):.3f}")
+    gaps.print_figures(gaps.judge_wrdata(run_dir / "lines.txt", vdd / 2, GAP_BOUNDARIES))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from reeve.measure import MeasurementError
+from reeve.measure import MeasurementError, read_wrdata, rising_edges
 
 EARLY_LINES = (
     "fb1e", "fb2e", "fb3e", "fb4e", "fb5e", "fb6e",
@@ -121,3 +121,22 @@ def judge(time, waves, threshold, edges, window=WINDOW):
         lead_min=min(b.lead for b in boundaries),
         strobe_lead=min(strobe_leads) if strobe_leads else None,
     )
+
+
+SAVED_LINES = [name + suffix for name in EARLY_LINES + LATE_LINES + ("cm1", "cm2") for suffix in ("", "_b")]
+
+
+def judge_wrdata(path, threshold, boundaries):
+    """Judge the lines that a whole-circuit run wrote over a window of `boundaries` rising clk edges."""
+    time, waves = read_wrdata(path, ["clk", "strobe"] + SAVED_LINES)
+    edges = rising_edges(time, waves["clk"], threshold)
+    if len(edges) != boundaries:
+        raise MeasurementError(f"{path.name}: found {len(edges)} rising clk edges, need {boundaries}")
+    return judge(time, waves, threshold, edges)
+
+
+def print_figures(result):
+    print(f"gap_min_ns = {result.gap_min * 1e9:.3f}")
+    print(f"gap_max_ns = {result.gap_max * 1e9:.3f}")
+    print(f"lead_min_ns = {result.lead_min * 1e9:.3f}")
+    print(f"strobe_lead_ns = {result.strobe_lead * 1e9:.3f}")
