@@ -94,10 +94,11 @@ Benches
 Both benches are generated from the capacitor table by
 ``make ota-benches`` (``python/reeve/otabench.py``). Each configuration is one
 copy of the OTA, its CMFB, its own bias, the slicer and the 0.1 pF pin load per
-side. The switches of the active capacitors are ``reeve_tgate`` instances in the
-counts of the filter netlist, and every summing node and output carries as many
-more units, open and tied to ``vcm``, as the filter has on it (39 on each summing
-node), with the filter netlist's wire estimates.
+side. The switches of the active capacitors are ``reeve_tgate`` instances of the
+filter netlist's widths, sampling top plates behind their group's switch as in
+the filter. Every summing node and output is filled up to the filter's width on
+it (25 units on each summing node) by one more switch, open and tied to
+``vcm``, with the filter netlist's wire estimates.
 
 ``ota_settle`` runs the heaviest update phase, phase 8. C3 is in feedback, and
 Ca13, Ca23, Ca33, Ca43 and Ca53 are sampled from the output, 5.24 pF per side at

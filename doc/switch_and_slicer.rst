@@ -4,12 +4,12 @@ Transmission gate and slicer
 Transmission gate
 -----------------
 
-Every switch of the filter is one or more units of ``reeve_tgate``, an LVT
-NMOS and an LVT PMOS in parallel. Standard-threshold devices are nearly off at
-vcm at ss_cold, and even with LVT devices the NMOS carries little at 0.9 V,
-because its source sits 0.9 V above its body. The PMOS therefore sets the
-on-resistance near vcm and is made three times wider than the NMOS, which
-covers the low end of the range.
+Every switch of the filter is one ``reeve_tgate``, an LVT NMOS and an LVT
+PMOS in parallel, whose ``units`` parameter widens both devices together.
+Standard-threshold devices are nearly off at vcm at ss_cold, and even with LVT
+devices the NMOS carries little at 0.9 V, because its source sits 0.9 V above
+its body. The PMOS therefore sets the on-resistance near vcm and is made three
+times wider than the NMOS, which covers the low end of the range.
 
 =========== ============================== =================================
 Device      Size (um)                      Role
@@ -28,16 +28,42 @@ are weak.
 Corner       Supply  Temperature  Worst Ron (ohm)    Terminal capacitance, off (fF)
 ============ ======= ============ ================== ===============================
 tt           1.8 V   27 C         499                9.8
-ss_cold      1.62 V  -20 C        1463               10.6
+ss_cold      1.62 V  -20 C        1464               10.6
 ff_cold      1.98 V  -20 C        282                8.7
 ============ ======= ============ ================== ===============================
 
 The figures come from the schematic in the ``tgate_ron`` bench, which prints
 ``ron_ohm`` at the corner it runs, and agree with the sweep. The terminal
 capacitance is that of one side with the switch off and the other side at
-vcm, junctions and gate overlap together. Three units in parallel (about
-490 ohm at ss_cold) on 3 pF give an R*C of 1.5 ns. Each unit loads its line
+vcm, junctions and gate overlap together. A switch of three units (about
+490 ohm at ss_cold) on 3 pF gives an R*C of 1.5 ns. Each unit loads its line
 with about 9 fF of NMOS gate and its complement with about 55 fF of PMOS gate.
+
+A wider switch is one pair of single-stripe devices, never parallel copies.
+The widths, areas and perimeters scale with ``units``, except the two ends of
+each perimeter (0.58 um), so a wide switch has slightly less junction per unit
+than the unit itself. The bench also prints ``ron_wide_per_unit_ohm``, the
+on-resistance of a five-unit switch times five, and its off capacitance per
+unit.
+
+============ =========== ====================== ===========================
+Corner       Unit (ohm)  Five units, x5 (ohm)   Off, five units, per unit
+============ =========== ====================== ===========================
+tt           499         495                    9.79 fF
+ss_cold      1464        1406                   10.61 fF
+ff_cold      282         272                    8.70 fF
+============ =========== ====================== ===========================
+
+These come from ``signoff sim signoff/reeve.toml tgate_ron --corner
+ss_cold,tt,ff_cold``. A five-unit switch measures 4% below the unit's
+resistance divided by five at ss_cold (1% at tt), so the generator's rule is
+slightly conservative for wide switches. The unit's NMOS (5 um) sits exactly
+on the edge between two of the kit's model bins. With the signoff run's
+settings ngspice puts a literal 5 into the upper bin and a width given as an
+expression into the lower one, so the unit's worst on-resistance at ss_cold
+moved from 1463.3 to 1464.0 ohm when the width became a parameter (281.5 to
+282.0 ohm at ff_cold, 499.25 ohm unchanged at tt). The kit's models are
+continuous across that edge.
 
 Slicer
 ------

@@ -181,13 +181,17 @@ fraction, with the top plate toward the summing node. A positive coefficient
 on the sump side samples ``outn`` (or ``inn``), because the integrating
 capacitors run from sump to outn, and a negative one crosses to ``outp``
 (or ``inp``). Input capacitors short their input plates across the halves
-during their dump. Switches are ``reeve_tgate`` units, paralleled until the
-on-resistance at ss_cold (1500 ohm a unit) times the capacitance is under
-5 ns. A summing-side unit counts four times a signal-side unit in that choice
-because its junction loads the summing node.
+during their dump. Each switch is one ``reeve_tgate``, widened in whole units
+until the on-resistance at ss_cold (1464 ohm a unit) times the capacitance is
+under 5 ns. A summing-side unit counts four times a signal-side unit in that
+choice because its junction loads the summing node. A dump passes the group's
+switch and the switch of the capacitor's own top plate in series, so the two
+are sized together, each switch's resistance times all the capacitance it
+carries, plus the capacitor's signal-side switch (see
+``notes/dump_series_switch.md``).
 
-Each summing node has 39 switch units. At an estimated 4 fF of junction and
-2 fF of wiring each, that is 234 fF per side before the OTA input, against
+Each summing node has 25 switch units. At an estimated 10 fF of junction and
+2 fF of wiring each, that is 300 fF per side before the OTA input, against
 0.33 pF in all. The wiring part is placed in the netlist as plain capacitors,
 with 50 fF of trunk plus 2 fF a connection on each output.
 

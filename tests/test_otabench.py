@@ -32,28 +32,46 @@ def test_phase_choice(table):
     assert otabench.update_load_f(table, 6) < otabench.update_load_f(table, 7)
 
 
+def switches(text):
+    return [(fields, netlist.tgate_units(fields)) for fields in instances(text) if netlist.tgate_units(fields)]
+
+
 def test_settle_deck_switch_counts(table):
     text = otabench.settle_deck(table, TABLE)
-    switches = [fields for fields in instances(text) if fields[-1] == "reeve_tgate"]
     summing, output = otabench.filter_units(table)
-    # every node carries the filter's own count, plus the two bench hold switches
+    # every node carries the filter's own width, plus the bench's hold switch
     for prefix in ("p8", "p9"):
         for node, count in ((f"{prefix}_sump", summing), (f"{prefix}_outp", output)):
-            touching = [fields for fields in switches if node in fields[1:3]]
-            assert len(touching) == count + 1
+            assert sum(units for fields, units in switches(text) if node in fields[1:3]) == count + 1
+    widths = {fields[0]: units for fields, units in switches(text)}
     for cap in otabench.update_phase_caps(table, 8):
-        counts = netlist.switch_counts(cap.value())
-        name = f"xsp8_{cap.name.lower()}p_smp"
-        assert len([f for f in switches if f[0].startswith(name)]) == counts.signal
+        assert widths[f"xsp8_{cap.name.lower()}p_smp"] == netlist.switch_counts(cap.value()).signal
+
+
+def test_benches_hold_no_parallel_copies(table):
+    for text in (otabench.settle_deck(table, TABLE), otabench.loop_text(table, TABLE)):
+        places = [(frozenset(fields[1:3]), fields[3]) for fields, _ in switches(text)]
+        assert len(places) == len(set(places))
+        assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
+
+
+def test_sampled_caps_dump_through_the_series_pair(table):
+    text = otabench.settle_deck(table, TABLE)
+    widths = {fields[0]: (fields[1:4], units) for fields, units in switches(text)}
+    for cap in otabench.update_phase_caps(table, 8):
+        dump = netlist.dump_phase(cap.target)
+        counts = netlist.dump_counts(netlist.dump_groups(table)[dump])
+        assert widths[f"xsp8_g{dump}p_dmpe"] == (["p8_sump", f"p8_g{dump}tp", "off"], counts.group)
+        assert widths[f"xsp8_g{dump}s8p_dmpe"] == ([f"p8_g{dump}tp", f"p8_g{dump}s8tp", "off"], counts.samples[8])
+        assert widths[f"xsp8_g{dump}s8p_vcm"] == ([f"p8_g{dump}s8tp", "p8_vcm", "on"], counts.samples[8])
 
 
 def test_sampled_signs_pick_the_output(table):
     text = otabench.settle_deck(table, TABLE)
-    smp = {fields[0]: fields[2] for fields in instances(text) if fields[-1] == "reeve_tgate"}
+    smp = {fields[0]: fields[2] for fields, _ in switches(text)}
     for phase in (8, 9):
         for cap in otabench.update_phase_caps(table, phase):
-            name = f"xsp{phase}_{cap.name.lower()}p_smp"
-            found = smp.get(name) or smp.get(name + "_0")
+            found = smp[f"xsp{phase}_{cap.name.lower()}p_smp"]
             assert found == (f"p{phase}_outn" if cap.sign > 0 else f"p{phase}_outp")
 
 

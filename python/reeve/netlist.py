@@ -9,7 +9,7 @@ from reeve.synthesis import ORDER
 
 # Worst on-resistance of one reeve_tgate unit near vcm at ss_cold and 1.62 V. Take it from
 # the switch's own on-resistance table whenever the switch is resized.
-R_UNIT_SS_COLD_OHM = 1463.0
+R_UNIT_SS_COLD_OHM = 1464.0
 SETTLE_RC_MAX_S = 5e-9
 
 # In clear the OTA sits in unity feedback. A direct switch from the output to the summing node
@@ -42,13 +42,29 @@ HALVES = {
 
 @dataclass
 class Counts:
-    """Parallel switch units on the summing side and signal side of one capacitor."""
+    """Switch widths, in units, on the summing side and signal side of one capacitor."""
     summing: int
     signal: int
 
 
+@dataclass
+class DumpCounts:
+    """Switch widths, in units, of a dump group: its switch to the summing node, and the
+    switch of each sampling phase's top plate (on the dump line, and the same width to vcm)."""
+    group: int
+    samples: dict
+
+
+def sample_phase(source):
+    return 6 if source == "u" else 5 + int(source[1:])
+
+
+def dump_phase(target):
+    return 11 if target == "y" else int(target[1:])
+
+
 def switch_counts(capacitance_f, limit_s=SETTLE_RC_MAX_S, resistance=R_UNIT_SS_COLD_OHM):
-    """Cheapest pair of unit counts for RC under the limit, where a summing-side unit
+    """Cheapest pair of switch widths for RC under the limit, where a summing-side unit
     costs four signal-side units because its junction loads the summing node."""
     best = None
     for summing in range(1, 9):
@@ -62,6 +78,67 @@ def switch_counts(capacitance_f, limit_s=SETTLE_RC_MAX_S, resistance=R_UNIT_SS_C
     return best[1]
 
 
+def dump_rc(caps, cap, group_units, sample_units, resistance=R_UNIT_SS_COLD_OHM):
+    """RC of one capacitor's dump through the group switch, its top plate's switch and its own
+    signal-side switch, each switch's resistance times the capacitance it carries."""
+    sample = sample_phase(cap.source)
+    group_f = sum(other.value() for other in caps)
+    sampled_f = sum(other.value() for other in caps if sample_phase(other.source) == sample)
+    signal_units = switch_counts(cap.value(), resistance=resistance).signal
+    return resistance * (group_f / group_units + sampled_f / sample_units + cap.value() / signal_units)
+
+
+def series_rc(caps, counts, resistance=R_UNIT_SS_COLD_OHM):
+    return max(dump_rc(caps, cap, counts.group, counts.samples[sample_phase(cap.source)], resistance)
+               for cap in caps)
+
+
+def dump_counts(caps, limit_s=SETTLE_RC_MAX_S, resistance=R_UNIT_SS_COLD_OHM):
+    """Cheapest group and top-plate widths that keep every capacitor's dump under the limit,
+    a group unit costing four top-plate units as in switch_counts."""
+    samples = sorted({sample_phase(cap.source) for cap in caps})
+    best = None
+    for group in range(1, 9):
+        widths = {}
+        for sample in samples:
+            alike = [cap for cap in caps if sample_phase(cap.source) == sample]
+            widths[sample] = next((units for units in range(1, 17) if all(
+                dump_rc(caps, cap, group, units, resistance) <= limit_s for cap in alike)), None)
+        if None in widths.values():
+            continue
+        cost = 4 * group + sum(widths.values())
+        if best is None or cost < best[0]:
+            best = (cost, DumpCounts(group, widths))
+    if best is None:
+        total_f = sum(cap.value() for cap in caps)
+        raise ArithmeticError(f"no switch widths settle a dump group of {total_f * 1e12:.2f} pF")
+    return best[1]
+
+
+def dump_groups(table):
+    groups = {}
+    for cap in table.coefficients():
+        groups.setdefault(dump_phase(cap.target), []).append(cap)
+    return groups
+
+
+def worst_series_rc(table):
+    return max(series_rc(caps, dump_counts(caps)) for caps in dump_groups(table).values())
+
+
+def tgate(units):
+    return "reeve_tgate" if units == 1 else f"reeve_tgate units={units}"
+
+
+def tgate_units(fields):
+    """Width in units of an instance line split into fields, 0 for anything but reeve_tgate."""
+    if fields[-1] == "reeve_tgate":
+        return 1
+    if len(fields) > 1 and fields[-2] == "reeve_tgate" and fields[-1].startswith("units="):
+        return int(fields[-1][len("units="):])
+    return 0
+
+
 class Writer:
     def __init__(self):
         self.lines = []
@@ -71,15 +148,13 @@ class Writer:
     def add(self, text):
         self.lines.append(text)
 
-    def switch(self, name, a, b, line, count):
-        for k in range(count):
-            suffix = f"_{k}" if count > 1 else ""
-            self.add(f"xs{name}{suffix} {a} {b} {line} {line}_b vdd vss reeve_tgate")
+    def switch(self, name, a, b, line, units):
+        self.add(f"xs{name} {a} {b} {line} {line}_b vdd vss {tgate(units)}")
         for node in (a, b):
             if node in ("sump", "sumn"):
-                self.summing_units += count
+                self.summing_units += units
             if node in self.output_units:
-                self.output_units[node] += count
+                self.output_units[node] += units
 
     def capacitor(self, name, top, bottom, cap):
         for k in range(cap.units):
@@ -87,14 +162,6 @@ class Writer:
         if cap.fraction_w > 0:
             self.add(f"xc{name}_f {top} {bottom} sky130_fd_pr__cap_mim_m3_1"
                      f" w={cap.fraction_w:g} l={cap.fraction_l:g}")
-
-
-def sample_phase(source):
-    return 6 if source == "u" else 5 + int(source[1:])
-
-
-def dump_phase(target):
-    return 11 if target == "y" else int(target[1:])
 
 
 def generate(table, table_path=TABLE_PATH):
@@ -125,23 +192,20 @@ def generate(table, table_path=TABLE_PATH):
     # One switch per group reaches the summing node. The capacitors sampled in one phase share a
     # top plate of their own behind a switch of the same dump line, because a top plate that went
     # back to vcm in a later phase would keep the charge that the earlier signal-side switches
-    # injected as they opened.
-    groups = {}
-    for cap in table.coefficients():
-        groups.setdefault(dump_phase(cap.target), []).append(cap)
-    for dump, caps in groups.items():
+    # injected as they opened. A dump then passes two switches in series, so the group switch and
+    # the top plates' switches are sized together on the whole path.
+    for dump, caps in dump_groups(table).items():
         group_f = sum(cap.value() for cap in caps)
+        widths = dump_counts(caps)
         w.add("")
         w.add(f"* dump group of phase {dump}, {group_f * 1e12:.3f} pF")
         for half, nets in HALVES.items():
             group_top = f"g{dump}t{half}"
-            w.switch(f"g{dump}{half}_dmpe", nets["summing"], group_top, f"dmp{dump}e", switch_counts(group_f).summing)
-            for sample in sorted({sample_phase(cap.source) for cap in caps}):
-                sampled_f = sum(cap.value() for cap in caps if sample_phase(cap.source) == sample)
+            w.switch(f"g{dump}{half}_dmpe", nets["summing"], group_top, f"dmp{dump}e", widths.group)
+            for sample, units in widths.samples.items():
                 top = f"g{dump}s{sample}t{half}"
-                count = switch_counts(sampled_f).summing
-                w.switch(f"g{dump}s{sample}{half}_dmpe", group_top, top, f"dmp{dump}e", count)
-                w.switch(f"g{dump}s{sample}{half}_vcm", top, "vcm", f"vcm{sample}e", count)
+                w.switch(f"g{dump}s{sample}{half}_dmpe", group_top, top, f"dmp{dump}e", units)
+                w.switch(f"g{dump}s{sample}{half}_vcm", top, "vcm", f"vcm{sample}e", units)
         for cap in caps:
             counts = switch_counts(cap.value())
             sample = sample_phase(cap.source)
@@ -193,6 +257,8 @@ def main(argv=None):
         handle.write(text)
     print(f"wrote {args.output}")
     print(f"summing_switch_units = {units} per side")
+    print(f"dump_series_rc_ns = {worst_series_rc(table) * 1e9:.3f} worst at ss_cold"
+          f" (limit {SETTLE_RC_MAX_S * 1e9:g})")
     print(f"summing_parasitic_ff = {parasitic_f * 1e15:.0f} per side, switches and wiring,"
           f" estimate (limit {SUMMING_LIMIT_F * 1e15:.0f} with the OTA input)")
     if parasitic_f > SUMMING_LIMIT_F:

@@ -75,12 +75,11 @@ def filter_units(table):
     summing = output = 0
     for line in text.splitlines():
         fields = line.split()
-        if not fields or fields[-1] != "reeve_tgate":
-            continue
+        units = netlist.tgate_units(fields) if fields else 0
         if "sump" in fields[1:3]:
-            summing += 1
+            summing += units
         if "outp" in fields[1:3]:
-            output += 1
+            output += units
     if summing == 0 or output == 0:
         raise ValueError("the filter netlist has no switches on sump or outp")
     return summing, output
@@ -95,6 +94,7 @@ class Copy:
         self.lines = []
         self.on, self.off = lines
         self.used = {"sump": 0, "sumn": 0, "outp": 0, "outn": 0}
+        self.tops = set()
 
     def net(self, name):
         if name in ("vdd", "0", "vcmsrc", "thp", "thn"):
@@ -104,13 +104,11 @@ class Copy:
     def add(self, text=""):
         self.lines.append(text)
 
-    def switch(self, name, a, b, line, count):
-        for k in range(count):
-            suffix = f"_{k}" if count > 1 else ""
-            self.add(f"xs{self.prefix}_{name}{suffix} {self.net(a)} {self.net(b)} {line} {line}_b vdd 0 reeve_tgate")
+    def switch(self, name, a, b, line, units):
+        self.add(f"xs{self.prefix}_{name} {self.net(a)} {self.net(b)} {line} {line}_b vdd 0 {netlist.tgate(units)}")
         for node in (a, b):
             if node in self.used:
-                self.used[node] += count
+                self.used[node] += units
 
     def capacitor(self, name, top, bottom, cap):
         for k in range(cap.units):
@@ -142,16 +140,16 @@ class Copy:
         self.add(f"x{p}_slicer {self.net('outp')} {self.net('outn')} thp thn 0 {self.net('q')} {self.net('q_b')}"
                  f" {self.net('vbs')} vdd 0 reeve_slicer")
 
-        # off switches of the other phases, filling each node to its filter count
-        self.add(f"* {p}: switches of the idle capacitors, their far plates near vcm")
+        # off switches of the other phases, filling each node to its filter width
+        self.add(f"* {p}: switches of the idle capacitors as one pair, their far plates near vcm")
         for node, total in (("sump", summing_units), ("sumn", summing_units),
                             ("outp", output_units), ("outn", output_units)):
             spare = total - self.used[node]
             if spare < 0:
-                raise ValueError(f"{p} puts more switches on {node} than the filter has")
-            for k in range(spare):
-                self.add(f"xs{p}_idle{node}_{k} {self.net(node)} {self.net('vcm')} {self.off} {self.off}_b vdd 0"
-                         f" reeve_tgate")
+                raise ValueError(f"{p} puts more switch units on {node} than the filter has")
+            if spare > 0:
+                self.add(f"xs{p}_idle{node} {self.net(node)} {self.net('vcm')} {self.off} {self.off}_b vdd 0"
+                         f" {netlist.tgate(spare)}")
 
         self.add(f"* {p}: wire load estimates, as in the filter netlist")
         wire = netlist.WIRE_PER_CONNECTION_F
@@ -174,34 +172,47 @@ class Copy:
                 self.switch(f"clr{half}", nets["summing"], nets["straight_out"], short_line, netlist.CLEAR_UNITS)
         return cap
 
+    def shared_top(self, cap, vcm_line, dmpe_line):
+        """The top plate that cap shares with the capacitors of its group sampled in the same
+        phase, behind the group's switch and its own switch on the dump line, as in the filter."""
+        dump, sample = netlist.dump_phase(cap.target), netlist.sample_phase(cap.source)
+        widths = netlist.dump_counts(netlist.dump_groups(self.table)[dump])
+        if dump not in self.tops:
+            self.tops.add(dump)
+            self.add(f"* {self.prefix}: top plate of dump group {dump}")
+            for half, nets in netlist.HALVES.items():
+                self.switch(f"g{dump}{half}_dmpe", nets["summing"], f"g{dump}t{half}", dmpe_line, widths.group)
+        if (dump, sample) not in self.tops:
+            self.tops.add((dump, sample))
+            self.add(f"* {self.prefix}: top plate of group {dump} sampled in phase {sample}")
+            for half in netlist.HALVES:
+                top = f"g{dump}s{sample}t{half}"
+                self.switch(f"g{dump}s{sample}{half}_dmpe", f"g{dump}t{half}", top, dmpe_line, widths.samples[sample])
+                self.switch(f"g{dump}s{sample}{half}_vcm", top, "vcm", vcm_line, widths.samples[sample])
+        return f"g{dump}s{sample}t"
+
     def sampled(self, cap, smp_line, vcm_line, dmpe_line, dmp_line):
-        """A capacitor sampling the output, with the switches of its dump group's shared top plate."""
+        """A capacitor sampling the output, on its shared top plate."""
         counts = netlist.switch_counts(cap.value())
-        group = [c for c in self.table.coefficients() if c.target == cap.target]
-        dump_units = netlist.switch_counts(sum(c.value() for c in group)).summing
-        alike = [c for c in group if netlist.sample_phase(c.source) == netlist.sample_phase(cap.source)]
-        vcm_units = netlist.switch_counts(sum(c.value() for c in alike)).summing
+        top = self.shared_top(cap, vcm_line, dmpe_line)
         sign = "crossed" if cap.sign < 0 else "straight"
         name = cap.name.lower()
         self.add(f"* {self.prefix}: {cap.name}, {cap.source} to {cap.target}, {sign}, {cap.value() * 1e15:.1f} fF")
         for half, nets in netlist.HALVES.items():
-            top, bottom = f"{name}t{half}", f"{name}b{half}"
-            self.capacitor(f"{name}{half}", top, bottom, cap)
-            self.switch(f"{name}{half}_vcm", top, "vcm", vcm_line, vcm_units)
-            self.switch(f"{name}{half}_dmpe", nets["summing"], top, dmpe_line, dump_units)
+            bottom = f"{name}b{half}"
+            self.capacitor(f"{name}{half}", top + half, bottom, cap)
             self.switch(f"{name}{half}_smp", bottom, nets[f"{sign}_out"], smp_line, counts.signal)
             self.switch(f"{name}{half}_dmp", bottom, "vcm", dmp_line, counts.signal)
 
     def dumped_input(self, cap):
         """A capacitor from the input dumping in phase 11: its input plates shorted together."""
         counts = netlist.switch_counts(cap.value())
+        top = self.shared_top(cap, self.off, self.on)
         name = cap.name.lower()
         self.add(f"* {self.prefix}: {cap.name} dumping, input plates shorted, {cap.value() * 1e15:.1f} fF")
-        for half, nets in netlist.HALVES.items():
-            top, bottom = f"{name}t{half}", f"{name}b{half}"
-            self.capacitor(f"{name}{half}", top, bottom, cap)
-            self.switch(f"{name}{half}_vcm", top, "vcm", self.off, counts.summing)
-            self.switch(f"{name}{half}_dmpe", nets["summing"], top, self.on, counts.summing)
+        for half in netlist.HALVES:
+            bottom = f"{name}b{half}"
+            self.capacitor(f"{name}{half}", top + half, bottom, cap)
             self.switch(f"{name}{half}_clr", bottom, "vcm", self.off, 1)
         self.switch(f"{name}_dmp", f"{name}bp", f"{name}bn", self.on, counts.signal)
         self.add(f"* The shorted input plates of {cap.name} hold charge only, so 1 Gohm sets their DC.")
