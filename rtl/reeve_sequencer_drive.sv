@@ -75,23 +75,23 @@ module reeve_sequencer_drive (
   reeve_line #(.LINE(1), .COMPLEMENT(4)) line_smp9  (.decode(smp_d[9]),  .enable(en_late), .line(smp9),  .line_b(smp9_b));
   reeve_line #(.LINE(1), .COMPLEMENT(6)) line_smp10 (.decode(smp_d[10]), .enable(en_late), .line(smp10), .line_b(smp10_b));
   reeve_line #(.LINE(2), .COMPLEMENT(8)) line_vcm6e  (.decode(vcm_d[6]),  .enable(en_early), .line(vcm6e),  .line_b(vcm6e_b));
-  reeve_line #(.LINE(1), .COMPLEMENT(4)) line_vcm7e  (.decode(vcm_d[7]),  .enable(en_early), .line(vcm7e),  .line_b(vcm7e_b));
-  reeve_line #(.LINE(1), .COMPLEMENT(4)) line_vcm8e  (.decode(vcm_d[8]),  .enable(en_early), .line(vcm8e),  .line_b(vcm8e_b));
-  reeve_line #(.LINE(1), .COMPLEMENT(4)) line_vcm9e  (.decode(vcm_d[9]),  .enable(en_early), .line(vcm9e),  .line_b(vcm9e_b));
-  reeve_line #(.LINE(1), .COMPLEMENT(4)) line_vcm10e (.decode(vcm_d[10]), .enable(en_early), .line(vcm10e), .line_b(vcm10e_b));
+  reeve_line #(.LINE(1), .COMPLEMENT(6)) line_vcm7e  (.decode(vcm_d[7]),  .enable(en_early), .line(vcm7e),  .line_b(vcm7e_b));
+  reeve_line #(.LINE(2), .COMPLEMENT(8)) line_vcm8e  (.decode(vcm_d[8]),  .enable(en_early), .line(vcm8e),  .line_b(vcm8e_b));
+  reeve_line #(.LINE(1), .COMPLEMENT(6)) line_vcm9e  (.decode(vcm_d[9]),  .enable(en_early), .line(vcm9e),  .line_b(vcm9e_b));
+  reeve_line #(.LINE(2), .COMPLEMENT(8)) line_vcm10e (.decode(vcm_d[10]), .enable(en_early), .line(vcm10e), .line_b(vcm10e_b));
   reeve_line #(.LINE(1), .COMPLEMENT(4)) line_dmp1  (.decode(dmp_d[1]), .enable(en_late), .line(dmp1),  .line_b(dmp1_b));
   reeve_line #(.LINE(1), .COMPLEMENT(4)) line_dmp2  (.decode(dmp_d[2]), .enable(en_late), .line(dmp2),  .line_b(dmp2_b));
   reeve_line #(.LINE(1), .COMPLEMENT(4)) line_dmp3  (.decode(dmp_d[3]), .enable(en_late), .line(dmp3),  .line_b(dmp3_b));
   reeve_line #(.LINE(1), .COMPLEMENT(4)) line_dmp4  (.decode(dmp_d[4]), .enable(en_late), .line(dmp4),  .line_b(dmp4_b));
   reeve_line #(.LINE(1), .COMPLEMENT(6)) line_dmp5  (.decode(dmp_d[5]), .enable(en_late), .line(dmp5),  .line_b(dmp5_b));
   reeve_line #(.LINE(1), .COMPLEMENT(2)) line_dmp11 (.decode(dmp_d[6]), .enable(en_late), .line(dmp11), .line_b(dmp11_b));
-  reeve_line #(.LINE(1), .COMPLEMENT(4)) line_dmp1e  (.decode(dmpe_d[1]), .enable(en_early), .line(dmp1e),  .line_b(dmp1e_b));
-  reeve_line #(.LINE(1), .COMPLEMENT(4)) line_dmp2e  (.decode(dmpe_d[2]), .enable(en_early), .line(dmp2e),  .line_b(dmp2e_b));
-  reeve_line #(.LINE(1), .COMPLEMENT(4)) line_dmp3e  (.decode(dmpe_d[3]), .enable(en_early), .line(dmp3e),  .line_b(dmp3e_b));
-  reeve_line #(.LINE(1), .COMPLEMENT(4)) line_dmp4e  (.decode(dmpe_d[4]), .enable(en_early), .line(dmp4e),  .line_b(dmp4e_b));
-  reeve_line #(.LINE(1), .COMPLEMENT(4)) line_dmp5e  (.decode(dmpe_d[5]), .enable(en_early), .line(dmp5e),  .line_b(dmp5e_b));
-  reeve_line #(.LINE(1), .COMPLEMENT(2)) line_dmp11e (.decode(dmpe_d[6]), .enable(en_early), .line(dmp11e), .line_b(dmp11e_b));
-  reeve_line #(.LINE(1), .COMPLEMENT(1)) line_sh6 (.decode(sh6_d), .enable(en_late), .line(sh6), .line_b(sh6_b));
+  reeve_line #(.LINE(2), .COMPLEMENT(8)) line_dmp1e  (.decode(dmpe_d[1]), .enable(en_early), .line(dmp1e),  .line_b(dmp1e_b));
+  reeve_line #(.LINE(2), .COMPLEMENT(8)) line_dmp2e  (.decode(dmpe_d[2]), .enable(en_early), .line(dmp2e),  .line_b(dmp2e_b));
+  reeve_line #(.LINE(2), .COMPLEMENT(8)) line_dmp3e  (.decode(dmpe_d[3]), .enable(en_early), .line(dmp3e),  .line_b(dmp3e_b));
+  reeve_line #(.LINE(2), .COMPLEMENT(8)) line_dmp4e  (.decode(dmpe_d[4]), .enable(en_early), .line(dmp4e),  .line_b(dmp4e_b));
+  reeve_line #(.LINE(2), .COMPLEMENT(8)) line_dmp5e  (.decode(dmpe_d[5]), .enable(en_early), .line(dmp5e),  .line_b(dmp5e_b));
+  reeve_line #(.LINE(1), .COMPLEMENT(4)) line_dmp11e (.decode(dmpe_d[6]), .enable(en_early), .line(dmp11e), .line_b(dmp11e_b));
+  reeve_line #(.LINE(1), .COMPLEMENT(2)) line_sh6 (.decode(sh6_d), .enable(en_late), .line(sh6), .line_b(sh6_b));
   reeve_line #(.LINE(2), .COMPLEMENT(8)) line_clr (.decode(clear), .enable(en_late), .line(clr), .line_b(clr_b));
 
 endmodule

@@ -34,6 +34,10 @@ rinn inn_source inn 2k
 
 xtop vdd vss clk rst_n inp inn vcm iref thp thn outp outn data strobe reeve_top
 
+* solver
+* KLU, as in seq_gap: it spent 180 s where Sparse 1.3 spent 241 s on the first 3 us of the startup run at tt.
+.option klu
+
 * pin loads at the stated maximum
 coutp outp vss 0.1p
 coutn outn vss 0.1p
