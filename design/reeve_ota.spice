@@ -28,12 +28,13 @@ xncasb outp vbcn sinkb vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=12 ad=5.8 as=5.
 * matches xncasa
 
 * output sinks, half fixed and half under CMFB
-xfixa sinka vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* 60 uA, six 8/2 units, long for the output resistance at 0.6 V out
-xfixb sinkb vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xfixa sinka vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 40 uA, four 8/2 units, long for the output resistance at 0.6 V out; the folding branch carries
+* about 100 uA, so with six units the CMFB balanced at cmc 22 mV below vbn and the output 22 mV below vcm
+xfixb sinkb vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * matches xfixa
 xcmfp sinka cmc vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* 60 uA when cmc equals vbn, the balance that the CMFB refresh sets at vcm out
+* 60 uA when cmc equals vbn, the balance that the CMFB refresh sets at vcm out (about 5 mV above it)
 xcmfn sinkb cmc vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * matches xcmfp
 

@@ -23,6 +23,7 @@ def main(run_dir):
     if len(supply_up) == 0:
         raise measure.MeasurementError("the supply never reaches 99% of vdd")
     print(f"startup_cm_mv = {abs(common - VCM) * 1e3:.3f}")
+    print(f"first_strobe_us = {strobes[0] * 1e6:.4f}")
     for name in ("common", "vbn", "vbp"):
         settled = measure.settling_time(time, signals[name], strobes[0] - READ_LEAD, BANDS_V[name])
         print(f"{name}_settle_us = {(settled - supply_up[0]) * 1e6:.3f}")
