@@ -129,3 +129,13 @@ def test_settling_time_rejects_an_end_outside_the_run():
         measure.settling_time(time, np.zeros(101), 2e-6, 1e-3)
     with pytest.raises(measure.MeasurementError):
         measure.settling_time(time, np.zeros(101), 0.0, 1e-3)
+
+
+def test_falling_edges_at_known_instants():
+    time = np.linspace(0, 10e-9, 1001)
+    signal = np.where((time > 2e-9) & (time < 6e-9), 1.8, 0.0)
+    falls = measure.falling_edges(time, signal, 0.9)
+    rises = measure.rising_edges(time, signal, 0.9)
+    assert len(falls) == 1 and len(rises) == 1
+    assert falls[0] == pytest.approx(6e-9, abs=2e-11)
+    assert rises[0] == pytest.approx(2e-9, abs=2e-11)

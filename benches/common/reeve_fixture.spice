@@ -7,6 +7,9 @@
 .param tclk = {1/5.5e6}
 .param tsupply = 1u
 .param trelease = 2.2u
+* First strobe after the five-sample clear: the startup run at tt gave 7.1828 us with a two-sample
+* clear, and each sample of clear adds 11 clocks.
+.param tstrobe0 = {7.1828u + 3*11*tclk}
 
 * supply ramp
 vsupply vdd_source 0 pwl(0 0 {tsupply} {vdd})

@@ -4,13 +4,13 @@ REEVE filter_ook: 4-bit on-off-keyed pattern at 50 kb/s through the filter and s
 .include benches/common/reeve_fixture.spice
 
 * timing
-* The strobe of sample 0 rises two samples of clear after the release (see filter_step).
-* The bits start 0.4 of a clock into phase 8 of sample 1, an instant off the phase grid, and
-* last 10 samples. The run covers the four bits, so the decision may fall at any sample of a bit.
-.param tstrobe0 = 8.637u
+* tstrobe0 comes from the fixture. The bits start 0.4 of a clock into phase 8 of sample 1, an
+* instant off the phase grid, and last 10 samples. The run stops two clocks after the strobe of
+* sample 36, the fourth decision at the model's delay of four samples; a longer delay would leave
+* the post script short of strobes, and it fails.
 .param tbit = 20u
 .param tstart = {tstrobe0 + 7.4*tclk}
-.param tstop = {tstrobe0 + 42*11*tclk + 3*tclk}
+.param tstop = {tstrobe0 + 36*11*tclk + 3*tclk}
 .csparam tstop = {tstop}
 
 * gap window: the twelve rising clk edges of sample 4, from its p1 to the next p1

@@ -4,9 +4,7 @@ REEVE filter_step: 0.4 V differential step through the whole circuit
 .include benches/common/reeve_fixture.spice
 
 * timing
-* First strobe after clear: two samples of clear after the release, six samples fewer than the
-* 20.637 us of the eight-sample clear. The post script checks the step against the strobes.
-.param tstrobe0 = 8.637u
+* tstrobe0 comes from the fixture. The post script checks the step against the strobes.
 .param tstep = {tstrobe0 + 18*tclk + 1n}
 .param tstop = {tstrobe0 + 23*11*tclk + 50n}
 .param twindow = {tstrobe0 + 20*11*tclk}

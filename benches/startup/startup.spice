@@ -8,9 +8,9 @@ vinp inp_source 0 0.9
 vinn inn_source 0 0.9
 
 .control
-save outp outn strobe vdd xtop.vbn xtop.vbp xtop.xfilter.cmc
-tran 1n 9u 0 10n
+save outp outn strobe vdd xtop.vbn xtop.vbp xtop.clr
+tran 1n 13.5u 0 10n
 let common = (v(outp) + v(outn)) / 2
-wrdata startup.txt common strobe v(vdd) v(xtop.vbn) v(xtop.vbp)
+wrdata startup.txt common strobe v(vdd) v(xtop.vbn) v(xtop.vbp) v(xtop.clr)
 .endc
 .end

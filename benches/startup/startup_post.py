@@ -13,7 +13,7 @@ BANDS_V = {"common": 5e-3, "vbn": 2e-3, "vbp": 2e-3}
 
 
 def main(run_dir):
-    time, signals = measure.read_wrdata(run_dir / "startup.txt", ["common", "strobe", "vdd", "vbn", "vbp"])
+    time, signals = measure.read_wrdata(run_dir / "startup.txt", ["common", "strobe", "vdd", "vbn", "vbp", "clr"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     strobes = measure.rising_edges(time, signals["strobe"], vdd / 2)
     if len(strobes) == 0:
@@ -24,8 +24,15 @@ def main(run_dir):
         raise measure.MeasurementError("the supply never reaches 99% of vdd")
     print(f"startup_cm_mv = {abs(common - VCM) * 1e3:.3f}")
     print(f"first_strobe_us = {strobes[0] * 1e6:.4f}")
+
+    # Start-up is judged up to two clocks before clr falls. The windows close again one clock
+    # before it, and the lines switching from there kick the outputs and biases.
+    clear_end = measure.falling_edges(time, signals["clr"], vdd / 2)
+    if len(clear_end) == 0:
+        raise measure.MeasurementError("clr never falls")
+    until = clear_end[-1] - 2 * measure.CLOCK_PERIOD
     for name in ("common", "vbn", "vbp"):
-        settled = measure.settling_time(time, signals[name], strobes[0] - READ_LEAD, BANDS_V[name])
+        settled = measure.settling_time(time, signals[name], until, BANDS_V[name])
         print(f"{name}_settle_us = {(settled - supply_up[0]) * 1e6:.3f}")
 
 

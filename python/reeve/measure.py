@@ -44,6 +44,11 @@ def rising_edges(time, signal, threshold):
     return np.array(edges)
 
 
+def falling_edges(time, signal, threshold):
+    """Times at which signal falls through threshold, interpolated between points."""
+    return rising_edges(time, -np.asarray(signal, dtype=float), -threshold)
+
+
 def sample_before(time, signal, instants, lead):
     """Signal at each instant less lead, linearly interpolated."""
     points = np.asarray(instants) - lead
