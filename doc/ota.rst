@@ -112,12 +112,13 @@ capacitor is loaded with the step while the OTA is held at its input common
 mode, and the update phase, which starts at a rising clock edge, is lengthened
 to 1 us.
 
-The CMFB clocks run as the sequencer runs them through the reset and through
-the phase's own clock period. ``cm2`` is high from 1 to 6 ns after each rising
-clock edge, within the first part of the phase, and ``cm1`` from 8 ns until 1 ns
-before the next edge. After that period ``cm1`` is held. The refresh capacitors
-thus meet the outputs only while the phase starts to slew, and the settling
-tail sees no CMFB switching.
+The CMFB clocks run through the reset and through the phase's own clock
+period at the latest edges that the seq_gap bench measures on the sequencer
+over the four corners (``doc/sequencer.rst``), rounded up. At the 50% points of
+their sources, ``cm1`` is high until 1.5 ns after each rising clock edge,
+``cm2`` from 2.5 to 12.5 ns, and ``cm1`` again from 14 ns. After that period
+``cm1`` is held. The refresh capacitors thus meet the outputs only while the
+phase starts to slew, and the settling tail sees no CMFB switching.
 
 ``settle_ns`` and ``cm_shift_mv`` are the worst over the cases, and each case
 prints its own as ``settle_p8_ns``, ``settle_p9_ns``, ``cm_shift_p8_mv`` and
@@ -162,10 +163,10 @@ stretch), 60 degrees for ``pm_deg``, 45 degrees for ``cm_pm_deg`` and 66 dB for
 =============== ============ ====== ======= ======= =======
 Figure          Bench        tt     ss_hot  ss_cold ff_cold
 =============== ============ ====== ======= ======= =======
-settle_ns       ota_settle   57.6   69.3    68.9    44.5
-settle_p8_ns    ota_settle   53.1   69.3    65.8    40.9
-settle_p9_ns    ota_settle   57.6   68.7    68.9    44.5
-cm_shift_mv     ota_settle   3.27   4.21    2.54    3.94
+settle_ns       ota_settle   57.9   69.4    69.0    45.6
+settle_p8_ns    ota_settle   53.3   69.4    66.0    41.6
+settle_p9_ns    ota_settle   57.9   68.8    69.0    45.6
+cm_shift_mv     ota_settle   1.75   4.37    2.35    1.77
 pm_deg          ota_loop     77.0   76.5    73.4    76.5
 cm_pm_deg       ota_loop     86.2   86.7    85.9    85.6
 dc_gain_db      ota_loop     68.8   57.9    66.9    69.7
@@ -173,9 +174,16 @@ dc_gain_db      ota_loop     68.8   57.9    66.9    69.7
 
 Phase 8 is the slower case at ss_hot and phase 9 at the other corners, so both
 cases set ``settle_ns`` somewhere. Every corner settles within the 80 ns
-stretch row. The deck with the earlier clocks, where ``cm2`` refreshed at
+stretch row. The ota_settle runs took 4.9, 5.2, 5.1 and 4.3 min of CPU time
+at tt, ss_hot, ss_cold and ff_cold. The first deck, where ``cm2`` refreshed at
 mid-phase and phase 8 alone stepped by 0.6 V, gave 114.9 ns and 4.53 mV at
 ss_hot in the same command, so the refresh kick, not the load, set that figure.
+
+With the clocks used before the sequencer's were measured (``cm2`` from 1 to
+6 ns, ``cm1`` from 8 ns until 1 ns before the next edge), the same command gave
+57.6, 69.3, 68.9 and 44.5 ns for ``settle_ns`` at tt, ss_hot, ss_cold and
+ff_cold, so the later refresh costs at most 1.1 ns. ``ota_loop`` holds the CMFB switches in each
+state, so its deck and figures do not depend on these clocks.
 
 The worst common-mode margin is in the non-overlap gap at every corner, about
 86 degrees between 20 and 23 MHz, and phase 11 keeps more than 120 degrees. The gain at

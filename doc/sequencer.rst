@@ -58,7 +58,7 @@ cause rather than by matched delays, so that the order holds at every corner.
 The buffered ``clk`` runs down a lead chain of seven clkdlybuf4s50_1 cells. A
 settle flop (dfrbp_1, D tied high) is clocked with the state registers and
 cleared while the end of the lead chain is low, and its inverted output runs
-down a reopen chain of seven more cells to ``reopen_b``.
+down a reopen chain of eight more cells to ``reopen_b``.
 
 ============== ========================================= ====================================
 Signal         Made from                                 Event at each rising clk
@@ -68,7 +68,7 @@ en_late        NAND of lead chain end, reopen_b, NOT     falls seven cells after
                hold
 clock_state    NAND of en_late and the late request      rises once en_late has fallen
                delayed by one cell
-reopen_b       settle flop through the reopen chain      falls clock-to-output plus seven
+reopen_b       settle flop through the reopen chain      falls clock-to-output plus eight
                                                          cells after clock_state, and both
                                                          windows rise together
 cm2            cm1_b AND reopen_b delayed by one cell    on once cm1_b has risen, off one
@@ -81,8 +81,9 @@ Every early line is its decode AND en_early and every late line its decode
 AND en_late. The state registers take their clock from en_late itself, so
 the decode can only change once the late gates are already closed. The
 reopen chain starts at the settle flop, whose clock-to-output tracks that of
-the state registers, and its seven cells cover the decode with more than a
-nanosecond to spare at ff_cold and ss_cold. The settle flop is cleared from
+the state registers, and its eight cells cover the decode at every corner.
+With seven, a scratch copy of the seq_gap deck with a truncation-error tolerance
+of 1 gave a least gap of 0.947 ns at ff_cold. The settle flop is cleared from
 the end of the lead chain, so ``reopen_b`` rises again only after the falling
 clk has already opened both windows. The lead chain sets the early lead, and
 the reopen chain with the flop sets the gap. The lines themselves turn off
@@ -105,8 +106,8 @@ hold-off term.
 
 We use clkdlybuf4s50_1 rather than the dlygate4sd cells, because the kit's ss
 model bin of the long PMOS in dlygate4sd3_1 has negative parameters and gives
-a shorter delay at ss than at tt. The chain has 15 delay cells in all (seven,
-seven and one for the late request) and one more for the end of cm2.
+a shorter delay at ss than at tt. The chain has 16 delay cells in all (seven,
+eight and one for the late request) and one more for the end of cm2.
 
 The strobe and data flops take ``clk`` itself, ahead of the windows, so
 strobe rises before fb6e falls at the edge that ends p11. Strobe stays high
@@ -148,15 +149,15 @@ Part                               Cells   Transistors
 line gates and drivers (36 lines)  144     590
 flops                              10      288
 decode, counters and tie cell      54      299
-clock input, chains, windows,      26      208
+clock input, chains, windows,      27      216
 settle flop and state clock
 cm1 and cm2                        11      42
 strobe driver                      1       6
-whole sequencer                    246     1433
+whole sequencer                    247     1441
 ================================== ======= ============
 
-``make rtl`` prints 246 kit cells and 1433 transistors for the whole
-sequencer and 185 cells and 914 transistors for ``reeve_sequencer_drive``, the
+``make rtl`` prints 247 kit cells and 1441 transistors for the whole
+sequencer and 186 cells and 922 transistors for ``reeve_sequencer_drive``, the
 timing half that the whole-circuit benches keep as transistors. The flops,
 counters and decode take about 590 transistors before any line is driven, and
 the line drivers are sized for about 20 pF of switch gates in all.
@@ -195,49 +196,47 @@ next phase turning one on, the lead from the last early crossing to the first
 late one, and the strobe lead from strobe rising to fb6e falling at both
 edges that end a p11.
 
+The deck runs with a truncation-error tolerance of 1 in place of ngspice's
+default of 7 (``.option trtol=1``) and a largest step of 2 ns. With the
+default, the step control crossed clk edges in single steps of 0.1 to 0.35 ns,
+and a flop could settle in the wrong state within one step, so the ff_cold run
+lost its state (see the note on the gap bench at the fast corner). The deck now
+takes about 3,200 time points for each simulated microsecond of the judged
+window, three times as many as before.
+
+The seq_gap rows of ``signoff/reeve.toml`` hold the figures below to the rules
+of ``doc/phase_lines.rst`` at every corner, and the strobe lead to at least zero.
 Results of ``signoff sim signoff/reeve.toml seq_gap --corner CORNER`` on the
-schematic gate netlist, with the wall time of each run on one core of a
-shared machine. The tt run was made before the CMFB clocks took their final
-form (1435 transistors, cm2 sensing cm1 instead of cm1_b), which moves no
-phase line.
+schematic gate netlist (1441 transistors), with the CPU time of each run on one
+core of a shared machine, as ``time`` printed it for the whole command. The
+ff_cold and ss_cold runs were started before the rows were added, so they
+print the figures without the rows' verdicts.
 
 ========= ============ ============ ============ ================ ===========
-Corner    gap_min_ns   gap_max_ns   lead_min_ns  strobe_lead_ns   Wall time
+Corner    gap_min_ns   gap_max_ns   lead_min_ns  strobe_lead_ns   CPU time
 ========= ============ ============ ============ ================ ===========
-tt        1.792        3.687        1.744        0.347            5.8 min
-ss_cold   3.180        6.313        2.711        0.196            7.0 min
-ss_hot    2.831        5.500        2.642        0.344            6.0 min
-ff_cold   none         none         none         none             8.0 min
+tt        1.940        3.637        1.569        0.270            15.0 min
+ss_cold   2.965        5.977        2.447        0.311            16.5 min
+ss_hot    3.143        5.461        2.583        0.428            14.8 min
+ff_cold   1.183        2.676        0.865        0.175            17.0 min
 ========= ============ ============ ============ ================ ===========
 
-At ff_cold the post script stops with no late line turning off, because the
-sequencer is still in the clear. The simulator flips a state flop in one
-large step across a falling clk edge (see the note on the gap bench at the
-fast corner), so ff_cold is an open failure of this bench. Scratch copies of
-the deck with Gear integration or with a truncation-error tolerance of 1 kept
-the state and gave a least gap of 0.985 and 0.947 ns, a lead of 0.816 and
-0.841 ns and a strobe lead of 0.151 and 0.173 ns, so the reopen chain is also
-one cell short at ff_cold.
-
-The deck accepts about 1,100 time points for each simulated microsecond in
-the judged window at tt and ss_cold, against 1,134 for the old deck over its
-whole run.
-
-CMFB clocks, taken from the same runs (time after the rising ``clk`` at which
-the line or its complement crosses vdd/2, over the eleven judged clocks):
+The post script also prints the CMFB clocks of the same runs, as the time
+after the rising ``clk`` at which the line or its complement crosses vdd/2,
+over the twelve judged boundaries:
 
 ========= ================== ================== ================== ==================
 Corner    cm1 and cm1_b off  cm2 and cm2_b on   cm2 and cm2_b off  cm1 and cm1_b on
 ========= ================== ================== ================== ==================
-tt        0.26 to 0.69 ns    0.75 to 0.93 ns    6.67 to 7.42 ns    7.93 to 8.43 ns
-ss_cold   0.64 to 1.39 ns    2.31 to 2.46 ns    11.39 to 13.05 ns  14.21 to 14.80 ns
-ss_hot    0.55 to 1.06 ns    1.81 to 2.10 ns    10.04 to 11.22 ns  11.93 to 12.77 ns
+tt        0.41 to 0.80 ns    1.26 to 1.44 ns    6.68 to 7.31 ns    8.06 to 8.26 ns
+ss_cold   0.58 to 1.35 ns    2.26 to 2.38 ns    10.75 to 11.99 ns  13.45 to 13.58 ns
+ss_hot    0.63 to 1.16 ns    1.88 to 2.18 ns    10.23 to 11.05 ns  12.23 to 12.64 ns
+ff_cold   0.30 to 0.66 ns    0.98 to 1.09 ns    4.72 to 5.32 ns    5.88 to 5.93 ns
 ========= ================== ================== ================== ==================
 
-At tt cm2 turns on only 0.06 ns after cm1_b has turned cm1's PMOS off, in the
-run made before cm2 sensed cm1_b. At ss the refresh lasts to about 13 ns
-after the edge, longer than the 6 ns of the ota_settle bench's idealized
-timing.
+The refresh lasts to 12 ns after the edge at ss_cold, twice the 6 ns that the
+ota_settle bench first assumed. That bench now runs its CMFB clocks at the
+latest edges of this table, rounded up (``doc/ota.rst``).
 
 ================================= ============ ================================
 Check                             Result       Run

@@ -14,8 +14,10 @@ module reeve_window (
   output logic cm1, cm1_b, cm2, cm2_b
 );
 
+  // The reopen chain has one cell more than the lead chain, which keeps the
+  // gap above 1 ns at ff_cold.
   localparam int LEAD = 7;
-  localparam int SETTLE = 7;
+  localparam int SETTLE = 8;
 
   // clock input and lead chain
   logic [LEAD:0] lead;

@@ -110,6 +110,11 @@ cl_data data 0 20f
 * KLU solver
 .option klu
 
+* Truncation-error tolerance of 1 instead of 7. With the default, the step control takes
+* steps of 0.1 to 0.35 ns across clk edges, and the flops' latches can resolve to the
+* wrong state in one step (a lost clear count, a strobe flop set at the falling clk).
+.option trtol=1
+
 .control
 * The clear lets go at the 25th clock edge (two edges of release synchronizer,
 * then two samples of eleven clocks). The twelve boundaries judged are those of

@@ -20,11 +20,12 @@ UPDATE_NS = 1000.0
 GAIN_SWING_PER_SIDE_V = 0.3
 VCM_V = 0.9
 # CMFB clocks against the clk rising edge that starts each phase, at the 50% points of
-# their sources: cm2 through the non-overlap gap, cm1 over the rest of the phase
-CM2_RISE_NS = 1.0
-CM2_FALL_NS = 6.0
-CM1_RISE_NS = 8.0
-CM1_END_BEFORE_NS = 1.0
+# their sources: the latest of each edge that seq_gap measures on the sequencer over
+# the four corners, rounded up, so cm2 reaches into the phase as far as it ever does
+CM1_FALL_NS = 1.5
+CM2_RISE_NS = 2.5
+CM2_FALL_NS = 12.5
+CM1_RISE_NS = 14.0
 
 
 def update_phase_caps(table, phase):
@@ -243,15 +244,15 @@ def clock_lines(prefixes):
     edge = RESET_PERIODS * period
     hold = edge + 0.5 * period
     cm2_width = CM2_FALL_NS - CM2_RISE_NS - 1
-    cm1_width = period - CM1_END_BEFORE_NS - CM1_RISE_NS - 1
+    cm1_width = period + CM1_FALL_NS - CM1_RISE_NS - 1
     lines = [
         "* phase lines through kit gates, 1 ns edges at the sources, one driver chain for each copy",
         f".param tperiod={period:.4f}n tedge={edge:.4f}n",
         "vrst rstsrc 0 pulse(0 {vdd} 0 1n 1n {tedge-4n} 20u)",
         f"vupd updsrc 0 pulse(0 {{vdd}} {{tedge+1n}} 1n 1n {UPDATE_NS:g}n 20u)",
         "",
-        "* CMFB clocks as the sequencer runs them, cm2 from 1 to 6 ns after each clk rising edge",
-        "* and cm1 from 8 ns until 1 ns before the next. They stop with cm1 held after the update",
+        f"* CMFB clocks at the sequencer's latest, cm2 from {CM2_RISE_NS:g} to {CM2_FALL_NS:g} ns after each clk rising",
+        f"* edge and cm1 from {CM1_RISE_NS:g} ns until {CM1_FALL_NS:g} ns after the next. They stop with cm1 held after the update",
         "* phase's own clock period, because the phase is lengthened to 1 us only to find the final value.",
         f"vck2 ck2src 0 pulse(0 {{vdd}} {CM2_RISE_NS - 0.5:g}n 1n 1n {cm2_width:g}n {{tperiod}})",
         f"vck1 ck1src 0 pulse(0 {{vdd}} {CM1_RISE_NS - 0.5:g}n 1n 1n {cm1_width:.4f}n {{tperiod}})",
