@@ -12,16 +12,15 @@ setup:
 
 build: setup rtl
 
-# Whole circuit on transistors at the typical corner, each run over an hour of one core
-WHOLE := benches/whole/reeve_whole.toml
+# Whole circuit on transistors, one bench at one corner (CORNER=tt by default)
 demo: build
-	$(SIGNOFF) sim $(WHOLE) filter_ook --corner tt
+	$(SIGNOFF) sim signoff/reeve.toml filter_ook --corner tt
 
 startup: build
-	$(SIGNOFF) sim $(WHOLE) startup --corner $(or $(CORNER),tt)
+	$(SIGNOFF) sim signoff/reeve.toml startup --corner $(or $(CORNER),tt)
 
 filter-step: build
-	$(SIGNOFF) sim $(WHOLE) filter_step --corner $(or $(CORNER),tt)
+	$(SIGNOFF) sim signoff/reeve.toml filter_step --corner $(or $(CORNER),tt)
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
