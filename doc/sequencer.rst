@@ -209,8 +209,9 @@ of ``doc/phase_lines.rst`` at every corner, and the strobe lead to at least zero
 Results of ``signoff sim signoff/reeve.toml seq_gap --corner CORNER`` on the
 schematic gate netlist (1441 transistors), with the CPU time of each run on one
 core of a shared machine, as ``time`` printed it for the whole command. The
-ff_cold and ss_cold runs were started before the rows were added, so they
-print the figures without the rows' verdicts.
+ss_cold run was started before the rows were added, so it prints the figures
+without the rows' verdicts. A second ff_cold run with the rows printed the same
+figures and met all four, in 19.6 min of CPU time on a busier machine.
 
 ========= ============ ============ ============ ================ ===========
 Corner    gap_min_ns   gap_max_ns   lead_min_ns  strobe_lead_ns   CPU time
