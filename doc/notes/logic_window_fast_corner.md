@@ -34,4 +34,4 @@ The seq_gap deck runs with `.option trtol=1`, a tighter truncation-error toleran
 | seven-cell reopen chain, default step control | none | none | none | none | 8.0 min (wall) |
 | eight-cell reopen chain, trtol 1 | 1.183 | 2.676 | 0.865 | 0.175 | 17.0 min |
 
-The other corners are in doc/sequencer.rst.
+A scratch copy of the eight-cell deck with Gear integration and trtol 1 together, the most accurate setting of the flop deck, gave 1.185, 2.668, 0.858 and 0.176 ns at ff_cold (26 min of CPU time), within 10 ps of the trtol 1 run. The other corners are in doc/sequencer.rst.
