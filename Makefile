@@ -13,14 +13,15 @@ setup:
 build: setup rtl
 
 # Whole circuit on transistors, one bench at one corner (CORNER=tt by default)
+WHOLE := benches/whole/reeve_whole.toml
 demo: build
-	$(SIGNOFF) sim signoff/reeve.toml filter_ook --corner tt
+	$(SIGNOFF) sim $(WHOLE) filter_ook --corner tt
 
 startup: build
 	$(SIGNOFF) sim signoff/reeve.toml startup --corner $(or $(CORNER),tt)
 
 filter-step: build
-	$(SIGNOFF) sim signoff/reeve.toml filter_step --corner $(or $(CORNER),tt)
+	$(SIGNOFF) sim $(WHOLE) filter_step --corner $(or $(CORNER),tt)
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

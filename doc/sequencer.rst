@@ -42,9 +42,10 @@ timing half in ``reeve_sequencer_drive`` (``rtl/reeve_sequencer_drive.sv``), and
 and is released through its two flops. The counter leaves reset at p11, so the
 first edge after the release starts a whole sample. ``cleared`` counts the
 sample starts while ``clear`` is asserted, and ``clear`` falls at sample start
-``CLEAR_SAMPLES + 1``, so the clear lasts ``CLEAR_SAMPLES`` whole samples (two,
-a first cut until the startup bench has measured the CMFB and bias settling)
-and the first normal phase is a p1. While ``clear`` is asserted, p1 to p11 are
+``CLEAR_SAMPLES + 1``, so the clear lasts ``CLEAR_SAMPLES`` whole samples and
+the first normal phase is a p1. Five samples (10 us) is twice the 4.56 us that
+the output common mode took to settle from power-up at ss_cold
+(``doc/notes/clear_length.md``). While ``clear`` is asserted, p1 to p11 are
 held low and fb1, fb1e, sh6, clr, every vcm*e line and every dmp line are
 selected. ``hold`` keeps both enable windows open through the clear, so those
 lines stay steady, and falls one clock before the clear ends, so that the clear
@@ -185,9 +186,9 @@ The planted fault ``tests/faults/sequencer_phase_swap.patch`` swaps steps 1 and
 
 The ``seq_gap`` bench simulates the transistor netlist with ``clk`` from a kit
 buffer on a 1 ns-edge pulse and ``rst_n`` released just before the first edge,
-with every line loaded by its estimate. The clear lets go at the 25th edge.
+with every line loaded by its estimate. The clear lets go at the 58th edge.
 The bench keeps only the sample after that, the twelve boundaries from its
-first p1 (the 36th edge) to the next one, which skips the clear-to-p1
+first p1 (the 69th edge) to the next one, which skips the clear-to-p1
 boundary where fb1 and the clear lines do not switch. ngspice writes the
 lines of that window with ``wrdata``, and ``benches/seq_gap/seq_gap_post.py``
 judges them at vdd/2 with ``reeve.gaps``. The gap runs from the last late line
@@ -206,20 +207,19 @@ window, three times as many as before.
 
 The seq_gap rows of ``signoff/reeve.toml`` hold the figures below to the rules
 of ``doc/phase_lines.rst`` at every corner, and the strobe lead to at least zero.
-Results of ``signoff sim signoff/reeve.toml seq_gap --corner CORNER`` on the
-schematic gate netlist (1441 transistors), with the CPU time of each run on one
-core of a shared machine, as ``time`` printed it for the whole command. The
-ss_cold run was started before the rows were added, so it prints the figures
-without the rows' verdicts. A second ff_cold run with the rows printed the same
-figures and met all four, in 19.6 min of CPU time on a busier machine.
+Results of ``signoff sim signoff/reeve.toml seq_gap --corner CORNER -j 1`` on the
+schematic gate netlist (1441 transistors), with the five-sample clear and the line
+loads of the network with one switch pair a switch, the four corners run at the
+same time on one machine. The CPU time is the user time of the whole command as
+``/usr/bin/time`` printed it; each run took 26 to 28 minutes of wall time.
 
 ========= ============ ============ ============ ================ ===========
 Corner    gap_min_ns   gap_max_ns   lead_min_ns  strobe_lead_ns   CPU time
 ========= ============ ============ ============ ================ ===========
-tt        1.940        3.637        1.569        0.270            15.0 min
-ss_cold   2.965        5.977        2.447        0.311            16.5 min
-ss_hot    3.143        5.461        2.583        0.428            14.8 min
-ff_cold   1.183        2.676        0.865        0.175            17.0 min
+tt        1.946        3.878        1.440        0.270            26.5 min
+ss_cold   2.963        6.390        2.215        0.320            27.2 min
+ss_hot    3.147        5.790        2.438        0.425            26.1 min
+ff_cold   1.189        2.858        0.754        0.176            28.2 min
 ========= ============ ============ ============ ================ ===========
 
 The post script also prints the CMFB clocks of the same runs, as the time
@@ -229,10 +229,10 @@ over the twelve judged boundaries:
 ========= ================== ================== ================== ==================
 Corner    cm1 and cm1_b off  cm2 and cm2_b on   cm2 and cm2_b off  cm1 and cm1_b on
 ========= ================== ================== ================== ==================
-tt        0.41 to 0.80 ns    1.26 to 1.44 ns    6.68 to 7.31 ns    8.06 to 8.26 ns
-ss_cold   0.58 to 1.35 ns    2.26 to 2.38 ns    10.75 to 11.99 ns  13.45 to 13.58 ns
-ss_hot    0.63 to 1.16 ns    1.88 to 2.18 ns    10.23 to 11.05 ns  12.23 to 12.64 ns
-ff_cold   0.30 to 0.66 ns    0.98 to 1.09 ns    4.72 to 5.32 ns    5.88 to 5.93 ns
+tt        0.41 to 0.79 ns    1.26 to 1.44 ns    6.68 to 7.31 ns    8.06 to 8.26 ns
+ss_cold   0.59 to 1.37 ns    2.26 to 2.39 ns    10.76 to 11.98 ns  13.44 to 13.59 ns
+ss_hot    0.63 to 1.16 ns    1.88 to 2.18 ns    10.24 to 11.06 ns  12.23 to 12.66 ns
+ff_cold   0.30 to 0.67 ns    0.98 to 1.09 ns    4.72 to 5.33 ns    5.88 to 5.93 ns
 ========= ================== ================== ================== ==================
 
 The refresh lasts to 12 ns after the edge at ss_cold, twice the 6 ns that the

@@ -139,3 +139,20 @@ def test_falling_edges_at_known_instants():
     assert len(falls) == 1 and len(rises) == 1
     assert falls[0] == pytest.approx(6e-9, abs=2e-11)
     assert rises[0] == pytest.approx(2e-9, abs=2e-11)
+
+
+def test_first_strobe_at_the_counted_instant():
+    strobes = np.array([14.64e-6, 16.64e-6])
+    assert measure.check_first_strobe(strobes, 14.636e-6) == pytest.approx(14.64e-6)
+
+
+def test_first_strobe_early_or_late_by_a_clock_fails():
+    expected = 14.636e-6
+    for first in (expected - measure.CLOCK_PERIOD, expected + measure.CLOCK_PERIOD):
+        with pytest.raises(measure.MeasurementError):
+            measure.check_first_strobe(np.array([first]), expected)
+
+
+def test_first_strobe_missing_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.check_first_strobe(np.array([]), 14.636e-6)

@@ -7,9 +7,11 @@
 .param tclk = {1/5.5e6}
 .param tsupply = 1u
 .param trelease = 2.2u
-* First strobe after the five-sample clear: the startup run at tt gave 7.1828 us with a two-sample
-* clear, and each sample of clear adds 11 clocks.
-.param tstrobe0 = {7.1828u + 3*11*tclk}
+* First strobe after the five-sample clear, by the phase count: clk rises at tsupply and every tclk
+* after, the first edge after trelease is the 8th, and two synchronizer edges, one edge that starts
+* a sample, five samples of clear and one running sample later the strobe rises at the 76th edge,
+* about 1 ns after clk (14.6374 us at tt and 14.6378 us at ss_cold in a run of the sequencer alone).
+.param tstrobe0 = {tsupply + 75*tclk + 1n}
 
 * supply ramp
 vsupply vdd_source 0 pwl(0 0 {tsupply} {vdd})

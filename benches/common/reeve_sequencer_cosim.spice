@@ -25,7 +25,11 @@ astate_in [clock_state rst_n] [clock_state_d rst_n_d] state_in
 astate [clock_state_d rst_n_d] [reset_n_d fb_d_6_d fb_d_5_d fb_d_4_d fb_d_3_d fb_d_2_d fb_d_1_d dmp_d_6_d dmp_d_5_d dmp_d_4_d dmp_d_3_d dmp_d_2_d dmp_d_1_d dmpe_d_6_d dmpe_d_5_d dmpe_d_4_d dmpe_d_3_d dmpe_d_2_d dmpe_d_1_d smp_d_10_d smp_d_9_d smp_d_8_d smp_d_7_d smp_d_6_d vcm_d_10_d vcm_d_9_d vcm_d_8_d vcm_d_7_d vcm_d_6_d sh6_d_d clear_d hold_d] state_model
 astate_out [reset_n_d fb_d_6_d fb_d_5_d fb_d_4_d fb_d_3_d fb_d_2_d fb_d_1_d dmp_d_6_d dmp_d_5_d dmp_d_4_d dmp_d_3_d dmp_d_2_d dmp_d_1_d dmpe_d_6_d dmpe_d_5_d dmpe_d_4_d dmpe_d_3_d dmpe_d_2_d dmpe_d_1_d smp_d_10_d smp_d_9_d smp_d_8_d smp_d_7_d smp_d_6_d vcm_d_10_d vcm_d_9_d vcm_d_8_d vcm_d_7_d vcm_d_6_d sh6_d_d clear_d hold_d]
 + [reset_n fb_d_6 fb_d_5 fb_d_4 fb_d_3 fb_d_2 fb_d_1 dmp_d_6 dmp_d_5 dmp_d_4 dmp_d_3 dmp_d_2 dmp_d_1 dmpe_d_6 dmpe_d_5 dmpe_d_4 dmpe_d_3 dmpe_d_2 dmpe_d_1 smp_d_10 smp_d_9 smp_d_8 smp_d_7 smp_d_6 vcm_d_10 vcm_d_9 vcm_d_8 vcm_d_7 vcm_d_6 sh6_d clear hold] state_out
-.model state_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
+* One threshold at half the supply, as a flop's clock input has. With two thresholds the bridge
+* sends x while an edge is between them, and Icarus takes 0 to x and x to 1 as two rising edges, so
+* the phase state stepped twice at every edge on which a time point fell inside the band
+* (doc/notes/whole_circuit_phase_count.md).
+.model state_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model state_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/reeve_phase_cosim.vvp"]
 * The decode reaches the line gates 10 ps after the state clock crosses, with 150 ps edges, earlier
 * than the transistor flops and decode would, so the seq_gap bench judges that path, not this one.

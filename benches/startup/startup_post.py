@@ -8,6 +8,9 @@ from reeve import measure
 
 VCM = 0.9
 READ_LEAD = 2e-9
+# First strobe by the phase count: the 76th clk edge, clk rising from the end of the 1 us supply
+# ramp (benches/common/reeve_fixture.spice), about 1 ns after the edge
+FIRST_STROBE = 1e-6 + 75 * measure.CLOCK_PERIOD + 1e-9
 # Bands for settled: the output common mode against the 20 mV row, the biases to a few mV
 BANDS_V = {"common": 5e-3, "vbn": 2e-3, "vbp": 2e-3}
 
@@ -16,8 +19,7 @@ def main(run_dir):
     time, signals = measure.read_wrdata(run_dir / "startup.txt", ["common", "strobe", "vdd", "vbn", "vbp", "clr"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     strobes = measure.rising_edges(time, signals["strobe"], vdd / 2)
-    if len(strobes) == 0:
-        raise measure.MeasurementError("no strobe after clear")
+    measure.check_first_strobe(strobes, FIRST_STROBE)
     common = measure.sample_before(time, signals["common"], strobes[:1], READ_LEAD)[0]
     supply_up = measure.rising_edges(time, signals["vdd"], 0.99 * vdd)
     if len(supply_up) == 0:

@@ -67,6 +67,17 @@ def check_strobe_period(strobes, count):
         raise MeasurementError(f"strobes are not one sample apart: spacing {spacing.min():.4g} to {spacing.max():.4g} s")
 
 
+def check_first_strobe(strobes, expected):
+    """The first strobe must come within a quarter clock of the instant that the phase count gives."""
+    if len(strobes) == 0:
+        raise MeasurementError("no strobe after clear")
+    if abs(strobes[0] - expected) > CLOCK_PERIOD / 4:
+        raise MeasurementError(
+            f"first strobe at {strobes[0] * 1e6:.4f} us, the phase count puts it at {expected * 1e6:.4f} us"
+        )
+    return strobes[0]
+
+
 def phase_start(strobes, sample, phase):
     """Start of a phase of a sample, sample 0 ending at the first strobe."""
     return strobes[0] + (sample - 1) * PHASES * CLOCK_PERIOD + (phase - 1) * CLOCK_PERIOD

@@ -29,7 +29,7 @@ Yosys, Verilator, Icarus and the `signoff` command installed):
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, builds the sequencer netlist from RTL, and runs the typical-corner OOK demonstration through the whole transistor circuit (more than an hour of one core) |
+| `make` | installs the Python packages, builds the sequencer netlists from RTL, and runs the typical-corner OOK demonstration through the whole transistor circuit (about 95 minutes of one core, and not judged yet, see below) |
 | `make test` | the same build, then the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
@@ -65,13 +65,14 @@ ff_cold (1.98 V, -20 C, cap and res low).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| ota_settle | at most 160 ns | 57.6 | 68.9 | 69.3 | 44.5 | ota_settle |
-| ota_settle_stretch | at most 80 ns | 57.6 | 68.9 | 69.3 | 44.5 | ota_settle |
-| ota_pm | at least 60 deg | 77.0 | 73.4 | 76.5 | 76.5 | ota_loop |
-| ota_cm_pm | at least 45 deg | 86.2 | 85.9 | 86.7 | 85.6 | ota_loop |
-| ota_cm_shift (own) | at most 20 mV | 3.27 | 2.54 | 4.21 | 3.94 | ota_settle |
-| ota_gain (own) | at least 66 dB at ss_cold | 68.8 | 66.86 | 57.9 (not judged) | 69.7 | ota_loop |
+| ota_settle | at most 160 ns | 56.44 | 60.96 | 65.25 | 44.84 | ota_settle |
+| ota_settle_stretch | at most 80 ns | 56.44 | 60.96 | 65.25 | 44.84 | ota_settle |
+| ota_pm | at least 60 deg | 76.74 | 72.96 | 76.10 | 76.38 | ota_loop |
+| ota_cm_pm | at least 45 deg | 86.10 | 85.62 | 86.54 | 85.50 | ota_loop |
+| ota_cm_shift (own) | at most 20 mV | 1.74 | 3.11 | 5.15 | 0.52 | ota_settle |
+| ota_gain (own) | at least 66 dB at ss_cold | 68.81 | 66.27 | 53.27 (not judged) | 69.60 | ota_loop |
 | step_agreement, power, ook_transistor | 5 mV, 1.2 mW, 4 bits | pending | pending | pending | pending | filter_step, filter_ook |
+| startup_cm (own) | at most 20 mV | no strobe in the run | 14.68 | see below | see below | startup |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | logic_bench |
 
 The model rows (gain_20k, gain_90k, stopband_yield, thd, noise, ook_model, ook_model_mismatch) and the logic flow
@@ -84,8 +85,10 @@ Block figures from `signoff sim signoff/reeve.toml BENCH --corner C`, schematic:
 | switch unit worst on-resistance, ohm | 499 | 1463 | | 282 | tgate_ron |
 | slicer wrong decisions at +-10 and +-50 mV, threshold common mode 0.75 and 1.05 V | 0 | 0 | 0 | 0 | slicer_decide |
 | slicer strobe to q, ns | 5.06 | 5.88 | 5.72 | 4.57 | slicer_decide |
-| sequencer gap, least, ns | 1.97 | 3.39 | | -2.49 (open) | seq_gap |
-| sequencer early lead, least, ns | 1.33 | 2.24 | | 0.78 | seq_gap |
+| sequencer gap, least (seq_gap_min, at least 1), ns | 1.946 | 2.963 | 3.147 | 1.189 | seq_gap |
+| sequencer gap, largest (seq_gap_max, at most 8), ns | 3.878 | 6.390 | 5.790 | 2.858 | seq_gap |
+| sequencer early lead, least (seq_lead, at least 0.5), ns | 1.440 | 2.215 | 2.438 | 0.754 | seq_gap |
+| strobe ahead of fb6e falling (seq_strobe_lead, at least 0), ns | 0.270 | 0.320 | 0.425 | 0.176 | seq_gap |
 
 Synthesis figures from `make synthesis`: root error 0.000979 against 0.001, kT/C noise 258.1 uVrms at 85 C,
 37.8 pF of MIM per side, the capacitor table's own stopband 66.58 dB from 150 to 250 kHz, and an offset gain of
@@ -93,29 +96,48 @@ Synthesis figures from `make synthesis`: root error 0.000979 against 0.001, kT/C
 
 ## Run times
 
-The settling figures above come from `signoff sim signoff/reeve.toml ota_settle --corner C` after the CMFB refresh
-moved into the non-overlap gap (cm2 from 1 to 6 ns after the rising clk), with the step set to the largest jump
-into each benched phase (0.708 V into p8 and 0.969 V into the lighter p9, printed by `make synthesis`). With the
-refresh at mid-phase the same bench gave 114.9 ns at ss_hot.
+The settling figures above come from `signoff sim signoff/reeve.toml ota_settle --corner C` with the CMFB
+clocks at the sequencer's latest edges (cm2 from 2.5 to 12.5 ns after the rising clk, as seq_gap measured them at
+ss_cold), with the step set to the largest jump into each benched phase (0.708 V into p8 and 0.969 V into the
+lighter p9, printed by `make synthesis`).
 
-The whole-circuit benches run from `benches/whole/reeve_whole.toml` (`make startup`, `make filter-step
-CORNER=tt`, `make demo`) and not in CI, because none of them has finished a run yet. In them the sequencer is
-split: its timing half (clock input, enable windows, line gates and drivers, CMFB clocks, strobe and data flops,
-`build/rtl/reeve_sequencer_drive.spice`) is kit transistors, and its phase state and decode
-(`rtl/reeve_phase_state.sv`) run event-driven in Icarus through d_cosim, clocked from the transistor state clock
-(`benches/common/reeve_sequencer_cosim.spice`). Every analog block is transistors. The first startup run at tt
-in this form had not finished 9 us of simulated time after 30 minutes of one core, which is why the startup,
-step_agreement, power and ook_transistor rows stand in signoff/pending.
+### Whole circuit
 
-| Bench | CPU time at tt, one core |
+The whole-circuit benches (startup in CI, and filter_step and filter_ook from `make filter-step` and `make demo`
+through `benches/whole/reeve_whole.toml`) run every analog block as kit transistors, and the sequencer split in
+two. Its timing half, `build/rtl/reeve_sequencer_drive.spice` (186 kit cells, 1,024 transistors), holds the clock
+input, the enable windows, the line gates and drivers, the CMFB clocks and the strobe and data flops. Its phase
+state and decode (`rtl/reeve_phase_state.sv`) run event-driven in Icarus through d_cosim, clocked from the
+transistor state clock (`benches/common/reeve_sequencer_cosim.spice`). Each whole run starts from the supply ramp,
+with the real switched-capacitor CMFB.
+
+These runs are slow. The XSPICE bridges make ngspice lower its truncation-error tolerance from 7 to 1 for the
+whole circuit, which seq_gap needs anyway at ff_cold, and every one of the 1,024 timing transistors and about
+650 analog ones is evaluated at each of some 330 time points a clock. KLU took 180 s where Sparse 1.3 took 241 s
+over the first 3 us of the startup deck at tt, so the fixture uses KLU.
+
+| Bench | Simulated | CPU time, one core | Run |
+|---|---|---|---|
+| startup, tt | 9 us, two-sample clear | 16.9 min | `signoff sim benches/whole/reeve_whole.toml startup --corner tt` |
+| startup, ss_cold | 18 us, six-sample clear | 41.1 min | scratch copy of the same deck, before the output sinks changed |
+| filter_step, every corner | 61.5 us | stopped at 76 min before the end | clean-clone CI run, see doc/notes/whole_circuit_phase_count.md |
+| filter_ook, tt | 85 us | stopped at 74 min before the end | same |
+
+In that clean-clone run the phase state counted more clock_state edges than clk gives, by an amount that depends on
+the corner, so the first strobe came at 11.36 us at ss_cold and after 13.5 us at tt, against 14.64 us by the RTL.
+filter_step and filter_ook place their input from a fixed strobe time, so they are out of signoff/reeve.toml until
+that is found, and step_agreement, power and ook_transistor stay in signoff/pending. Their decks already print the
+least gap, early lead and strobe lead of one running sample at the switch gates.
+
+| Bench in CI | CPU time a corner, one core |
 |---|---|
-| ota_settle (two phases) | 286 to 327 s of wall time a corner |
-| ota_loop | 37 to 53 s |
+| ota_settle (two phases) | 4.3 to 5.2 min |
+| ota_loop | 10 to 60 s |
+| seq_gap (14.42 us, through the five-sample clear) | 26.1 to 28.2 min |
+| startup (13.5 us) | STARTUP_CPU |
 | logic_bench | under 1 minute |
-| startup, filter_step, filter_ook | not finished: startup over 30 minutes for 9 us |
 
-A clean-clone run of `bash .ci/run` with an empty HOME took 703 s on eight cores: build, 129 pytest cases, and
-`signoff run signoff/reeve.toml` (spec 376 s, planted faults 304 s), ending in SIGNOFF OPEN.
+CI_TIME_LINE
 
 ## Alias bands
 
