@@ -238,3 +238,24 @@ def test_tgate_scales_as_one_stripe():
             assert sizes["w"] == pytest.approx(unit_width * units)
             assert sizes["ad"] == sizes["as"] == pytest.approx(0.29 * sizes["w"])
             assert sizes["pd"] == sizes["ps"] == pytest.approx(2 * sizes["w"] + 2 * 0.29)
+
+
+WHOLE_DECKS = ["benches/common/reeve_fixture.spice", "benches/startup/startup.spice",
+               "benches/filter_step/filter_step.spice", "benches/filter_ook/filter_ook.spice",
+               "design/reeve_top.spice"]
+
+
+def test_cmc_is_driven_by_the_cmfb_alone(text):
+    on_cmc = [fields for fields in (line.split() for line in text.splitlines())
+              if fields and fields[0][0] not in "*." and "cmc" in fields[1:]]
+    assert [fields[0] for fields in on_cmc] == ["xota", "xcmfb"]
+    assert on_cmc[1][3] == "cmc"        # the CMFB's output pin, not a sense input
+
+
+@pytest.mark.parametrize("deck", WHOLE_DECKS)
+def test_whole_circuit_decks_set_no_source_on_cmc(deck):
+    with open(deck) as handle:
+        lines = [line for line in handle.read().splitlines() if line and line[0] not in "*+"]
+    assert lines, deck
+    assert not [line for line in lines if re.search(r"\bcmc\b", line, re.IGNORECASE)
+                and line[0].lower() in "vibegfh"]
