@@ -187,14 +187,18 @@ Review of the first landing
        windows, line gates and drivers, CMFB clocks, strobe and data flops.
      - The cell split in benches/common/reeve_sequencer_cosim.spice. The in-run gap rows are not built yet
        and are pending.
-   * - 21
-     - The CMFB refresh onto the outputs at mid-phase kicks the settling tail by 24 mV at ss_hot, and the
-       heaviest phase settles only at 115 ns.
+   * - 14
+     - seq_gap at ff_cold gave a gap of -2.49 ns, lost the early lines at every second boundary and
+       had no strobe after p11.
      - high
-     - The refresh moves into the non-overlap gap at the start of each phase (cm2 from 1 to 6 ns after
-       the rising clk in ota_settle), and the second part of each phase sees no CMFB switching.
-     - ota_settle (signoff sim at each corner: 57.6 ns at tt, 68.9 ns at ss_cold, 69.3 ns at ss_hot and
-       44.5 ns at ff_cold, within the 80 ns stretch row).
+     - The window was redesigned: the phase state is clocked from en_late, a settle flop and a reopen
+       chain of eight cells hold the windows shut until the state has settled, so the gap and the early
+       lead are set by cell delays in one chain. The seq_gap deck runs with trtol 1, because with the
+       default step control a master-slave latch of the kit settled in the wrong state within one time
+       step (a three-flop deck at ff_cold lost 16 of 86 output transitions; doc/notes/logic_window_fast_corner.md).
+     - seq_gap in CI at every corner, rows seq_gap_min, seq_gap_max, seq_lead and seq_strobe_lead:
+       least gap 1.946, 2.963, 3.147 and 1.189 ns, least early lead 1.440, 2.215, 2.438 and 0.754 ns,
+       strobe lead 0.270, 0.320, 0.425 and 0.176 ns at tt, ss_cold, ss_hot and ff_cold.
    * - 17
      - The 0.4 V step drives x5 to 0.661 V and the OTA output jumps by up to 0.97 V between phases, while
        ota_settle stepped 0.6 V.
@@ -204,6 +208,30 @@ Review of the first landing
        lighter p9, and judges the worse.
      - tests/test_levels.py holds the printed figures; ota_settle as above (p9 is the worse case at tt
        and ss_cold).
+   * - 19
+     - The block benches set cmc through a bench source at the balance point, which hid that the OTA's
+       balance needs cmc about 21 mV below vbn, so the whole circuit sat 20.87 mV below vcm at tt.
+     - medium
+     - The source stays in ota_loop and ota_settle only, stated in each as an operating-point aid of a
+       block bench; no whole-circuit deck sets a source on cmc. The fixed output sinks went from six
+       units to four (doc/notes/cmfb_balance.md).
+     - tests/test_netlist.py: cmc is driven by the CMFB's output pin alone in the filter netlist, and
+       none of the fixture, startup, filter_step, filter_ook or design/reeve_top.spice names cmc.
+   * - 20
+     - captable.py and synthesis.py imported each other.
+     - low
+     - What both need (the order, sample rate, MIM parameters and units) is in reeve.common, which
+       imports neither.
+     - tests/test_imports.py reads the imports of every module of python/reeve and finds no cycle; reeve.common
+       imports none of them.
+   * - 21
+     - The CMFB refresh onto the outputs at mid-phase kicks the settling tail by 24 mV at ss_hot, and the
+       heaviest phase settles only at 115 ns.
+     - high
+     - The refresh moves into the non-overlap gap at the start of each phase (cm2 from 1 to 6 ns after
+       the rising clk in ota_settle), and the second part of each phase sees no CMFB switching.
+     - ota_settle (signoff sim at each corner: 57.6 ns at tt, 68.9 ns at ss_cold, 69.3 ns at ss_hot and
+       44.5 ns at ff_cold, within the 80 ns stretch row).
    * - 22
      - filter_step and filter_ook ran their transient twice and voided the first pass's power measure.
      - medium
