@@ -43,9 +43,9 @@ and is released through its two flops. The counter leaves reset at p11, so the
 first edge after the release starts a whole sample. ``cleared`` counts the
 sample starts while ``clear`` is asserted, and ``clear`` falls at sample start
 ``CLEAR_SAMPLES + 1``, so the clear lasts ``CLEAR_SAMPLES`` whole samples and
-the first normal phase is a p1. Five samples (10 us) is twice the 4.56 us that
-the output common mode took to settle from power-up at ss_cold
-(``doc/notes/clear_length.md``). While ``clear`` is asserted, p1 to p11 are
+the first normal phase is a p1. Six samples (12 us) is more than twice the
+5.29 us that the output common mode took to come within 5 mV of its final value
+from power-up at ss_hot, the slowest corner (``doc/notes/clear_length.md``). While ``clear`` is asserted, p1 to p11 are
 held low and fb1, fb1e, sh6, clr, every vcm*e line and every dmp line are
 selected. ``hold`` keeps both enable windows open through the clear, so those
 lines stay steady, and falls one clock before the clear ends, so that the clear
@@ -186,9 +186,9 @@ The planted fault ``tests/faults/sequencer_phase_swap.patch`` swaps steps 1 and
 
 The ``seq_gap`` bench simulates the transistor netlist with ``clk`` from a kit
 buffer on a 1 ns-edge pulse and ``rst_n`` released just before the first edge,
-with every line loaded by its estimate. The clear lets go at the 58th edge.
+with every line loaded by its estimate. The clear lets go at the 69th edge.
 The bench keeps only the sample after that, the twelve boundaries from its
-first p1 (the 69th edge) to the next one, which skips the clear-to-p1
+first p1 (the 80th edge) to the next one, which skips the clear-to-p1
 boundary where fb1 and the clear lines do not switch. ngspice writes the
 lines of that window with ``wrdata``, and ``benches/seq_gap/seq_gap_post.py``
 judges them at vdd/2 with ``reeve.gaps``. The gap runs from the last late line

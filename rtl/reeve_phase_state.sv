@@ -4,10 +4,11 @@
 // after release. Every output is a plain decode of this state, to be gated by
 // the enable windows downstream, so it may glitch right after each edge.
 module reeve_phase_state #(
-  // Twice the start-up of the CMFB and bias, in whole samples. At ss_cold the output common mode
-  // came within 5 mV of its final value 4.6 us after the supply (startup run with a six-sample
-  // clear), so the clear after release must last at least 9.2 us.
-  parameter int CLEAR_SAMPLES = 5
+  // Twice the start-up of the CMFB and bias, in whole samples. At ss_hot, the slowest corner,
+  // the output common mode came within 5 mV of its final value 5.29 us after the supply (startup
+  // runs at every corner with a five-sample clear), so the clear after release must last at
+  // least 10.6 us: six samples, 12 us, for reset released as early as the supply is up.
+  parameter int CLEAR_SAMPLES = 6
 ) (
   input  logic clock_state,
   input  logic rst_n,

@@ -5,7 +5,7 @@
 module tb_sequencer;
 
   localparam real HALF = 90.9;
-  localparam int CLEAR_CYCLES = 5 * 11;
+  localparam int CLEAR_CYCLES = 6 * 11;
   localparam int SYNC_CYCLES = 3;
 
   logic clk = 1'b0;

@@ -156,3 +156,39 @@ def test_first_strobe_early_or_late_by_a_clock_fails():
 def test_first_strobe_missing_fails():
     with pytest.raises(measure.MeasurementError):
         measure.check_first_strobe(np.array([]), 14.636e-6)
+
+
+def test_clock_average_removes_a_ripple_at_the_clock():
+    period = measure.CLOCK_PERIOD
+    time = np.linspace(0, 20 * period, 20001)
+    ripple = 0.9 + 2e-3 * np.sin(2 * np.pi * time / period) + 1e-3 * np.cos(4 * np.pi * time / period)
+    grid, mean = measure.clock_average(time, ripple, period)
+    assert grid[0] == pytest.approx(period)
+    assert np.max(np.abs(mean - 0.9)) < 2e-6
+
+
+def test_clock_average_of_a_ramp_lags_by_half_a_period():
+    period = measure.CLOCK_PERIOD
+    time = np.linspace(0, 10 * period, 1001)
+    grid, mean = measure.clock_average(time, 3.0 * time / period, period)
+    assert np.allclose(mean, 3.0 * (grid - period / 2) / period, atol=1e-9)
+
+
+def test_clock_average_settles_earlier_than_the_rippling_node():
+    period = measure.CLOCK_PERIOD
+    time = np.linspace(0, 40 * period, 40001)
+    node = 0.7 + 0.05 * np.exp(-time / (3 * period)) + 1.2e-3 * np.sin(2 * np.pi * time / period)
+    until = 39.25 * period      # at a crest of the ripple, as a fixed read instant may fall
+    grid, mean = measure.clock_average(time, node, period)
+    assert measure.settling_time(grid, mean, until, 2e-3) < 12 * period
+    assert measure.settling_time(time, node, until, 2e-3) > 30 * period
+
+
+@pytest.mark.parametrize("time, signal", [
+    (np.array([0.0, 1e-6, 1e-6, 2e-6]), np.zeros(4)),
+    (np.array([0.0, 1e-8, 2e-8]), np.zeros(3)),
+    (np.linspace(0, 1e-6, 10), np.zeros(9)),
+])
+def test_clock_average_of_a_garbled_record_fails(time, signal):
+    with pytest.raises(measure.MeasurementError):
+        measure.clock_average(time, signal, measure.CLOCK_PERIOD)

@@ -7,11 +7,12 @@
 .param tclk = {1/5.5e6}
 .param tsupply = 1u
 .param trelease = 2.2u
-* First strobe after the five-sample clear, by the phase count: clk rises at tsupply and every tclk
+* First strobe after the six-sample clear, by the phase count: clk rises at tsupply and every tclk
 * after, the first edge after trelease is the 8th, and two synchronizer edges, one edge that starts
-* a sample, five samples of clear and one running sample later the strobe rises at the 76th edge,
-* about 1 ns after clk (14.6374 us at tt and 14.6378 us at ss_cold in a run of the sequencer alone).
-.param tstrobe0 = {tsupply + 75*tclk + 1n}
+* a sample, six samples of clear and one running sample later the strobe rises at the 87th edge,
+* about 1 ns after clk (with the five-sample clear, the 76th edge gave 14.6374 us at tt and
+* 14.6378 us at ss_cold in a run of the sequencer alone, and 14.637 to 14.638 us in startup runs).
+.param tstrobe0 = {tsupply + 86*tclk + 1n}
 
 * supply ramp
 vsupply vdd_source 0 pwl(0 0 {tsupply} {vdd})

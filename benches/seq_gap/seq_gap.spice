@@ -116,12 +116,12 @@ cl_data data 0 20f
 .option trtol=1
 
 .control
-* The clear lets go at the 58th clock edge (two edges of release synchronizer, one that
-* starts the first sample, then five samples of eleven clocks). The twelve boundaries judged
+* The clear lets go at the 69th clock edge (two edges of release synchronizer, one that
+* starts the first sample, then six samples of eleven clocks). The twelve boundaries judged
 * are those of the next sample, from its first p1 to the one after, so the run keeps
-* only the 69th to 80th edges and the 40 ns after the last.
+* only the 80th to 91st edges and the 40 ns after the last.
 save clk strobe fb1e fb1e_b fb2e fb2e_b fb3e fb3e_b fb4e fb4e_b fb5e fb5e_b fb6e fb6e_b vcm6e vcm6e_b vcm7e vcm7e_b vcm8e vcm8e_b vcm9e vcm9e_b vcm10e vcm10e_b dmp1e dmp1e_b dmp2e dmp2e_b dmp3e dmp3e_b dmp4e dmp4e_b dmp5e dmp5e_b dmp11e dmp11e_b fb1 fb1_b fb2 fb2_b fb3 fb3_b fb4 fb4_b fb5 fb5_b fb6 fb6_b smp6 smp6_b smp7 smp7_b smp8 smp8_b smp9 smp9_b smp10 smp10_b dmp1 dmp1_b dmp2 dmp2_b dmp3 dmp3_b dmp4 dmp4_b dmp5 dmp5_b dmp11 dmp11_b sh6 sh6_b clr clr_b cm1 cm1_b cm2 cm2_b
-tran 0.2n 14.42u 12.35u 2n
+tran 0.2n 16.42u 14.35u 2n
 wrdata seq_gap.txt clk strobe fb1e fb1e_b fb2e fb2e_b fb3e fb3e_b fb4e fb4e_b fb5e fb5e_b fb6e fb6e_b vcm6e vcm6e_b vcm7e vcm7e_b vcm8e vcm8e_b vcm9e vcm9e_b vcm10e vcm10e_b dmp1e dmp1e_b dmp2e dmp2e_b dmp3e dmp3e_b dmp4e dmp4e_b dmp5e dmp5e_b dmp11e dmp11e_b fb1 fb1_b fb2 fb2_b fb3 fb3_b fb4 fb4_b fb5 fb5_b fb6 fb6_b smp6 smp6_b smp7 smp7_b smp8 smp8_b smp9 smp9_b smp10 smp10_b dmp1 dmp1_b dmp2 dmp2_b dmp3 dmp3_b dmp4 dmp4_b dmp5 dmp5_b dmp11 dmp11_b sh6 sh6_b clr clr_b cm1 cm1_b cm2 cm2_b
 .endc
 .end

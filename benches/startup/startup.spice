@@ -9,7 +9,7 @@ vinn inn_source 0 0.9
 
 .control
 save outp outn strobe vdd xtop.vbn xtop.vbp xtop.clr
-tran 1n 14.75u 0 10n
+tran 1n 16.75u 0 10n
 let common = (v(outp) + v(outn)) / 2
 wrdata startup.txt common strobe v(vdd) v(xtop.vbn) v(xtop.vbp) v(xtop.clr)
 .endc

@@ -8,9 +8,9 @@ from reeve import measure
 
 VCM = 0.9
 READ_LEAD = 2e-9
-# First strobe by the phase count: the 76th clk edge, clk rising from the end of the 1 us supply
+# First strobe by the phase count: the 87th clk edge, clk rising from the end of the 1 us supply
 # ramp (benches/common/reeve_fixture.spice), about 1 ns after the edge
-FIRST_STROBE = 1e-6 + 75 * measure.CLOCK_PERIOD + 1e-9
+FIRST_STROBE = 1e-6 + 86 * measure.CLOCK_PERIOD + 1e-9
 # Bands for settled: the output common mode against the 20 mV row, the biases to a few mV
 BANDS_V = {"common": 5e-3, "vbn": 2e-3, "vbp": 2e-3}
 
@@ -33,9 +33,15 @@ def main(run_dir):
     if len(clear_end) == 0:
         raise measure.MeasurementError("clr never falls")
     until = clear_end[-1] - 2 * measure.CLOCK_PERIOD
+    # Each node twice: as it is, within the band of its value at that instant, and as its mean over
+    # one clock, which the CMFB's clocked kicks leave alone (vbn ripples by 2.4 mV at ff_cold, more
+    # than its band, so only its mean says when it settled).
     for name in ("common", "vbn", "vbp"):
         settled = measure.settling_time(time, signals[name], until, BANDS_V[name])
         print(f"{name}_settle_us = {(settled - supply_up[0]) * 1e6:.3f}")
+        grid, mean = measure.clock_average(time, signals[name], measure.CLOCK_PERIOD)
+        settled = measure.settling_time(grid, mean, until, BANDS_V[name])
+        print(f"{name}_mean_settle_us = {(settled - supply_up[0]) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -124,3 +124,26 @@ def settling_time(time, signal, until, band):
     v0, v1 = signal[index] - final, signal[index + 1] - final
     edge = band if v0 > 0 else -band
     return float(time[index] + (edge - v0) * (time[index + 1] - time[index]) / (v1 - v0))
+
+
+def clock_average(time, signal, period, points=200):
+    """Mean of signal over the last clock period, on a uniform grid of points a period.
+
+    A node that the clocked CMFB kicks ripples at the clock; its mean over one period settles
+    as the loop does. Each value is labelled at the end of its window.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1:
+        raise MeasurementError("time and signal differ in shape")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    if not period > 0 or time[-1] - time[0] < period:
+        raise MeasurementError("the record is shorter than one clock period")
+    grid = time[0] + np.arange(int((time[-1] - time[0]) / period * points) + 1) * (period / points)
+    values = np.interp(grid, time, signal)
+    # trapezoid sums over each window of points steps
+    steps = (values[1:] + values[:-1]) / 2
+    sums = np.concatenate(([0.0], np.cumsum(steps)))
+    mean = (sums[points:] - sums[:-points]) / points
+    return grid[points:], mean
