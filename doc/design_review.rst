@@ -39,7 +39,7 @@ First review
      - high
      - Tail 200 uA and folding sources of 220 uA each; the synthesis prints the chain from capacitors to
        power.
-     - Rows ota_settle and power (signoff run on the schematic: 105 to 115 ns over the four corners; the OTA draws about 423 uA at tt. The power row needs filter_step, which runs outside CI because one run takes more than an hour, and is pending).
+     - Rows ota_settle and power (signoff run on the schematic: 105 to 115 ns over the four corners; the OTA draws about 423 uA at tt. The power row needs filter_step, which runs outside CI because one run takes 130 to 146 minutes of one core; from benches/whole/reeve_whole.toml it gave 0.862 mW at tt, and the row stays pending while it is out of the signoff run).
    * - 4
      - Settling budgeted with typical capacitors, while the slow corners use cap high (11% more MIM).
      - high
@@ -86,13 +86,13 @@ First review
      - medium
      - The step starts at phase 8 of sample 2 after clear, and the model applies it at the same index.
      - Bench filter_step fails unless the step lies in the first quarter of phase 8 of sample 2
-       (the check is in benches/filter_step/filter_step_post.py and its tests; no filter_step run has finished yet).
+       (the check is in benches/filter_step/filter_step_post.py and its tests; the filter_step runs from benches/whole/reeve_whole.toml at the four corners passed it).
    * - 11
      - The OOK run alone could pass the CI aim.
      - medium
      - Measure the rate on a 5 us slice first, stop the OOK bench at its fourth decision, budget CI in
        core-minutes.
-     - CPU rate and CI time in the README (the rate and the CI time are in the README; a 66.7 us filter_step run had not finished after an hour, so the whole-circuit benches run outside CI for now and their rows are pending).
+     - CPU rate and CI time in the README (the rate and the CI time are in the README; a 62.7 us filter_step run takes 130 to 146 minutes of one core, so filter_step and filter_ook run outside CI from benches/whole/reeve_whole.toml and their rows are pending).
 
 Second reading
 --------------
@@ -176,17 +176,25 @@ Review of the first landing
      - high
      - The sequencer is split into its phase state (rtl/reeve_phase_state.sv), which the whole-circuit
        benches run event-driven in d_cosim, and its timing half (reeve_sequencer_drive), which stays kit
-       transistors. The clear is two samples instead of eight.
-     - Open. The startup deck in this form did not leave t = 0 (123 s of one core at tt with the
-       transient's reference time still 0, and signoff's 30-minute limit reached), so no whole-circuit
-       figure exists yet and the rows stand in signoff/pending.
+       transistors. The clear is six samples instead of eight, set from the measured start-up. The tgate
+       instances went from 332 to 294 by merging parallel copies, and the fixture uses KLU.
+     - Not met in CI's hour. filter_step (62.7 us) from benches/whole/reeve_whole.toml
+       (``signoff sim benches/whole/reeve_whole.toml filter_step --corner C -j 1``, the four corners and
+       filter_ook at tt at once on one machine) took 136.5, 136.7, 129.7 and 146.0 minutes of one core at
+       tt, ss_cold, ss_hot and ff_cold, against the aim of 30; the bridges force trtol 1 and the timing
+       half holds 1,024 transistors (whole_cpu_time in signoff/pending).
    * - 13
      - An event-driven window has no gap under the kit's functional models.
      - high
      - Every cell that times the switches stays transistors in the whole-circuit benches: clock input,
-       windows, line gates and drivers, CMFB clocks, strobe and data flops.
-     - The cell split in benches/common/reeve_sequencer_cosim.spice. The in-run gap rows are not built yet
-       and are pending.
+       windows, line gates and drivers, CMFB clocks, strobe and data flops. filter_step and filter_ook
+       print the least gap, largest gap, early lead and strobe lead of sample 4 at the switch gates.
+     - The cell split in benches/common/reeve_sequencer_cosim.spice; the rows step_gap_min, step_gap_max,
+       step_lead, step_strobe_lead, ook_gap_min, ook_gap_max, ook_lead and ook_strobe_lead of
+       benches/whole/reeve_whole.toml. The filter_step runs above met the rows at every corner: least gap 2.655, 4.250,
+       4.064 and 1.826 ns, largest gap 3.284, 5.357, 4.966 and 2.379 ns, least early lead 2.356, 3.930,
+       3.639 and 1.597 ns, strobe lead 0.331, 0.400, 0.494 and 0.242 ns at tt, ss_cold, ss_hot and
+       ff_cold.
    * - 14
      - seq_gap at ff_cold gave a gap of -2.49 ns, lost the early lines at every second boundary and
        had no strobe after p11.
@@ -199,6 +207,28 @@ Review of the first landing
      - seq_gap in CI at every corner, rows seq_gap_min, seq_gap_max, seq_lead and seq_strobe_lead:
        least gap 1.946, 2.963, 3.147 and 1.189 ns, least early lead 1.440, 2.215, 2.438 and 0.754 ns,
        strobe lead 0.270, 0.320, 0.425 and 0.176 ns at tt, ss_cold, ss_hot and ff_cold.
+   * - 15
+     - Started from the supply ramp with the real switched-capacitor CMFB, the whole circuit settled its
+       output common mode 20.87 mV below vcm at tt, because the OTA's current balance needs cmc about
+       21 mV below vbn.
+     - high
+     - The fixed output sinks went from six units to four, so the balance needs cmc a few mV above vbn
+       (doc/notes/cmfb_balance.md). The startup bench runs the whole-circuit fixture from the ramp to the
+       first strobe after clear and holds the output common mode there with the own row startup_cm.
+     - startup in CI at every corner. With the five-sample clear (``signoff sim signoff/reeve.toml startup --corner C -j 1``)
+       startup_cm was 13.273, 14.678, 18.925 and 3.419 mV at tt, ss_cold, ss_hot and ff_cold; with the
+       six-sample clear 18.951 mV at ss_hot, within the 20 mV row.
+   * - 16
+     - The clear of eight samples was not set from any measurement, and the two samples of the first cut
+       left the output common mode still falling when the clear ended.
+     - medium
+     - The clear lasts six samples after reset (CLEAR_SAMPLES in rtl/reeve_phase_state.sv), twice the
+       slowest start-up measured: the output common mode within 5 mV of its final value 5.293 us after the
+       supply reached 99% at ss_hot (doc/notes/clear_length.md).
+     - startup prints the settling of the output common mode, vbn and vbp, instant and mean over a clock.
+       At ss_hot with six samples the first strobe came at 16.638 us, the 87th clk edge, as the
+       phase count gives, and the output common mode had settled 5.293 us after the supply (4.119 us as a
+       mean over a clock).
    * - 17
      - The 0.4 V step drives x5 to 0.661 V and the OTA output jumps by up to 0.97 V between phases, while
        ota_settle stepped 0.6 V.
@@ -208,6 +238,16 @@ Review of the first landing
        lighter p9, and judges the worse.
      - tests/test_levels.py holds the printed figures; ota_settle as above (p9 is the worse case at tt
        and ss_cold).
+   * - 18
+     - The bits of filter_ook started at phase 8, aligned to the filter clock, and the decision sample was
+       chosen from that alignment.
+     - medium
+     - The bits start 0.4 of a clock into phase 8 of sample 1, an instant off the phase grid, and the
+       decision sample is four samples after each bit's first, where the model's step response
+       (reeve.ook.decision_delay) is nearest its final value.
+     - tests/test_ook.py; filter_ook from benches/whole/reeve_whole.toml at tt. Its run at tt with the six-sample clear was stopped by its former
+       180-minute limit (177.3 minutes of one core) before the end, so the bench has no figure yet and
+       ook_transistor stays in signoff/pending.
    * - 19
      - The block benches set cmc through a bench source at the balance point, which hid that the OTA's
        balance needs cmc about 21 mV below vbn, so the whole circuit sat 20.87 mV below vcm at tt.
@@ -236,12 +276,25 @@ Review of the first landing
      - filter_step and filter_ook ran their transient twice and voided the first pass's power measure.
      - medium
      - One transient in .control, the power measure on saved vectors.
-     - The decks as committed; no whole run has been made with them yet.
+     - filter_step at every corner ran one transient and printed power_mw from saved
+       vectors: 0.862, 0.714, 0.756 and 0.976 mW at tt, ss_cold, ss_hot and ff_cold.
+   * - 23
+     - In the whole-circuit deck the event-driven phase state counted more edges than clk gives, by an
+       amount that depended on the corner: first strobe 11.365 us at ss_cold and after 13.5 us at tt,
+       against 14.64 us by the RTL.
+     - high
+     - The adc_bridge into d_cosim has one threshold at half the supply, so it never sends x, which Icarus
+       took as a second rising edge (doc/notes/whole_circuit_phase_count.md). The startup bench fails when
+       its first strobe is more than a quarter clock from the phase count's instant.
+     - A deck of the sequencer alone at tt and ss_cold: first strobe 10.456 us with two thresholds, 14.637
+       and 14.638 us with one. The startup runs with the five-sample clear gave the first strobe at 14.637 to
+       14.638 us at every corner, and filter_step, which places its step from the fixture's strobe
+       instant, ran at every corner with the step where its post script expects it.
    * - 24
      - The first whole-circuit step response at tt sat about 9% above the ideal model, 39.9 mV at worst.
      - high
      - Capacitors of a dump group that sample in the same phase get a top plate of their own, joined to
        the group's plate on the dump line, and C6 is cleared with both plates to vcm instead of shorted.
      - A diagnostic deck at tt with PWL switch lines (not kept): 39.0 mV before, 1.1 mV after, the rest
-       finite OTA gain; tests/test_netlist.py holds both changes. No filter_step run with the new network
-       yet.
+       finite OTA gain; tests/test_netlist.py holds both changes. filter_step with the new network met step_agreement at every corner: 1.833, 1.668,
+       3.097 and 2.461 mV at tt, ss_cold, ss_hot and ff_cold, within 5 mV.
