@@ -204,9 +204,10 @@ Review of the first landing
        lead are set by cell delays in one chain. The seq_gap deck runs with trtol 1, because with the
        default step control a master-slave latch of the kit settled in the wrong state within one time
        step (a three-flop deck at ff_cold lost 16 of 86 output transitions; doc/notes/logic_window_fast_corner.md).
-     - seq_gap in CI at every corner, rows seq_gap_min, seq_gap_max, seq_lead and seq_strobe_lead:
-       least gap 1.946, 2.963, 3.147 and 1.189 ns, least early lead 1.440, 2.215, 2.438 and 0.754 ns,
-       strobe lead 0.270, 0.320, 0.425 and 0.176 ns at tt, ss_cold, ss_hot and ff_cold.
+     - seq_gap in CI at every corner, rows seq_gap_min, seq_gap_max, seq_lead and seq_strobe_lead; the
+       clean-clone CI run with the six-sample clear gave least gap 1.951, 2.965, 3.152 and 1.190 ns, least
+       early lead 1.440, 2.211, 2.438 and 0.758 ns, strobe lead 0.270, 0.313, 0.426 and 0.176 ns at tt,
+       ss_cold, ss_hot and ff_cold.
    * - 15
      - Started from the supply ramp with the real switched-capacitor CMFB, the whole circuit settled its
        output common mode 20.87 mV below vcm at tt, because the OTA's current balance needs cmc about
@@ -217,7 +218,8 @@ Review of the first landing
        first strobe after clear and holds the output common mode there with the own row startup_cm.
      - startup in CI at every corner. With the five-sample clear (``signoff sim signoff/reeve.toml startup --corner C -j 1``)
        startup_cm was 13.273, 14.678, 18.925 and 3.419 mV at tt, ss_cold, ss_hot and ff_cold; with the
-       six-sample clear 18.951 mV at ss_hot, within the 20 mV row.
+       six-sample clear the clean-clone CI run gave 13.270, 14.679, 18.951 and 3.424 mV, within the 20 mV
+       row.
    * - 16
      - The clear of eight samples was not set from any measurement, and the two samples of the first cut
        left the output common mode still falling when the clear ended.
@@ -226,9 +228,9 @@ Review of the first landing
        slowest start-up measured: the output common mode within 5 mV of its final value 5.293 us after the
        supply reached 99% at ss_hot (doc/notes/clear_length.md).
      - startup prints the settling of the output common mode, vbn and vbp, instant and mean over a clock.
-       At ss_hot with six samples the first strobe came at 16.638 us, the 87th clk edge, as the
-       phase count gives, and the output common mode had settled 5.293 us after the supply (4.119 us as a
-       mean over a clock).
+       In the clean-clone CI run with six samples the first strobe came at 16.637 to 16.638 us at every
+       corner, the 87th clk edge, as the phase count gives, and the output common mode had settled 4.376 to
+       5.293 us after the supply (4.119 to 4.383 us as a mean over a clock; doc/notes/clear_length.md).
    * - 17
      - The 0.4 V step drives x5 to 0.661 V and the OTA output jumps by up to 0.97 V between phases, while
        ota_settle stepped 0.6 V.
@@ -268,10 +270,11 @@ Review of the first landing
      - The CMFB refresh onto the outputs at mid-phase kicks the settling tail by 24 mV at ss_hot, and the
        heaviest phase settles only at 115 ns.
      - high
-     - The refresh moves into the non-overlap gap at the start of each phase (cm2 from 1 to 6 ns after
-       the rising clk in ota_settle), and the second part of each phase sees no CMFB switching.
-     - ota_settle (signoff sim at each corner: 57.6 ns at tt, 68.9 ns at ss_cold, 69.3 ns at ss_hot and
-       44.5 ns at ff_cold, within the 80 ns stretch row).
+     - The refresh moves to the start of each phase, and the second part of each phase sees no CMFB
+       switching. seq_gap measured cm2 on the outputs until 12 ns after the rising clk at ss_cold, so
+       ota_settle runs its CMFB clocks at the latest edges of every corner, cm2 from 2.5 to 12.5 ns.
+     - ota_settle in the clean-clone CI run: 56.44 ns at tt, 60.96 ns at ss_cold, 65.25 ns at ss_hot and
+       44.84 ns at ff_cold, within the 80 ns stretch row.
    * - 22
      - filter_step and filter_ook ran their transient twice and voided the first pass's power measure.
      - medium

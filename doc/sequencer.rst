@@ -207,19 +207,21 @@ window, three times as many as before.
 
 The seq_gap rows of ``signoff/reeve.toml`` hold the figures below to the rules
 of ``doc/phase_lines.rst`` at every corner, and the strobe lead to at least zero.
-Results of ``signoff sim signoff/reeve.toml seq_gap --corner CORNER -j 1`` on the
-schematic gate netlist (1441 transistors), with the five-sample clear and the line
-loads of the network with one switch pair a switch, the four corners run at the
-same time on one machine. The CPU time is the user time of the whole command as
-``/usr/bin/time`` printed it; each run took 26 to 28 minutes of wall time.
+Results of the clean-clone CI run (``signoff run signoff/reeve.toml``) on the
+schematic gate netlist (1441 transistors), with the six-sample clear and the line
+loads of the network with one switch pair a switch. The time is the wall time of
+each run from its files, with at most nine simulations on eight cores; a run of
+seq_gap at ff_cold on its own (``signoff sim signoff/reeve.toml seq_gap --corner
+ff_cold -j 1``, ``/usr/bin/time``) took 30.4 minutes of CPU and gave the same
+figures to 5 ps.
 
 ========= ============ ============ ============ ================ ===========
-Corner    gap_min_ns   gap_max_ns   lead_min_ns  strobe_lead_ns   CPU time
+Corner    gap_min_ns   gap_max_ns   lead_min_ns  strobe_lead_ns   Time
 ========= ============ ============ ============ ================ ===========
-tt        1.946        3.878        1.440        0.270            26.5 min
-ss_cold   2.963        6.390        2.215        0.320            27.2 min
-ss_hot    3.147        5.790        2.438        0.425            26.1 min
-ff_cold   1.189        2.858        0.754        0.176            28.2 min
+tt        1.951        3.874        1.440        0.270            34.5 min
+ss_cold   2.965        6.386        2.211        0.313            34.4 min
+ss_hot    3.152        5.816        2.438        0.426            32.1 min
+ff_cold   1.190        2.861        0.758        0.176            36.5 min
 ========= ============ ============ ============ ================ ===========
 
 The post script also prints the CMFB clocks of the same runs, as the time
@@ -229,10 +231,10 @@ over the twelve judged boundaries:
 ========= ================== ================== ================== ==================
 Corner    cm1 and cm1_b off  cm2 and cm2_b on   cm2 and cm2_b off  cm1 and cm1_b on
 ========= ================== ================== ================== ==================
-tt        0.41 to 0.79 ns    1.26 to 1.44 ns    6.68 to 7.31 ns    8.06 to 8.26 ns
-ss_cold   0.59 to 1.37 ns    2.26 to 2.39 ns    10.76 to 11.98 ns  13.44 to 13.59 ns
-ss_hot    0.63 to 1.16 ns    1.88 to 2.18 ns    10.24 to 11.06 ns  12.23 to 12.66 ns
-ff_cold   0.30 to 0.67 ns    0.98 to 1.09 ns    4.72 to 5.33 ns    5.88 to 5.93 ns
+tt        0.41 to 0.79 ns    1.26 to 1.44 ns    6.68 to 7.32 ns    8.07 to 8.26 ns
+ss_cold   0.58 to 1.36 ns    2.25 to 2.38 ns    10.75 to 11.99 ns  13.43 to 13.59 ns
+ss_hot    0.63 to 1.16 ns    1.88 to 2.18 ns    10.24 to 11.06 ns  12.23 to 12.65 ns
+ff_cold   0.30 to 0.66 ns    0.98 to 1.09 ns    4.73 to 5.33 ns    5.88 to 5.94 ns
 ========= ================== ================== ================== ==================
 
 The refresh lasts to 12 ns after the edge at ss_cold, twice the 6 ns that the

@@ -29,7 +29,7 @@ Yosys, Verilator, Icarus and the `signoff` command installed):
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, builds the sequencer netlists from RTL, and runs the typical-corner OOK demonstration through the whole transistor circuit (about 95 minutes of one core, and not judged yet, see below) |
+| `make` | installs the Python packages, builds the sequencer netlists from RTL, and runs the typical-corner OOK demonstration through the whole transistor circuit (filter_ook; more than three hours of one core, see Whole circuit) |
 | `make test` | the same build, then the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
@@ -71,8 +71,14 @@ ff_cold (1.98 V, -20 C, cap and res low).
 | ota_cm_pm | at least 45 deg | 86.10 | 85.62 | 86.54 | 85.50 | ota_loop |
 | ota_cm_shift (own) | at most 20 mV | 1.74 | 3.11 | 5.15 | 0.52 | ota_settle |
 | ota_gain (own) | at least 66 dB at ss_cold | 68.81 | 66.27 | 53.27 (not judged) | 69.60 | ota_loop |
-| step_agreement, power, ook_transistor | 5 mV, 1.2 mW, 4 bits | pending | pending | pending | pending | filter_step, filter_ook |
-| startup_cm (own) | at most 20 mV | no strobe in the run | 14.68 | see below | see below | startup |
+| step_agreement | at most 5 mV | 1.833 | 1.668 | 3.097 | 2.461 | filter_step, out of CI (pending; see Whole circuit) |
+| power | at most 1.2 mW at tt | 0.862 | 0.714 | 0.756 | 0.976 | filter_step, out of CI (pending) |
+| ook_transistor | 4 bits at tt | no figure: the run was stopped at its limit | | | | filter_ook, out of CI (pending) |
+| startup_cm (own) | at most 20 mV | 13.27 | 14.68 | 18.95 | 3.42 | startup |
+| seq_gap_min (own) | at least 1 ns | 1.951 | 2.965 | 3.152 | 1.190 | seq_gap |
+| seq_gap_max (own) | at most 8 ns | 3.874 | 6.386 | 5.816 | 2.861 | seq_gap |
+| seq_lead (own) | at least 0.5 ns | 1.440 | 2.211 | 2.438 | 0.758 | seq_gap |
+| seq_strobe_lead (own) | at least 0 ns | 0.270 | 0.313 | 0.426 | 0.176 | seq_gap |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | logic_bench |
 
 The model rows (gain_20k, gain_90k, stopband_yield, thd, noise, ook_model, ook_model_mismatch) and the logic flow
@@ -85,10 +91,6 @@ Block figures from `signoff sim signoff/reeve.toml BENCH --corner C`, schematic:
 | switch unit worst on-resistance, ohm | 499 | 1463 | | 282 | tgate_ron |
 | slicer wrong decisions at +-10 and +-50 mV, threshold common mode 0.75 and 1.05 V | 0 | 0 | 0 | 0 | slicer_decide |
 | slicer strobe to q, ns | 5.06 | 5.88 | 5.72 | 4.57 | slicer_decide |
-| sequencer gap, least (seq_gap_min, at least 1), ns | 1.946 | 2.963 | 3.147 | 1.189 | seq_gap |
-| sequencer gap, largest (seq_gap_max, at most 8), ns | 3.878 | 6.390 | 5.790 | 2.858 | seq_gap |
-| sequencer early lead, least (seq_lead, at least 0.5), ns | 1.440 | 2.215 | 2.438 | 0.754 | seq_gap |
-| strobe ahead of fb6e falling (seq_strobe_lead, at least 0), ns | 0.270 | 0.320 | 0.425 | 0.176 | seq_gap |
 
 Synthesis figures from `make synthesis`: root error 0.000979 against 0.001, kT/C noise 258.1 uVrms at 85 C,
 37.8 pF of MIM per side, the capacitor table's own stopband 66.58 dB from 150 to 250 kHz, and an offset gain of
@@ -103,41 +105,50 @@ lighter p9, printed by `make synthesis`).
 
 ### Whole circuit
 
-The whole-circuit benches (startup in CI, and filter_step and filter_ook from `make filter-step` and `make demo`
-through `benches/whole/reeve_whole.toml`) run every analog block as kit transistors, and the sequencer split in
-two. Its timing half, `build/rtl/reeve_sequencer_drive.spice` (186 kit cells, 1,024 transistors), holds the clock
-input, the enable windows, the line gates and drivers, the CMFB clocks and the strobe and data flops. Its phase
-state and decode (`rtl/reeve_phase_state.sv`) run event-driven in Icarus through d_cosim, clocked from the
-transistor state clock (`benches/common/reeve_sequencer_cosim.spice`). Each whole run starts from the supply ramp,
-with the real switched-capacitor CMFB.
+The whole-circuit benches run every analog block as kit transistors (bias, OTA, CMFB, the 294 switch pairs
+of the network, the slicer), with the sequencer split in two. Its timing half,
+`build/rtl/reeve_sequencer_drive.spice` (186 kit cells, 1,024 transistors), holds every cell that times the
+switches: the clock input, the enable windows, the line gates and drivers, the CMFB clock lines and the
+strobe and data flops. Only its phase state and decode (`rtl/reeve_phase_state.sv`) run event-driven, in
+Icarus through d_cosim, clocked from the transistor state clock (`benches/common/reeve_sequencer_cosim.spice`).
+Each whole run starts from the supply ramp, with the real switched-capacitor CMFB and no bench source on cmc.
+startup runs in CI at every corner. filter_step and filter_ook take longer than CI's hour of wall time, so
+they run from `benches/whole/reeve_whole.toml` (`make filter-step`, `make demo`), with their rows and the
+in-run gap rows there, and step_agreement, power and ook_transistor stand in signoff/pending.
 
 These runs are slow. The XSPICE bridges make ngspice lower its truncation-error tolerance from 7 to 1 for the
 whole circuit, which seq_gap needs anyway at ff_cold, and every one of the 1,024 timing transistors and about
 650 analog ones is evaluated at each of some 330 time points a clock. KLU took 180 s where Sparse 1.3 took 241 s
 over the first 3 us of the startup deck at tt, so the fixture uses KLU.
 
-| Bench | Simulated | CPU time, one core | Run |
-|---|---|---|---|
-| startup, tt | 9 us, two-sample clear | 16.9 min | `signoff sim benches/whole/reeve_whole.toml startup --corner tt` |
-| startup, ss_cold | 18 us, six-sample clear | 41.1 min | scratch copy of the same deck, before the output sinks changed |
-| filter_step, every corner | 61.5 us | stopped at 76 min before the end | clean-clone CI run, see doc/notes/whole_circuit_phase_count.md |
-| filter_ook, tt | 85 us | stopped at 74 min before the end | same |
+| Bench | Simulated | CPU time, one core | Figures | Run |
+|---|---|---|---|---|
+| filter_step, tt | 62.7 us | 136.5 min | step_error_mv 1.833, power_mw 0.862 | `signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j 1` |
+| filter_step, ss_cold | 62.7 us | 136.7 min | step_error_mv 1.668, power_mw 0.714 | same, `--corner ss_cold` |
+| filter_step, ss_hot | 62.7 us | 129.7 min | step_error_mv 3.097, power_mw 0.756 | same, `--corner ss_hot` |
+| filter_step, ff_cold | 62.7 us | 146.0 min | step_error_mv 2.461, power_mw 0.976 | same, `--corner ff_cold` |
+| filter_ook, tt | 89.2 us | stopped at 177.3 min | none: stopped by the 180-minute limit the file then had, now 300 minutes | `signoff sim benches/whole/reeve_whole.toml filter_ook --corner tt -j 1` |
+| startup, ss_hot | 16.75 us | 28.6 min | startup_cm_mv 18.951, first strobe 16.638 us | `signoff sim signoff/reeve.toml startup --corner ss_hot -j 1` |
 
-In that clean-clone run the phase state counted more clock_state edges than clk gives, by an amount that depends on
-the corner, so the first strobe came at 11.36 us at ss_cold and after 13.5 us at tt, against 14.64 us by the RTL.
-filter_step and filter_ook place their input from a fixed strobe time, so they are out of signoff/reeve.toml until
-that is found, and step_agreement, power and ook_transistor stay in signoff/pending. Their decks already print the
-least gap, early lead and strobe lead of one running sample at the switch gates.
+These runs were made at once on one machine of eight cores with the six-sample clear and the circuit as committed, with
+two block runs beside them. The in-run gap rows of filter_step were met at every corner: least gap 2.655,
+4.250, 4.064 and 1.826 ns, largest gap 3.284, 5.357, 4.966 and 2.379 ns, least early lead 2.356, 3.930, 3.639
+and 1.597 ns and strobe lead 0.331, 0.400, 0.494 and 0.242 ns at tt, ss_cold, ss_hot and ff_cold. filter_step
+is over its aim of 30 minutes of one core by more than four times, and filter_ook over its aim of 45 minutes,
+so neither fits CI's hour of wall time; whole_cpu_time in signoff/pending keeps that open.
 
-| Bench in CI | CPU time a corner, one core |
+The CI figures below are wall times from the run's own files; the run had at most nine simulations on eight
+cores, so each is close to its CPU time.
+
+| Bench in CI | Time a corner, one core |
 |---|---|
-| ota_settle (two phases) | 4.3 to 5.2 min |
-| ota_loop | 10 to 60 s |
-| seq_gap (14.42 us, through the five-sample clear) | 26.1 to 28.2 min |
-| startup (13.5 us) | STARTUP_CPU |
+| ota_settle (two phases) | 2.1 to 2.3 min |
+| ota_loop | 11 to 15 s |
+| seq_gap (16.42 us, through the six-sample clear) | 32.1 to 36.5 min in the CI run; 30.4 min of CPU at ff_cold in a run of its own (`/usr/bin/time`, seven runs on the machine) |
+| startup (16.75 us, to the first strobe after the six-sample clear) | 33.4 to 38.3 min in the CI run; 28.6 min of CPU at ss_hot in a run of its own (same) |
 | logic_bench | under 1 minute |
 
-CI_TIME_LINE
+The clean-clone run of `.ci/run` (`env -i PATH="$PATH" PDK_ROOT=/opt/pdk PDK=sky130A HOME= CI=true bash .ci/run` on a fresh clone, the commit that set the filter benches' minutes from their runs) took 43.0 minutes of wall time on eight cores (2,580 s for `make test`) and 278 core-minutes of CPU (16,678 s, user and system, from `/usr/bin/time`), over the aim of 200 core-minutes, so it would not pass within 120 minutes on two cores; a filter_ook run shared the machine during its first 25 minutes. The startup and seq_gap runs, eight of about 33 minutes each, are almost all of it.
 
 ## Alias bands
 

@@ -50,3 +50,19 @@ every clock. The startup post script now also prints each node's settling as a m
 (`NAME_mean_settle_us`, `reeve.measure.clock_average`). Its post run on the ff_cold record gives
 4.269 us for the output common mode, 1.126 us for vbn and 0.408 us for vbp. The clear is set from the
 instantaneous figure of the output common mode, the larger of the two.
+
+## Third measurement, with the six-sample clear
+
+The clean-clone CI run (`signoff run signoff/reeve.toml`, startup at every corner) with the six-sample clear
+gave, by the same measures:
+
+| Corner | output common mode, 5 mV | mean over a clock | vbn, 2 mV | vbn, mean | startup_cm_mv | First strobe |
+|---|---|---|---|---|---|---|
+| tt | 4.744 us | 4.248 us | 2.746 us | 1.293 us | 13.270 | 16.637 us |
+| ss_cold | 4.376 us | 4.383 us | 2.394 us | 1.487 us | 14.679 | 16.638 us |
+| ss_hot | 5.293 us | 4.119 us | 2.752 us | 1.320 us | 18.951 | 16.638 us |
+| ff_cold | 4.565 us | 4.259 us | 13.283 us | 1.126 us | 3.424 | 16.637 us |
+
+The output common mode at the first strobe moved by less than 0.03 mV against the five-sample runs, so what
+is left of startup_cm is the balance of the CMFB (doc/notes/cmfb_balance.md), not the clear. ss_hot at
+18.95 mV is the closest corner to the 20 mV row.
