@@ -39,7 +39,7 @@ First review
      - high
      - Tail 200 uA and folding sources of 220 uA each; the synthesis prints the chain from capacitors to
        power.
-     - Rows ota_settle and power (signoff run on the schematic: 105 to 115 ns over the four corners; the OTA draws about 423 uA at tt. The power row needs filter_step, which runs outside CI because one run takes 130 to 146 minutes of one core; from benches/whole/reeve_whole.toml it gave 0.862 mW at tt, and the row stays pending while it is out of the signoff run).
+     - Rows ota_settle and power (signoff run on the schematic at the first landing: 105 to 115 ns over the four corners, and 44.84 to 65.25 ns in the clean-clone CI run with the CMFB refresh moved to the start of each phase, row 21; the OTA draws about 423 uA at tt. The power row needs filter_step, which runs outside CI because one run takes 130 to 146 minutes of one core; from benches/whole/reeve_whole.toml it gave 0.862 mW at tt, and the row stays pending while it is out of the signoff run).
    * - 4
      - Settling budgeted with typical capacitors, while the slow corners use cap high (11% more MIM).
      - high
