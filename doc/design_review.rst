@@ -189,7 +189,10 @@ Review of the first landing
      - Every cell that times the switches stays transistors in the whole-circuit benches: clock input,
        windows, line gates and drivers, CMFB clocks, strobe and data flops. filter_step and filter_ook
        print the least gap, largest gap, early lead and strobe lead of sample 4 at the switch gates.
-     - The cell split in benches/common/reeve_sequencer_cosim.spice; the rows step_gap_min, step_gap_max,
+     - The cell split in benches/common/reeve_sequencer_cosim.spice; in CI the rows startup_gap_min,
+       startup_gap_max, startup_lead and startup_strobe_lead of signoff/reeve.toml, over the eleven
+       boundaries of the first running sample before the first strobe (at tt, ``signoff sim
+       signoff/reeve.toml startup --corner tt -j 1``: 2.658, 3.288, 2.360 and 0.330 ns); the rows step_gap_min, step_gap_max,
        step_lead, step_strobe_lead, ook_gap_min, ook_gap_max, ook_lead and ook_strobe_lead of
        benches/whole/reeve_whole.toml. The filter_step runs above met the rows at every corner: least gap 2.655, 4.250,
        4.064 and 1.826 ns, largest gap 3.284, 5.357, 4.966 and 2.379 ns, least early lead 2.356, 3.930,

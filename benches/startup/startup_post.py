@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from reeve import measure
+from reeve import gaps, measure
 
 VCM = 0.9
 READ_LEAD = 2e-9
@@ -13,6 +13,8 @@ READ_LEAD = 2e-9
 FIRST_STROBE = 1e-6 + 86 * measure.CLOCK_PERIOD + 1e-9
 # Bands for settled: the output common mode against the 20 mV row, the biases to a few mV
 BANDS_V = {"common": 5e-3, "vbn": 2e-3, "vbp": 2e-3}
+# the deck's gap window holds the eleven rising clk edges that end the phases of the first running sample
+GAP_BOUNDARIES = 11
 
 
 def main(run_dir):
@@ -42,6 +44,8 @@ def main(run_dir):
         grid, mean = measure.clock_average(time, signals[name], measure.CLOCK_PERIOD)
         settled = measure.settling_time(grid, mean, until, BANDS_V[name])
         print(f"{name}_mean_settle_us = {(settled - supply_up[0]) * 1e6:.3f}")
+
+    gaps.print_figures(gaps.judge_wrdata(run_dir / "lines.txt", vdd / 2, GAP_BOUNDARIES))
 
 
 if __name__ == "__main__":

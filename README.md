@@ -79,6 +79,10 @@ ff_cold (1.98 V, -20 C, cap and res low).
 | seq_gap_max (own) | at most 8 ns | 3.874 | 6.386 | 5.816 | 2.861 | seq_gap |
 | seq_lead (own) | at least 0.5 ns | 1.440 | 2.211 | 2.438 | 0.758 | seq_gap |
 | seq_strobe_lead (own) | at least 0 ns | 0.270 | 0.313 | 0.426 | 0.176 | seq_gap |
+| startup_gap_min (own) | at least 1 ns | 2.658 | | | | startup, whole circuit (tt from its own run; CI figures to come) |
+| startup_gap_max (own) | at most 8 ns | 3.288 | | | | startup |
+| startup_lead (own) | at least 0.5 ns | 2.360 | | | | startup |
+| startup_strobe_lead (own) | at least 0 ns | 0.330 | | | | startup |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | logic_bench |
 
 The model rows (gain_20k, gain_90k, stopband_yield, thd, noise, ook_model, ook_model_mismatch) and the logic flow
@@ -112,7 +116,8 @@ switches: the clock input, the enable windows, the line gates and drivers, the C
 strobe and data flops. Only its phase state and decode (`rtl/reeve_phase_state.sv`) run event-driven, in
 Icarus through d_cosim, clocked from the transistor state clock (`benches/common/reeve_sequencer_cosim.spice`).
 Each whole run starts from the supply ramp, with the real switched-capacitor CMFB and no bench source on cmc.
-startup runs in CI at every corner. filter_step and filter_ook take longer than CI's hour of wall time, so
+startup runs in CI at every corner and prints the least gap, largest gap, early lead and strobe lead at the
+switch gates over the eleven boundaries of the first running sample, held by its own rows. filter_step and filter_ook take longer than CI's hour of wall time, so
 they run from `benches/whole/reeve_whole.toml` (`make filter-step`, `make demo`), with their rows and the
 in-run gap rows there, and step_agreement, power and ook_transistor stand in signoff/pending.
 
@@ -129,6 +134,7 @@ over the first 3 us of the startup deck at tt, so the fixture uses KLU.
 | filter_step, ff_cold | 62.7 us | 146.0 min | step_error_mv 2.461, power_mw 0.976 | same, `--corner ff_cold` |
 | filter_ook, tt | 89.2 us | stopped at 177.3 min | none: stopped by the 180-minute limit the file then had, now 300 minutes | `signoff sim benches/whole/reeve_whole.toml filter_ook --corner tt -j 1` |
 | startup, ss_hot | 16.75 us | 28.6 min | startup_cm_mv 18.951, first strobe 16.638 us | `signoff sim signoff/reeve.toml startup --corner ss_hot -j 1` |
+| startup, tt | 16.75 us | 24.8 min | startup_cm_mv 13.27, gap_min_ns 2.658, gap_max_ns 3.288, lead_min_ns 2.360, strobe_lead_ns 0.330 | `signoff sim signoff/reeve.toml startup --corner tt -j 1`, with the gap rows |
 
 These runs were made at once on one machine of eight cores with the six-sample clear and the circuit as committed, with
 two block runs beside them. The in-run gap rows of filter_step were met at every corner: least gap 2.655,
