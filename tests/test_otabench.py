@@ -21,6 +21,8 @@ def test_committed_decks_are_current(table):
         assert handle.read() == otabench.settle_deck(table, TABLE)
     with open(otabench.LOOP_PATH) as handle:
         assert handle.read() == otabench.loop_text(table, TABLE)
+    with open(otabench.CORE_PATH) as handle:
+        assert handle.read() == otabench.core_text(table, TABLE)
 
 
 def test_phase_choice(table):
@@ -169,10 +171,43 @@ def test_cmfb_clocks_follow_the_sequencer(table):
 
 
 def test_operating_point_aid_only_in_block_benches(table):
-    for text in (otabench.settle_deck(table, TABLE), otabench.loop_text(table, TABLE)):
+    for text in (otabench.settle_deck(table, TABLE), otabench.loop_text(table, TABLE), otabench.core_text(table)):
         lines = text.splitlines()
         aids = [k for k, line in enumerate(lines) if line.startswith("b")]
         assert aids
         for k in aids:
             assert "_cmdc" in lines[k]
             assert lines[k - 1].startswith("* Operating-point aid of this block bench")
+
+
+def test_core_deck_holds_only_drawn_cells_and_kit_devices(table):
+    text = otabench.core_text(table, TABLE)
+    cells = {next(field for field in reversed(fields) if "=" not in field) for fields in instances(text)}
+    assert cells == {"reeve_bias", "reeve_ota", "reeve_cmfb", "reeve_tgate", "sky130_fd_sc_hd__inv_2",
+                     "sky130_fd_pr__cap_mim_m3_1"}
+    assert "units=" not in text
+    assert not [line for line in text.splitlines() if line.startswith("c")]
+    assert 'echo "pm_deg = ' in text
+
+
+def test_core_deck_keeps_the_filter_widths(table):
+    # every unit of the loop bench's switches is one instance here, on the same nodes
+    core = otabench.core_text(table, TABLE)
+    loop = otabench.loop_text(table, TABLE)
+    for node in ("rs_sump", "rs_outp", "up_sump", "up_outn"):
+        drawn = sum(1 for fields in instances(core) if fields[-1] == "reeve_tgate" and node in fields[1:3])
+        schematic = sum(units for fields, units in switches(loop) if node in fields[1:3])
+        assert drawn == schematic > 10
+
+
+def test_mim_side_known_answers():
+    # C = 2 fF/um2 (w + 0.15)^2 at typical
+    assert otabench.mim_side_um(100e-15) == pytest.approx(6.92, abs=0.003)
+    assert otabench.mim_side_um(7e-15) == pytest.approx(1.72, abs=0.003)
+    assert otabench.mim_side_um(400e-15) > 2 * otabench.mim_side_um(100e-15) - 0.2
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-15, float("nan"), 1e-15])
+def test_mim_side_rejects_bad_values(value):
+    with pytest.raises(ValueError):
+        otabench.mim_side_um(value)

@@ -1,18 +1,21 @@
-"""Writes the OTA block benches ota_settle and ota_loop from the capacitor table."""
+"""Writes the OTA block benches ota_settle, ota_loop and ota_core from the capacitor table."""
 
 import argparse
 import math
 import sys
 
 from reeve import captable, netlist, synthesis
-from reeve.common import ORDER
+from reeve.common import MIM_CA_NOM, MIM_DW_NOM, ORDER
 
 TABLE_PATH = "design/reeve_captable.csv"
 SETTLE_PATH = "benches/ota_settle/ota_settle.spice"
 LOOP_PATH = "benches/ota_loop/ota_loop.spice"
+CORE_PATH = "benches/ota_core/ota_core.spice"
 COMMAND = "PYTHONPATH=python python3 -m reeve.otabench"
 
 PIN_LOAD_F = 0.1e-12
+# Slicer input with its strobe low, from an AC run of reeve_slicer at tt (1.8 V, 27 C, inputs at vcm)
+SLICER_INPUT_F = 7.0e-15
 PERIOD_NS = 1e3 / 5.5
 RESET_PERIODS = 8
 EDGE_NS = RESET_PERIODS * PERIOD_NS
@@ -86,14 +89,31 @@ def filter_units(table):
     return summing, output
 
 
-class Copy:
-    """One OTA with its CMFB, bias, slicer, pin loads and one phase of the network."""
+def mim_side_um(value_f):
+    """Side of the square kit MIM capacitor of value_f at typical, on the 5 nm grid."""
+    if not (math.isfinite(value_f) and value_f > 0):
+        raise ValueError(f"no MIM capacitor of {value_f} F")
+    side = math.sqrt(value_f / MIM_CA_NOM) - MIM_DW_NOM
+    side = round(side / 0.005) * 0.005
+    if side < 1.0:
+        raise ValueError(f"{value_f * 1e15:.2f} fF is under the smallest MIM capacitor")
+    return side
 
-    def __init__(self, prefix, table, lines):
+
+class Copy:
+    """One OTA with its CMFB, bias, slicer, pin loads and one phase of the network.
+
+    A drawn copy holds only cells that have a layout and kit devices: each switch of several units
+    is that many unit instances, and kit MIM capacitors stand for the pin load, the wires and the
+    slicer's input.
+    """
+
+    def __init__(self, prefix, table, lines, drawn=False):
         self.prefix = prefix
         self.table = table
         self.lines = []
         self.on, self.off = lines
+        self.drawn = drawn
         self.used = {"sump": 0, "sumn": 0, "outp": 0, "outn": 0}
         self.tops = set()
 
@@ -106,7 +126,11 @@ class Copy:
         self.lines.append(text)
 
     def switch(self, name, a, b, line, units):
-        self.add(f"xs{self.prefix}_{name} {self.net(a)} {self.net(b)} {line} {line}_b vdd 0 {netlist.tgate(units)}")
+        if self.drawn and units > 1:
+            for k in range(units):
+                self.add(f"xs{self.prefix}_{name}_u{k} {self.net(a)} {self.net(b)} {line} {line}_b vdd 0 reeve_tgate")
+        else:
+            self.add(f"xs{self.prefix}_{name} {self.net(a)} {self.net(b)} {line} {line}_b vdd 0 {netlist.tgate(units)}")
         for node in (a, b):
             if node in self.used:
                 self.used[node] += units
@@ -132,14 +156,24 @@ class Copy:
         self.add(f"x{p}_cmfb {self.net('outp')} {self.net('outn')} {self.net('cmfb')} {self.net('vcm')}"
                  f" {self.net('vbn')} {cm1} {cm1}_b {cm2} {cm2}_b vdd 0 reeve_cmfb")
 
+    def mim(self, name, node, value_f):
+        side = mim_side_um(value_f)
+        self.add(f"xc{self.prefix}_{name} {self.net(node)} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}")
+
     def loads(self):
         summing_units, output_units = filter_units(self.table)
         p = self.prefix
-        self.add(f"* {p}: pin loads and the slicer")
-        for side in ("outp", "outn"):
-            self.add(f"c{p}_pin{side[-1]} {self.net(side)} 0 {PIN_LOAD_F * 1e12:g}p")
-        self.add(f"x{p}_slicer {self.net('outp')} {self.net('outn')} thp thn 0 {self.net('q')} {self.net('q_b')}"
-                 f" {self.net('vbs')} vdd 0 reeve_slicer")
+        if self.drawn:
+            self.add(f"* {p}: MIM capacitors for the pin loads and the slicer's inputs")
+            for side in ("outp", "outn"):
+                self.mim(f"pin{side[-1]}", side, PIN_LOAD_F)
+                self.mim(f"slicer{side[-1]}", side, SLICER_INPUT_F)
+        else:
+            self.add(f"* {p}: pin loads and the slicer")
+            for side in ("outp", "outn"):
+                self.add(f"c{p}_pin{side[-1]} {self.net(side)} 0 {PIN_LOAD_F * 1e12:g}p")
+            self.add(f"x{p}_slicer {self.net('outp')} {self.net('outn')} thp thn 0 {self.net('q')} {self.net('q_b')}"
+                     f" {self.net('vbs')} vdd 0 reeve_slicer")
 
         # off switches of the other phases, filling each node to its filter width
         self.add(f"* {p}: switches of the idle capacitors as one pair, their far plates near vcm")
@@ -149,15 +183,19 @@ class Copy:
             if spare < 0:
                 raise ValueError(f"{p} puts more switch units on {node} than the filter has")
             if spare > 0:
-                self.add(f"xs{p}_idle{node} {self.net(node)} {self.net('vcm')} {self.off} {self.off}_b vdd 0"
-                         f" {netlist.tgate(spare)}")
+                self.switch(f"idle{node}", node, "vcm", self.off, spare)
 
-        self.add(f"* {p}: wire load estimates, as in the filter netlist")
         wire = netlist.WIRE_PER_CONNECTION_F
-        for node in ("sump", "sumn"):
-            self.add(f"cw{p}_{node} {self.net(node)} 0 {summing_units * wire * 1e15:g}f")
-        for node in ("outp", "outn"):
-            self.add(f"cw{p}_{node} {self.net(node)} 0 {(netlist.OUTPUT_WIRE_F + output_units * wire) * 1e15:g}f")
+        wires = [(node, summing_units * wire) for node in ("sump", "sumn")]
+        wires += [(node, netlist.OUTPUT_WIRE_F + output_units * wire) for node in ("outp", "outn")]
+        if self.drawn:
+            self.add(f"* {p}: MIM capacitors for the filter netlist's wire load estimates")
+            for node, value in wires:
+                self.mim(f"w{node}", node, value)
+        else:
+            self.add(f"* {p}: wire load estimates, as in the filter netlist")
+            for node, value in wires:
+                self.add(f"cw{p}_{node} {self.net(node)} 0 {value * 1e15:g}f")
 
     def feedback(self, index, fb_line, short_line):
         cap = self.table.integrating(index)
@@ -421,20 +459,7 @@ def loop_text(table, table_path=TABLE_PATH):
     ]
     for prefix in CM_COPIES:
         control.append(f"save v({prefix}_cmc) i(v{prefix}_probe)")
-    control += [
-        "ac dec 40 10k 10g",
-        "",
-        "* differential loop gain by voltage injection at the OTA gates",
-        "let lrs = -(v(rs_sump) - v(rs_sumn)) / (v(rs_gp) - v(rs_gn))",
-        "let lup = -(v(up_sump) - v(up_sumn)) / (v(up_gp) - v(up_gn))",
-        "let mrs = db(lrs)",
-        "let mup = db(lup)",
-        "let prs = 180 / pi * cph(lrs)",
-        "let pup = 180 / pi * cph(lup)",
-        "meas ac ugf_rs when mrs=0 fall=1",
-        "meas ac ugf_up when mup=0 fall=1",
-        "meas ac ph_rs find prs at=$&ugf_rs",
-        "meas ac ph_up find pup at=$&ugf_up",
+    control += DIFFERENTIAL_LOOP + [
         "let pm = min(180 + ph_rs, 180 + ph_up)",
         "echo \"pm_deg = $&pm\"",
         "",
@@ -483,11 +508,12 @@ CM_COPIES = ("gap1", "gap2", "p111", "p112")
 GAIN_COPIES = ("gh", "gz", "gl")
 
 
-def loop_copies(table):
+def differential_copies(table, drawn=False):
+    """The clear configuration and the lightest update phase, each with its loop broken at the OTA gates."""
     light = lightest_update_phase(table)
     copies = []
 
-    reset = Copy("rs", table, ("on", "off"))
+    reset = Copy("rs", table, ("on", "off"), drawn)
     reset.core("off", "on", gates=("gp", "gn"))
     reset.add("vrs_injp rs_gp rs_sump dc 0 ac 0.5")
     reset.add("vrs_injn rs_gn rs_sumn dc 0 ac -0.5")
@@ -497,7 +523,7 @@ def loop_copies(table):
     reset.loads()
     copies.append(reset)
 
-    update = Copy("up", table, ("on", "off"))
+    update = Copy("up", table, ("on", "off"), drawn)
     update.core("off", "on", gates=("gp", "gn"))
     update.add("vup_injp up_gp up_sump dc 0 ac 0.5")
     update.add("vup_injn up_gn up_sumn dc 0 ac -0.5")
@@ -509,6 +535,11 @@ def loop_copies(table):
     update.add("vup_cmlink up_cmfb up_cmc 0")
     update.loads()
     copies.append(update)
+    return copies
+
+
+def loop_copies(table):
+    copies = differential_copies(table)
 
     for prefix in CM_COPIES:
         phase11 = prefix.startswith("p11")
@@ -552,15 +583,71 @@ def loop_copies(table):
     return copies
 
 
+DIFFERENTIAL_LOOP = [
+    "ac dec 40 10k 10g",
+    "",
+    "* differential loop gain by voltage injection at the OTA gates",
+    "let lrs = -(v(rs_sump) - v(rs_sumn)) / (v(rs_gp) - v(rs_gn))",
+    "let lup = -(v(up_sump) - v(up_sumn)) / (v(up_gp) - v(up_gn))",
+    "let mrs = db(lrs)",
+    "let mup = db(lup)",
+    "let prs = 180 / pi * cph(lrs)",
+    "let pup = 180 / pi * cph(lup)",
+    "meas ac ugf_rs when mrs=0 fall=1",
+    "meas ac ugf_up when mup=0 fall=1",
+    "meas ac ph_rs find prs at=$&ugf_rs",
+    "meas ac ph_up find pup at=$&ugf_up",
+]
+
+
+def core_text(table, table_path=TABLE_PATH):
+    light = lightest_update_phase(table)
+    header = [
+        f"* ota_core: drawn OTA core loop, generated by `{COMMAND}` from {table_path}; do not edit",
+        f"* differential loop in the clear configuration and in phase {light}, with the drawn OTA,",
+        "* CMFB, bias and switches and kit MIM capacitors for the rest of the filter and the slicer",
+        "",
+        "vsup vdd 0 {vdd}",
+        f"vcm vcmsrc 0 {VCM_V:g}",
+        "",
+    ] + static_lines()
+    body = []
+    for copy in differential_copies(table, drawn=True):
+        body += [""] + copy.lines
+    control = [
+        "",
+        ".control",
+        "save v(rs_gp) v(rs_gn) v(rs_sump) v(rs_sumn) v(up_gp) v(up_gn) v(up_sump) v(up_sumn)",
+    ] + DIFFERENTIAL_LOOP + [
+        "let pm_clear = 180 + ph_rs",
+        "let pm_update = 180 + ph_up",
+        "echo \"pm_clear_deg = $&pm_clear\"",
+        "echo \"pm_update_deg = $&pm_update\"",
+        "let ugf_clear = ugf_rs / 1e6",
+        "let ugf_update = ugf_up / 1e6",
+        "echo \"ugf_clear_mhz = $&ugf_clear\"",
+        "echo \"ugf_update_mhz = $&ugf_update\"",
+        "let pm = min(pm_clear, pm_update)",
+        "echo \"pm_deg = $&pm\"",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(header + body + control)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the OTA block benches from the capacitor table")
     parser.add_argument("--table", default=TABLE_PATH)
     parser.add_argument("--settle", default=SETTLE_PATH)
     parser.add_argument("--loop", default=LOOP_PATH)
+    parser.add_argument("--core", default=CORE_PATH)
     args = parser.parse_args(argv)
     table = captable.load(args.table)
     cases = settle_cases(table)
-    for path, text in ((args.settle, settle_deck(table, args.table, cases)), (args.loop, loop_text(table, args.table))):
+    decks = ((args.settle, settle_deck(table, args.table, cases)), (args.loop, loop_text(table, args.table)),
+             (args.core, core_text(table, args.table)))
+    for path, text in decks:
         with open(path, "w") as handle:
             handle.write(text)
         print(f"wrote {path}")
