@@ -85,7 +85,7 @@ def units(device, count=None):
     """The fingers of one schematic device as (device, drain, gate, source, w, l)."""
     drain, gate, source, _ = device.nets
     w = snap(device.finger_width)
-    return [(device.name, drain, gate, source, w, device.size("l"))] * (count or device.fingers)
+    return [(device.name, drain, gate, source, w, device.size("l"))] * (device.fingers if count is None else count)
 
 
 def chain(sequence):
@@ -447,18 +447,39 @@ def span(spots):
     return min(xs) - 0.6, max(xs) + 0.6
 
 
-def pattern(first, second, count, flip):
-    """count units of each of two devices, as ABBA ABBA ..., or BAAB ... when flip."""
-    a, b = (second, first) if flip else (first, second)
+def split(count, parts):
+    """count as parts near-equal whole numbers, the larger first."""
+    return [count // parts + (1 if k < count % parts else 0) for k in range(parts)]
+
+
+def pairs(device, fingers):
+    """fingers of device in units of two that share its drain, a lone finger last."""
+    return [units(device, 2)] * (fingers // 2) + ([units(device, 1)] if fingers % 2 else [])
+
+
+def interleave(groups):
+    """Units of several devices spread evenly along a row: each step takes the device that is
+    furthest behind its share."""
+    totals = [len(group) for group in groups]
+    taken = [0] * len(groups)
     order = []
-    while len(order) < 2 * count:
-        order += [a, b, b, a]
-    return order[:2 * count]
+    for _ in range(sum(totals)):
+        k = min((k for k in range(len(groups)) if taken[k] < totals[k]),
+                key=lambda k: ((taken[k] + 0.5) / totals[k], k))
+        order += groups[k][taken[k]]
+        taken[k] += 1
+    return order
 
 
-def pairs_of(device, count):
-    """Two fingers of device that share its drain."""
-    return units(device, 2 * count)
+def abba(first, second):
+    """Units of two devices as ABBA ABBA ..., any surplus at the end."""
+    order = []
+    a, b = list(first), list(second)
+    while a or b:
+        for source in (a, b, b, a):
+            if source:
+                order += source.pop(0)
+    return order
 
 
 def draw_tgate(layout, library):
@@ -479,16 +500,21 @@ def draw_tgate(layout, library):
 def draw_bias(layout, library):
     schematic = devices.read(library["reeve_bias"])
     d = schematic.device
-    one = lambda name: units(d(name), 1)
+    gate = lambda name: d(name).nets[1]
+
+    # PMOS sources on vbp interleaved in pairs, their lone fingers at the ends
+    sources = [d("xpdiode"), d("xpnsrc"), d("xpssrc")]
+    full = [[units(device, 2)] * (device.fingers // 2) for device in sources]
+    lone = [units(device, 1) for device in sources if device.fingers % 2]
+    source_order = (lone[0] if lone else []) + interleave(full) + sum(lone[1:], []) + units(d("xpcsrc"))
+
     rows = [
         Row("n", chain(units(d("xnref")) + units(d("xncopy")) + units(d("xnsdiode"))),
-            {"iref": "bottom", "vbs": "top"}, "vss"),
+            {gate("xnref"): "bottom", gate("xnsdiode"): "top"}, d("xnref").nets[3]),
         Row("n", chain(units(d("xndiode")) + units(d("xncsink")) + units(d("xndcas")) + units(d("xncdiode"))),
-            {"vbn": "bottom", "vbcn": "top"}, "vss"),
-        Row("p", chain(one("xpdiode") + units(d("xpnsrc"), 2) + units(d("xpdiode"), 2) + units(d("xpnsrc"), 2)
-                       + units(d("xpssrc"), 2) + units(d("xpnsrc"), 2) + one("xpssrc") + units(d("xpcsrc"))),
-            {"vbp": "bottom"}, "vdd"),
-        Row("p", chain(units(d("xpdcas")) + units(d("xpcdiode"))), {"vbcp": "bottom"}, "vdd"),
+            {gate("xndiode"): "bottom", gate("xndcas"): "top"}, d("xnref").nets[3]),
+        Row("p", chain(source_order), {gate("xpdiode"): "bottom"}, d("xpdiode").nets[3]),
+        Row("p", chain(units(d("xpdcas")) + units(d("xpcdiode"))), {gate("xpdcas"): "bottom"}, d("xpdiode").nets[3]),
     ]
     check_counts(schematic, rows)
     spots = spread(schematic.ports + ["pmid"])
@@ -505,11 +531,12 @@ def draw_cmfb(layout, library):
     order = ["xs2tp", "xs1tp", "xs1tn", "xs2tn", "xs2bp", "xs1bp", "xs1bn", "xs2bn"]
     nmos = [flat[f"{name}/xn"] for name in order]
     pmos = [flat[f"{name}/xp"] for name in order]
+    # refresh switches (cm1) contacted below, sharing switches (cm2) above
     rows = [
-        Row("n", chain(sum((units(device) for device in nmos), [])),
-            {"cm1": "bottom", "cm2": "top"}, "vss", lvt=nmos[0].lvt, dummies=False),
-        Row("p", chain(sum((units(device) for device in pmos), [])),
-            {"cm1_b": "bottom", "cm2_b": "top"}, "vdd", lvt=pmos[0].lvt, dummies=False),
+        Row(kind, chain(sum((units(device) for device in group), [])),
+            {group[1].nets[1]: "bottom", group[0].nets[1]: "top"}, group[0].nets[3], lvt=group[0].lvt,
+            dummies=False)
+        for kind, group in (("n", nmos), ("p", pmos))
     ]
     check_counts(schematic, rows, flat.values())
     spots = symmetric(["cmc"], [("botn", "botp"), ("topn", "topp"), ("outn", "outp")],
@@ -549,44 +576,43 @@ def draw_ota(layout, library):
     d = schematic.device
     tail, pair_a, pair_b = d("xtail"), d("xin1"), d("xin2")
 
-    # tail and sinks, the sinks interleaved and mirrored row by row
-    tail_rows = [Row("n", chain(units(tail, tail.fingers // 2)), {"vbn": "bottom"}, "vss") for _ in range(2)]
+    # tail in two rows, sinks interleaved with their sides swapped in the second row
+    tail_rows = [Row("n", chain(units(tail, count)), {tail.nets[1]: "bottom"}, tail.nets[3])
+                 for count in split(tail.fingers, 2)]
     fix = (d("xfixa"), d("xfixb"))
     cmf = (d("xcmfp"), d("xcmfn"))
     sink_rows = []
-    for flip in (False, True):
-        a, b = (1, 0) if flip else (0, 1)
-        order = [cmf[a], cmf[b], fix[a], fix[b], cmf[a], cmf[b], fix[b], fix[a], cmf[b], cmf[a]]
-        sink_rows.append(Row("n", chain(sum((units(device, 2) for device in order), [])),
-                             {"vbn": "bottom", "cmc": "top"}, "vss"))
+    for row in range(2):
+        order = (cmf[0], cmf[1], fix[0], fix[1]) if row == 0 else (cmf[1], cmf[0], fix[1], fix[0])
+        groups = [pairs(device, split(device.fingers, 2)[row]) for device in order]
+        sink_rows.append(Row("n", chain(interleave(groups)), {fix[0].nets[1]: "bottom", cmf[0].nets[1]: "top"},
+                             fix[0].nets[3]))
 
+    # NMOS cascodes as A B A, since their sources differ
     ncas = (d("xncasa"), d("xncasb"))
-    half = ncas[0].fingers // 4
-    ncas_row = Row("n", chain(units(ncas[0], 2 * half) + units(ncas[1], 4 * half) + units(ncas[0], 2 * half)),
-                   {"vbcn": "bottom"}, "vss")
+    left, right = split(ncas[0].fingers, 2)
+    ncas_row = Row("n", chain(units(ncas[0], left) + units(ncas[1]) + units(ncas[0], right)),
+                   {ncas[0].nets[1]: "bottom"}, ncas[0].nets[3])
 
-    # common-centroid input pair, ABBA in units of two fingers
-    pair = pattern(pair_a, pair_b, pair_a.fingers // 2, False)
-    pair_row = Row("n", chain(sum((pairs_of(device, 1) for device in pair), [])),
-                   {pair_a.nets[1]: "bottom", pair_b.nets[1]: "top"}, "vss")
+    # common-centroid input pair, ABBA in units of two fingers on a shared tail
+    pair_row = Row("n", chain(abba(pairs(pair_a, pair_a.fingers), pairs(pair_b, pair_b.fingers))),
+                   {pair_a.nets[1]: "bottom", pair_b.nets[1]: "top"}, pair_a.nets[3])
 
-    # folding sources, ABBA and BAAB rows sharing vdd
+    # folding sources, ABBA and BAAB rows on a shared vdd
     src = (d("xsrca"), d("xsrcb"))
     source_rows = []
-    rows_count = 6
-    per_row = src[0].fingers // (2 * rows_count)
-    for k in range(rows_count):
-        order = pattern(src[0], src[1], per_row, k % 2 == 1)
-        source_rows.append(Row("p", chain(sum((pairs_of(device, 1) for device in order), [])),
-                               {"vbp": "bottom"}, "vdd"))
+    for row, (count_a, count_b) in enumerate(zip(split(src[0].fingers, 6), split(src[1].fingers, 6))):
+        groups = (pairs(src[0], count_a), pairs(src[1], count_b))
+        order = abba(*groups) if row % 2 == 0 else abba(*reversed(groups))
+        source_rows.append(Row("p", chain(order), {src[0].nets[1]: "bottom"}, src[0].nets[3]))
 
     # PMOS cascodes, AB over BA
     pcas = (d("xpcasa"), d("xpcasb"))
     cascode_rows = []
-    for flip in (False, True):
-        a, b = (pcas[1], pcas[0]) if flip else pcas
-        cascode_rows.append(Row("p", chain(units(a, a.fingers // 2) + units(b, b.fingers // 2)),
-                                {"vbcp": "bottom"}, "vdd"))
+    for row, (count_a, count_b) in enumerate(zip(split(pcas[0].fingers, 2), split(pcas[1].fingers, 2))):
+        halves = (units(pcas[0], count_a), units(pcas[1], count_b))
+        order = halves[0] + halves[1] if row == 0 else halves[1] + halves[0]
+        cascode_rows.append(Row("p", chain(order), {pcas[0].nets[1]: "bottom"}, pcas[0].nets[3]))
 
     rows = tail_rows + sink_rows + [ncas_row, pair_row] + source_rows + cascode_rows
     check_counts(schematic, rows)
