@@ -50,9 +50,10 @@ reeve_ota   compensation capacitors, tail (two rows), output sinks (two rows), N
             input pair, folding sources (six rows), PMOS cascodes (two rows)
 =========== ==================================================================================
 
-In ``reeve_cmfb`` the switches of one side share their diffusions in two
-islands (outp, topp, vcm, topn, outn and cmc, botp, vref, botn, cmc), with the
-``cm1`` gates contacted below and the ``cm2`` gates above.
+In ``reeve_cmfb`` the eight switches share their diffusions in two islands,
+one for the top plates of the refresh capacitors (outp, topp, vcm, topn, outn)
+and one for their bottom plates (cmc, botp, vref, botn, cmc). The ``cm1``
+gates are contacted below the diffusion and the ``cm2`` gates above.
 
 Matching
 --------
@@ -101,8 +102,7 @@ reeve_cmfb  clean      see below  1644       16          0        4     214.1
 reeve_ota   clean      see below  7493       488         36       2     1316.1
 =========== ========== ========== ========== =========== ======== ===== ===========
 
-The schematics of ``reeve_ota`` and
-``reeve_cmfb`` still hold their estimated wire loads (``cwfolda``, ``cwfoldb``
+The schematics of ``reeve_ota`` and ``reeve_cmfb`` still hold their estimated wire loads (``cwfolda``, ``cwfoldb``
 and ``cwcmc``), which the lvs check refuses as ideal elements. These stay until
 the main configuration gives the core its layout, so that the schematic
 benches keep them. The match itself is made by ``signoff extract
@@ -145,23 +145,23 @@ on the extracted netlists and the same command with ``--schematic``.
 Figure          tt        ss_cold   ss_hot    ff_cold
 =============== ========= ========= ========= =========
 pm_deg          75.8      71.5      74.9      75.5
-(schematic)     76.7      73.0      76.1      76.2
+ on schematics  76.7      73.0      76.1      76.2
 pm_clear_deg    75.8      71.5      74.9      75.5
 pm_update_deg   87.6      84.6      86.8      88.2
 ugf_clear_mhz   73.4      68.7      57.9      91.9
-(schematic)     92.6      85.8      71.9      118.2
+ on schematics  92.6      85.8      71.9      118.2
 ugf_update_mhz  31.5      30.0      24.4      39.6
-(schematic)     40.5      38.3      30.7      52.1
+ on schematics  40.5      38.3      30.7      52.1
 =============== ========= ========= ========= =========
 
 The clear configuration sets the margin at every corner. Its crossover falls
 by about a fifth on the extracted netlists. The switches account for much of
 that, because each drawn unit switch carries about 9 fF of its own wiring on
-each terminal and each output has 44 idle units on it, about 0.4 pF in all
+each terminal and each output carries 44 unit switches, about 0.4 pF in all
 against the 0.8 pF compensation capacitor. The filter netlist's estimate of
 2 fF of wire per switch connection is therefore low for switches drawn like
 this unit. One ``ota_core`` run takes 12 to 16 s of CPU time, and the whole
-``signoff run`` about 45 s.
+``signoff run`` 43 to 55 s of CPU time (about 20 s of wall time).
 
 Planted fault
 -------------
