@@ -96,7 +96,7 @@ wiring capacitance is Magic's extraction of capacitance only.
 =========== ========== ========== ========== =========== ======== ===== ===========
 Cell        DRC        LVS        Area (um2) Transistors Dummies  MIM   Wiring (fF)
 =========== ========== ========== ========== =========== ======== ===== ===========
-reeve_tgate clean      match      184        2           0        0     23.6
+reeve_tgate clean      match      184        2           0        0     23.4
 reeve_bias  clean      match      1381       43          20       0     159.0
 reeve_cmfb  clean      see below  1644       16          0        4     214.1
 reeve_ota   clean      see below  7493       488         36       2     1316.1
@@ -117,7 +117,7 @@ Cell        Wiring on the nets that matter (fF)
 reeve_ota   folda 188.4, foldb 189.0, outn 103.0, outp 101.1, tail 64.3, cmc 59.4,
             inp 7.8, inn 6.7
 reeve_cmfb  cmc 75.6, outn 38.5, outp 38.1
-reeve_tgate a 9.0, b 8.5
+reeve_tgate a 8.6, b 8.1
 =========== ===================================================================
 
 The folding nodes gain most from their tracks over the six source rows (74 fF
@@ -144,24 +144,24 @@ on the extracted netlists and the same command with ``--schematic``.
 =============== ========= ========= ========= =========
 Figure          tt        ss_cold   ss_hot    ff_cold
 =============== ========= ========= ========= =========
-pm_deg          75.8      71.5      74.9      75.5
+pm_deg          75.7      71.4      74.8      75.4
  on schematics  76.7      73.0      76.1      76.2
-pm_clear_deg    75.8      71.5      74.9      75.5
-pm_update_deg   87.6      84.6      86.8      88.2
-ugf_clear_mhz   73.4      68.7      57.9      91.9
+pm_clear_deg    75.7      71.4      74.8      75.4
+pm_update_deg   87.6      84.7      86.8      88.2
+ugf_clear_mhz   73.8      69.1      58.2      92.5
  on schematics  92.6      85.8      71.9      118.2
-ugf_update_mhz  31.5      30.0      24.4      39.6
+ugf_update_mhz  31.7      30.1      24.5      39.8
  on schematics  40.5      38.3      30.7      52.1
 =============== ========= ========= ========= =========
 
 The clear configuration sets the margin at every corner. Its crossover falls
 by about a fifth on the extracted netlists. The switches account for much of
-that, because each drawn unit switch carries about 9 fF of its own wiring on
+that, because each drawn unit switch carries 8 to 9 fF of its own wiring on
 each terminal and each output carries 44 unit switches, about 0.4 pF in all
 against the 0.8 pF compensation capacitor. The filter netlist's estimate of
 2 fF of wire per switch connection is therefore low for switches drawn like
 this unit. One ``ota_core`` run takes 12 to 16 s of CPU time, and the whole
-``signoff run`` 43 to 55 s of CPU time (about 20 s of wall time).
+``signoff run`` 43 to 55 s of CPU time (15 to 20 s of wall time).
 
 Planted fault
 -------------

@@ -489,7 +489,9 @@ def draw_tgate(layout, library):
         Row("n", chain(units(n)), {n.nets[1]: "bottom"}, n.nets[3], lvt=n.lvt, dummies=False),
         Row("p", chain(units(p)), {p.nets[1]: "bottom"}, p.nets[3], lvt=p.lvt, dummies=False),
     ]
-    spots = spread(schematic.ports)
+    # the two signal spines at the ends, away from each other
+    a, b = schematic.ports[:2]
+    spots = spread([a] + schematic.ports[2:] + [b])
     drawing = Drawing(layout, schematic.name)
     drawing.stack(rows, span=span(spots))
     for net, x in spots:
