@@ -209,7 +209,6 @@ class Drawing:
         heads = {"bottom": [], "top": []}
         strap_x = []
         x = x0
-        diff_boxes = []
         for island in row.islands:
             start = x
             w = island[0].w
@@ -222,7 +221,6 @@ class Drawing:
                 strips.append(x + SD / 2)
             x += SD
             c.box("diff", start, diff_y, x, diff_y + w)
-            diff_boxes.append((start, x))
             nets = [island[0].left] + [finger.right for finger in island]
             for strip, net in zip(strips, nets):
                 self.strap(strip, diff_y, w, region)
@@ -242,8 +240,8 @@ class Drawing:
                 heads[side].append((center, finger))
             x += ISLAND_GAP
         x_end = x - ISLAND_GAP
-        c.box(implant, x0 - IMPLANT, diff_y - IMPLANT, x_end + IMPLANT, diff_y + max(f.w for i in row.islands
-                                                                                     for f in i) + IMPLANT)
+        tallest = max(finger.w for island in row.islands for finger in island)
+        c.box(implant, x0 - IMPLANT, diff_y - IMPLANT, x_end + IMPLANT, diff_y + tallest + IMPLANT)
         if row.lvt:
             c.box("lvtn", x0 - 0.3, diff_y - 0.3, x_end + 0.3, diff_y + region + 0.3)
 
@@ -397,23 +395,20 @@ class Drawing:
             c.square("via3", (strip[0] + strip[1]) / 2, y + 0.4 + j * 0.4, 0.2)
         self.grow(plate[0], y - 0.2, plate[1], y + l + 0.2)
         return {"top": (top, x + 0.195, x + w - 0.195, y + 0.195, y + l - 0.195),
-                "bottom": (bottom, strip[0], strip[1], y + 0.14, y + l - 0.14),
-                "box": (plate[0], y - 0.2, plate[1], y + l + 0.2)}
+                "bottom": (bottom, strip[0], strip[1], y + 0.14, y + l - 0.14)}
 
     def join(self, plate, spine_x, route_y=None):
         """A metal 4 strap from a capacitor plate to spine_x, straight across at the plate's middle or,
-        given route_y, up or down out of the plate first. Returns the y where it meets the spine."""
+        given route_y, out of the plate to route_y first. Returns the strap's end as (net, x, y)."""
         net, x1, x2, y1, y2 = plate
         c = self.canvas
         middle_x = (x1 + x2) / 2
         if route_y is None:
             route_y = (y1 + y2) / 2
-            start = middle_x
         else:
             c.box("met4", middle_x - STRAP_W / 2, (y1 + y2) / 2, middle_x + STRAP_W / 2, route_y)
-            start = middle_x
-        c.box("met4", min(start, spine_x) - STRAP_W / 2, route_y - STRAP_W / 2,
-              max(start, spine_x) + STRAP_W / 2, route_y + STRAP_W / 2)
+        c.box("met4", min(middle_x, spine_x) - STRAP_W / 2, route_y - STRAP_W / 2,
+              max(middle_x, spine_x) + STRAP_W / 2, route_y + STRAP_W / 2)
         c.square("via3", spine_x, route_y, 0.2)
         return net, spine_x, route_y
 
