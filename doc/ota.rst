@@ -13,12 +13,18 @@ common-mode loop between them.
 Operation
 ---------
 
-The tail carries 200 uA and each PMOS folding source 220 uA, so each output
-branch carries about 110 uA at balance and each side slews at 100 uA. The
-input devices sit near gm/ID 18. Each output sink is split into a fixed half on
-``vbn`` and a half on ``cmc``, and a 0.8 pF MIM capacitor from each output to
-``vss`` holds the crossover of the clear configuration below the folding-node
-pole.
+The tail carries about 240 uA and each PMOS folding source about 195 uA, so
+each output branch carries 75 uA at balance. The branch is deliberately less
+than half the tail. It keeps the PMOS cascodes at a low current density, which
+is what lets them work in the 0.37 V that is left above an output at 1.25 V at
+1.62 V (see Headroom below). When the input steers the whole tail to one side,
+that side's folding node is pulled below its source current and its output falls
+at the branch current of 75 uA, while the other output rises at about 120 uA.
+The input devices sit near gm/ID 18. Each output sink is split into a fixed part
+on ``vbn`` and a part on ``cmc``. A 1.2 pF MIM capacitor in series with a
+1.5 kohm poly resistor from each output to ``vss`` compensates the loop. The
+capacitor holds the crossover of the clear configuration below the folding-node
+pole, and the resistor puts a zero near that crossover.
 
 ``reeve_cmfb`` has a 0.4 pF sense capacitor from each output to ``cmc`` and a
 0.1 pF refresh capacitor per side. During ``cm1`` each refresh capacitor is
@@ -26,8 +32,8 @@ charged between ``vcm`` and ``vref``, and during ``cm2`` it is placed between it
 output and ``cmc``. In steady state ``cmc`` therefore sits at ``vref`` plus the
 output common-mode error. The filter ties ``vref`` to ``vbn``, because the
 controlled sinks are units of the ``vbn`` mirror and carry 60 uA when their gate
-equals ``vbn``. The sink gates put about 1 pF on ``cmc``, so ``cmc`` follows 0.4
-of the output common mode.
+equals ``vbn``. The sink gates put about 0.8 pF on ``cmc``, so ``cmc`` follows
+about half of the output common mode.
 
 ============ ==========================================================
 Pin          reeve_ota
@@ -53,26 +59,68 @@ Device sizes
 ------------
 
 NMOS devices on ``vbn`` use a unit of W/L = 8/2 at 10 uA, and PMOS devices on
-``vbp`` a finger of W/L = 3.5/1. Large devices are drawn as fingers of the unit
-width, because the kit's binned models change threshold with the finger width.
+``vbp`` a finger of W/L = 3.5/1 at 0.83 uA. Large devices are drawn as fingers of
+the unit width, because the kit's binned models change threshold with the finger
+width.
 
-=========================== ============== ======== =======================================
-Device                      W/L (um)        Fingers  Reason
-=========================== ============== ======== =======================================
-Input pair xin1, xin2       40/0.5          4        100 uA, gm/ID near 18
-Tail xtail                  176/2           44       200 uA with its drain at 0.13 to 0.16 V
-Folding sources xsrc        462/1           132      220 uA, gds near 40 uS at 0.2 V
-PMOS cascodes xpcas         135/0.5         36       110 uA, Vdsat 0.11 V
-NMOS cascodes xncas         20/0.5          12       110 uA at 6 uA/um
-Fixed sinks xfix            48/2            12       60 uA on vbn
-CMFB sinks xcmf             48/2            12       60 uA when cmc equals vbn
-Compensation xcomp          20 x 20 MIM              0.8 pF per output
-Sense capacitors            14 x 14 MIM              0.4 pF each
-Refresh capacitors          7 x 7 MIM                0.1 pF each
-=========================== ============== ======== =======================================
+=========================== ================ ======== =======================================
+Device                      W/L (um)         Fingers  Reason
+=========================== ================ ======== =======================================
+Input pair xin1, xin2       200/0.5          20       120 uA, gm/ID near 18
+Tail xtail                  192/2            48       240 uA with its drain at 0.2 to 0.25 V
+Folding sources xsrc        854/1            244      195 uA, gds near 40 uS at 0.2 V
+PMOS cascodes xpcas         405/0.5          108      75 uA, Vdsat 0.08 V at ss_hot
+NMOS cascodes xncas         160/2            24       75 uA, gm/gds near 90 at 0.25 V
+Fixed sinks xfix            24/2             6        30 uA on vbn
+CMFB sinks xcmf             36/2             9        45 uA when cmc equals vbn
+Compensation xcomp          24.5 x 24.5 MIM           1.2 pF per output
+Zero resistors xrz          1.41 x 5.3 poly           1.5 kohm at tt, res_high_po
+Sense capacitors            14 x 14 MIM               0.4 pF each
+Refresh capacitors          7 x 7 MIM                 0.1 pF each
+=========================== ================ ======== =======================================
 
-At 1.2 V out and 1.62 V the folding source and the PMOS cascode share 0.42 V.
-``vbcp`` is set so that they get 0.21 and 0.22 V, both near twice their Vdsat.
+The fixed and CMFB sinks carry 75 uA with ``cmc`` 0.3 to 5.4 mV below ``vbn``
+over the four corners, so the output common mode sits that much below ``vcm``
+in a block bench. It sat 1.9 to 9.0 mV above it with the previous sizes, and the
+whole circuit adds about 10 mV upwards from its switch charge (startup_cm was
+18.95 mV at ss_hot), so the balance was moved down on purpose.
+
+Headroom
+--------
+
+The gain row is judged with the outputs at ``vcm`` and at ``vcm`` plus and
+minus 0.35 V per side, at every corner. With the output at 1.25 V and the
+supply at 1.62 V, the folding source and the PMOS cascode share 0.37 V. At
+ss_hot a PMOS of this process needs about 0.25 V before its gds settles, so
+neither device can be fully saturated there. We therefore run both at a low
+current density and split the 0.37 V by ``vbcp`` where the product of the
+cascode's gm/gds and the folding node's resistance is largest. A wider cascode or
+source gains little more and loads the folding node, which costs phase margin
+in the clear configuration. The NMOS cascodes sit off the signal path, so they
+are made long at no cost in margin.
+
+The figures below are from a DC and 10 kHz AC deck of one OTA and its bias, with
+the outputs held through 1 Gohm networks as in ``ota_loop`` and 0.5 pF from each
+output to ``cmc`` in place of the CMFB, run outside signoff on the kit models at
+each corner (outputs at 1.25 V and 0.55 V).
+
+======================= ======= ======= ======= =======
+Quantity                tt      ss_cold ss_hot  ff_cold
+======================= ======= ======= ======= =======
+Tail current (uA)       243     225     236     252
+Folding source (uA)     196     181     192     201
+Branch (uA)             75      69      74      75
+Input gm (mS)           2.52    2.59    2.16    2.88
+Folding source Vsd (V)  0.18    0.15    0.20    0.17
+PMOS cascode Vsd (V)    0.37    0.23    0.17    0.57
+NMOS cascode Vds (V)    0.29    0.31    0.25    0.33
+Sinks Vds (V)           0.25    0.24    0.30    0.21
+``cmc`` - ``vbn`` (mV)  -3.0    -3.6    -0.3    -5.4
+======================= ======= ======= ======= =======
+
+The Vsd of the PMOS devices is given on the high output, and the Vds of the NMOS
+devices on the low output. The OTA core draws 392 uA at tt in this deck, against
+424 uA with the previous sizes, and the bias 35 uA.
 
 Bias
 ----
@@ -107,7 +155,9 @@ is the largest jump into phase 8 that the synthesis prints over the step, the
 passband sines and the OOK patterns, 0.708 V differential. A lighter update
 phase with a larger jump is run too when it moves more charge (load times
 step), because it could then slew longer. That is phase 9, C4 in feedback with
-Ca14 to Ca54 sampled, 4.75 pF per side at typical and a 0.969 V step. Each case
+Ca14 to Ca54 sampled, 4.75 pF per side at typical and a 0.969 V step. Phase 6
+jumps by 0.928 V, more than phase 8, but into 2.01 pF it moves half the charge
+of phase 8, so it is left out. Each case
 is its own copy in the same deck with its own line drivers. The integrating
 capacitor is loaded with the step while the OTA is held at its input common
 mode, and the update phase, which starts at a rising clock edge, is lengthened
@@ -140,8 +190,9 @@ in the non-overlap gap, with every filter switch open, and in phase 11 (C6 in
 feedback, Cc5 and Cd dumping), each with the CMFB switches held in the ``cm1``
 and the ``cm2`` state, and ``cm_pm_deg`` is the worst of the four.
 ``dc_gain_db`` is the lowest open-loop gain at 10 kHz with the outputs at
-``vcm`` and at ``vcm`` plus and minus 0.3 V per side, set by a 1 Gohm inverting
-network.
+``vcm`` and at ``vcm`` plus and minus 0.35 V per side, set by a 1 Gohm inverting
+network. The 0.4 V input step drives x5 to 0.33 V per side, the largest level of
+any state, so this range holds it with a little to spare.
 
 The control node, the summing nodes of the update phases and the shorted input
 plates of Cd have no DC path. The benches set them through 1 Gohm, from a
@@ -154,41 +205,36 @@ Results
 -------
 
 All figures are from the schematic with junction areas and estimated wire
-loads, printed by ``signoff sim signoff/reeve.toml BENCH --corner CORNER`` on
-the decks generated from the committed capacitor table with the CMFB clocks
+loads, printed by ``signoff sim signoff/reeve.toml BENCH --corner CORNER -j 1``
+on the decks generated from the committed capacitor table with the CMFB clocks
 above. The specification's limits are 160 ns for ``settle_ns`` (80 ns
-stretch), 60 degrees for ``pm_deg``, 45 degrees for ``cm_pm_deg`` and 66 dB for
-``dc_gain_db`` at ss_cold and 1.62 V. The project's own limit on
-``cm_shift_mv`` is 20 mV.
+stretch), 60 degrees for ``pm_deg`` and 45 degrees for ``cm_pm_deg``. The
+project's own limits are 20 mV on ``cm_shift_mv`` and 66 dB on ``dc_gain_db``,
+both at every corner.
 
-=============== ============ ====== ======= ======= =======
-Figure          Bench        tt     ss_hot  ss_cold ff_cold
-=============== ============ ====== ======= ======= =======
-settle_ns       ota_settle   57.9   69.4    69.0    45.6
-settle_p8_ns    ota_settle   53.3   69.4    66.0    41.6
-settle_p9_ns    ota_settle   57.9   68.8    69.0    45.6
-cm_shift_mv     ota_settle   1.75   4.37    2.35    1.77
-pm_deg          ota_loop     77.0   76.5    73.4    76.5
-cm_pm_deg       ota_loop     86.2   86.7    85.9    85.6
-dc_gain_db      ota_loop     68.8   57.9    66.9    69.7
-=============== ============ ====== ======= ======= =======
+=============== ============ ====== ======= ======= ======= ==========================
+Figure          Bench        tt     ss_cold ss_hot  ff_cold Worst margin
+=============== ============ ====== ======= ======= ======= ==========================
+settle_ns       ota_settle   57.1   66.3    72.0    47.8    88 ns, 8.0 ns on stretch
+settle_p8_ns    ota_settle   50.3   56.6    59.6    41.9
+settle_p9_ns    ota_settle   57.1   66.3    72.0    47.8
+cm_shift_mv     ota_settle   3.24   4.66    2.85    4.09    15.3 mV
+pm_deg          ota_loop     69.4   66.4    70.5    68.3    6.4 degrees
+cm_pm_deg       ota_loop     87.8   89.6    88.3    87.6    42.6 degrees
+dc_gain_db      ota_loop     72.8   69.9    67.3    74.1    1.3 dB
+=============== ============ ====== ======= ======= ======= ==========================
 
-Phase 8 is the slower case at ss_hot and phase 9 at the other corners, so both
-cases set ``settle_ns`` somewhere. Every corner settles within the 80 ns
-stretch row. The ota_settle runs took 4.9, 5.2, 5.1 and 4.3 min of CPU time
-at tt, ss_hot, ss_cold and ff_cold. The first deck, where ``cm2`` refreshed at
-mid-phase and phase 8 alone stepped by 0.6 V, gave 114.9 ns and 4.53 mV at
-ss_hot in the same command, so the refresh kick, not the load, set that figure.
+Phase 9, with its 0.969 V step, is the slower case at every corner, because the
+falling output slews at the branch current. The ota_settle runs took 97.4, 92.1,
+93.7 and 98.1 s of CPU time at tt, ss_cold, ss_hot and ff_cold, and the
+ota_loop runs 8.1, 7.4, 8.1 and 8.6 s. The gain is lowest at ss_hot with the
+outputs at the swing limits, and highest at ``vcm``. ``ota_loop`` holds the CMFB
+switches in each state, so its deck and figures do not depend on the CMFB
+clocks.
 
-With the clocks used before the sequencer's were measured (``cm2`` from 1 to
-6 ns, ``cm1`` from 8 ns until 1 ns before the next edge), the same command gave
-57.6, 69.3, 68.9 and 44.5 ns for ``settle_ns`` at tt, ss_hot, ss_cold and
-ff_cold, so the later refresh costs at most 1.1 ns. ``ota_loop`` holds the CMFB switches in each
-state, so its deck and figures do not depend on these clocks.
-
-The worst common-mode margin is in the non-overlap gap at every corner, about
-86 degrees between 20 and 23 MHz, and phase 11 keeps more than 120 degrees. The gain at
-ss_hot is 58 dB at the swing limits, because at 85 C the PMOS pair at 1.2 V out
-leaves saturation. The specification's gain row is at ss_cold, where it is
-met, but the model will see the lower figure. The input pair is unchanged from
-the first cut, and its input capacitance has not been measured here.
+The differential margin is set by the clear configuration at every corner, with
+its crossover between 82 and 127 MHz, and the lightest update phase keeps about
+100 degrees. The worst common-mode margin is in the non-overlap gap, near
+88 degrees between 14 and 18 MHz, and phase 11 keeps more than 95 degrees.
+The input capacitance of the wider pair has not been measured on its own, and
+it is included in every figure above.

@@ -88,6 +88,16 @@ def test_loop_deck_prints_its_figures(table):
         assert f"v{prefix}_probe {prefix}_cmc {prefix}_cmfb dc 0 ac 1" in text
 
 
+
+def test_gain_copies_span_the_output_range(table):
+    # the 1 Gohm inverting networks drive the outputs to vcm and vcm +- 0.35 V per side
+    text = otabench.loop_text(table, TABLE)
+    drives = {fields[0]: float(fields[3]) for fields in (line.split() for line in text.splitlines())
+              if fields and re.fullmatch(r"vg[hzl]_in[pn]", fields[0])}
+    assert drives == pytest.approx({"vgh_inp": 0.55, "vgh_inn": 1.25, "vgz_inp": 0.9, "vgz_inn": 0.9,
+                                    "vgl_inp": 1.25, "vgl_inn": 0.55})
+    assert "rgh_fbp gh_outp gh_sumn 1e9" in text and "rgh_inp gh_drvp gh_sump 1e9" in text
+
 def test_too_many_switches_rejected(table):
     copy = otabench.Copy("bad", table, ("on", "off"))
     copy.used["outp"] = 10_000

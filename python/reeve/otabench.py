@@ -17,7 +17,7 @@ PERIOD_NS = 1e3 / 5.5
 RESET_PERIODS = 8
 EDGE_NS = RESET_PERIODS * PERIOD_NS
 UPDATE_NS = 1000.0
-GAIN_SWING_PER_SIDE_V = 0.3
+GAIN_SWING_PER_SIDE_V = 0.35
 VCM_V = 0.9
 # CMFB clocks against the clk rising edge that starts each phase, at the 50% points of
 # their sources: the latest of each edge that seq_gap measures on the sequencer over
