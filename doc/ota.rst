@@ -83,7 +83,11 @@ The fixed and CMFB sinks carry 75 uA with ``cmc`` 0.3 to 5.4 mV below ``vbn``
 over the four corners, so the output common mode sits that much below ``vcm``
 in a block bench. It sat 1.9 to 9.0 mV above it with the previous sizes, and the
 whole circuit adds about 10 mV upwards from its switch charge (startup_cm was
-18.95 mV at ss_hot), so the balance was moved down on purpose.
+18.95 mV at ss_hot), so the balance was moved down on purpose. With these sizes
+``signoff sim signoff/reeve.toml startup --corner ss_hot -j 1`` gives 5.47 mV,
+with the output common mode settled to 5 mV 4.75 us after the supply (3.67 us
+as a mean over a clock), in 24.0 min of CPU time. The other corners of that
+bench were not run with these sizes.
 
 Headroom
 --------
