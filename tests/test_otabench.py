@@ -176,3 +176,10 @@ def test_operating_point_aid_only_in_block_benches(table):
         for k in aids:
             assert "_cmdc" in lines[k]
             assert lines[k - 1].startswith("* Operating-point aid of this block bench")
+
+
+def test_reference_current_is_a_parameter(table):
+    for text in (otabench.settle_deck(table, TABLE), otabench.loop_text(table, TABLE)):
+        assert text.count(".param iref=10u") == 1
+        sources = [line.split() for line in text.splitlines() if re.match(r"i\w+_ref ", line)]
+        assert sources and all(fields[1] == "vdd" and fields[3] == "{iref}" for fields in sources)

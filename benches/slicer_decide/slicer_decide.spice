@@ -3,9 +3,10 @@
 * Threshold common mode at both ends of the allowed range
 .param cm_low=0.75 cm_high=1.05
 
-* supply and bias, 10 uA bench reference into the bias block
+* supply and bias, 10 uA bench reference into the bias block, a parameter so that a corner can move it
+.param iref=10u
 vsup vdd 0 {vdd}
-iref vdd iref 10u
+iref vdd iref {iref}
 xbias iref vbn vbcn vbp vbcp vbs vdd 0 reeve_bias
 
 * strobe as the sequencer drives it, high for one 5.5 MHz clock every 400 ns

@@ -19,6 +19,7 @@ EDGE_NS = RESET_PERIODS * PERIOD_NS
 UPDATE_NS = 1000.0
 GAIN_SWING_PER_SIDE_V = 0.3
 VCM_V = 0.9
+IREF_A = 10e-6
 # CMFB clocks against the clk rising edge that starts each phase, at the 50% points of
 # their sources: the latest of each edge that seq_gap measures on the sequencer over
 # the four corners, rounded up, so cm2 reaches into the phase as far as it ever does
@@ -123,7 +124,7 @@ class Copy:
         p = self.prefix
         self.add(f"* {p}: OTA, CMFB and bias")
         self.add(f"r{p}_vcm vcmsrc {self.net('vcm')} 50")
-        self.add(f"i{p}_ref vdd {self.net('iref')} 10u")
+        self.add(f"i{p}_ref vdd {self.net('iref')} {{iref}}")
         self.add(f"x{p}_bias {self.net('iref')} {self.net('vbn')} {self.net('vbcn')} {self.net('vbp')}"
                  f" {self.net('vbcp')} {self.net('vbs')} vdd 0 reeve_bias")
         self.add(f"x{p}_ota {self.net(gates[0])} {self.net(gates[1])} {self.net('outp')} {self.net('outn')}"
@@ -348,6 +349,8 @@ def step_measure(prefix):
 def bench_sources():
     """Supply, vcm and the slicer's threshold pins, common to both decks."""
     return [
+        "* reference current, a parameter so that a corner can move it",
+        f".param iref={IREF_A * 1e6:g}u",
         "vsup vdd 0 {vdd}",
         f"vcm vcmsrc 0 {VCM_V:g}",
         "vthp thpsrc 0 0.95",
