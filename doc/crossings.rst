@@ -60,3 +60,16 @@ below the supply, and the output then creeps out of the 0.1% band (see the
 note on settling at ff, 85 C and 1.62 V). The gain misses 66 dB at the three
 hot crossings, as it does at ss_hot, where the sign-off row does not judge it.
 Every other figure holds at every crossing.
+
+seq_gap met its rows at both of its crossings, from ``signoff sim
+benches/crossings/reeve_crossings.toml seq_gap -j 1 --corner
+ss_cold_1v98,ff_hot_1v62`` (2832 s of CPU for the two runs).
+
+============= ======== ======== ========== ============
+Crossing      Least    Largest  Least      Strobe
+              gap (ns) gap (ns) lead (ns)  lead (ns)
+============= ======== ======== ========== ============
+Limit         1        8        0.5        0
+ss_cold_1v98  1.742    3.808    1.163      0.269
+ff_hot_1v62   2.151    4.191    1.619      0.265
+============= ======== ======== ========== ============

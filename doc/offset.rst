@@ -34,3 +34,24 @@ times the 3.5 mV that its input pairs alone would give, which agrees with the
 wrong decisions at +-10 mV seen earlier in ``slicer_decide`` under mismatch, so
 the latch devices carry most of it. The OTA adds at most 0.03 mV at the output,
 so the budget is the slicer's alone.
+
+Start-up under mismatch
+-----------------------
+
+The row ``startup_cm_mismatch`` holds the startup bench's output common mode
+at the first strobe after clear within 20 mV in every one of two mismatch
+samples at tt. Each run takes about 26 minutes of one core, so the row takes only
+two samples.
+
+=========== ================ ============================
+Run         startup_cm_mv    Output common mode from vcm
+=========== ================ ============================
+no mismatch 13.270           +13.27 mV
+sample 1    3.573            -3.57 mV
+sample 2    21.300           +21.30 mV, missed
+=========== ================ ============================
+
+The three runs are from ``signoff sim signoff/reeve.toml startup --corner tt
+-j 1`` (schematic), which took 4572 s of CPU (user and system) for all three,
+26.4, 25.4 and 26.7 minutes each by their files. The cause is in the note on
+startup_cm under mismatch.
