@@ -221,3 +221,10 @@ def test_mim_side_known_answers():
 def test_mim_side_rejects_bad_values(value):
     with pytest.raises(ValueError):
         otabench.mim_side_um(value)
+
+
+def test_reference_current_is_a_parameter(table):
+    for text in (otabench.settle_deck(table, TABLE), otabench.loop_text(table, TABLE), otabench.core_text(table, TABLE)):
+        assert text.count(".param iref=10u") == 1
+        sources = [line.split() for line in text.splitlines() if re.match(r"i\w+_ref ", line)]
+        assert sources and all(fields[1] == "vdd" and fields[3] == "{iref}" for fields in sources)
