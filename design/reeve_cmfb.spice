@@ -24,8 +24,4 @@ xs2tp topp outp cm2 cm2_b vdd vss reeve_tgate
 xs2tn topn outn cm2 cm2_b vdd vss reeve_tgate
 xs2bp botp cmc cm2 cm2_b vdd vss reeve_tgate
 xs2bn botn cmc cm2 cm2_b vdd vss reeve_tgate
-
-* wire load estimate
-cwcmc cmc vss 10f
-* estimate, control line to the OTA sinks
 .ends reeve_cmfb

@@ -49,10 +49,4 @@ xrzn outn compn vss sky130_fd_pr__res_high_po_1p41 l=5.3
 * matches xrzp
 xcompn compn vss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 * matches xcompp
-
-* wire load estimates
-cwfolda folda vss 20f
-* estimate, folding node routing
-cwfoldb foldb vss 20f
-* estimate, folding node routing
 .ends reeve_ota

@@ -13,7 +13,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "polyres": (66, 13),
     "met3_label": (70, 5), "met3_pin": (70, 16),
 }
 GRID = 0.005
@@ -39,6 +40,12 @@ SPINE_W = 0.4
 SPINE_PITCH = 0.8
 STRAP_W = 0.6
 CAP_GAP = 2.0
+
+# high-resistance poly, as the kit's generator draws it
+RES_HEAD = 2.08
+RES_SLOT = (0.19, 2.0)
+RES_SLOT_EDGE = 0.255
+RES_SLOT_PITCH = 0.71
 
 
 def snap(value):
@@ -279,14 +286,15 @@ class Drawing:
     def strap(self, x, diff_y, w, region):
         c = self.canvas
         count = max(1, int((w - 0.16 + 0.17) / LICON_PITCH))
-        first = diff_y + w / 2 - (count - 1) * LICON_PITCH / 2
+        # snap the first contact, not each one, so the pitch stays exact
+        first = snap(diff_y + w / 2 - (count - 1) * LICON_PITCH / 2)
         for k in range(count):
             c.square("licon", x, first + k * LICON_PITCH, CONTACT)
         li_bottom = first - CONTACT / 2 - 0.08
         li_top = first + (count - 1) * LICON_PITCH + CONTACT / 2 + 0.08
         c.box("li", x - CONTACT / 2, li_bottom, x + CONTACT / 2, li_top)
         mcons = max(1, int((li_top - li_bottom + 0.19) / MCON_PITCH))
-        mfirst = (li_bottom + li_top) / 2 - (mcons - 1) * MCON_PITCH / 2
+        mfirst = snap((li_bottom + li_top) / 2 - (mcons - 1) * MCON_PITCH / 2)
         for k in range(mcons):
             c.square("mcon", x, mfirst + k * MCON_PITCH, CONTACT)
         c.box("met1", x - 0.115, min(diff_y, li_bottom) - 0.06, x + 0.115, max(diff_y + region, li_top) + 0.06)
@@ -411,6 +419,48 @@ class Drawing:
               max(middle_x, spine_x) + STRAP_W / 2, route_y + STRAP_W / 2)
         c.square("via3", spine_x, route_y, 0.2)
         return net, spine_x, route_y
+
+    def poly_resistor(self, x, y, w, l, direction=1):
+        """A res_high_po of w by l lying along x from its inner end at x, outwards in direction.
+        Returns the centres of its two heads, inner first, each carried up to metal 4."""
+        c = self.canvas
+        length = l + 2 * RES_HEAD
+        x_end = x + direction * length
+        c.box("poly", x, y - w / 2, x_end, y + w / 2)
+        c.box("psdm", x - direction * 0.11, y - w / 2 - 0.11, x_end + direction * 0.11, y + w / 2 + 0.11)
+        c.box("npc", x - direction * 0.095, y - w / 2 - 0.095, x_end + direction * 0.095, y + w / 2 + 0.095)
+        c.box("rpm", x - direction * 0.2, y - w / 2 - 0.2, x_end + direction * 0.2, y + w / 2 + 0.2)
+        body = x + direction * RES_HEAD
+        c.box("polyres", body, y - w / 2, body + direction * l, y + w / 2)
+
+        slots = max(1, int((w - 2 * RES_SLOT_EDGE - RES_SLOT[0]) / RES_SLOT_PITCH + 1e-6) + 1)
+        heads = []
+        for edge in (body, body + direction * l):
+            outward = -direction if edge == body else direction
+            head = edge + outward * RES_HEAD / 2
+            for k in range(slots):
+                slot_y = y + (k - (slots - 1) / 2) * RES_SLOT_PITCH
+                c.box("licon", edge, slot_y - RES_SLOT[0] / 2, edge + outward * RES_SLOT[1], slot_y + RES_SLOT[0] / 2)
+            c.box("li", edge - outward * 0.08, y - w / 2, edge + outward * RES_HEAD, y + w / 2)
+            c.box("met1", edge - outward * 0.02, y - w / 2, edge + outward * RES_HEAD, y + w / 2)
+            for i in range(-2, 3):
+                for j in (-1, 0, 1):
+                    c.square("mcon", head + i * 0.38, y + j * 0.4, CONTACT)
+            self.via_stack(head, y)
+            heads.append(head)
+        self.grow(min(x, x_end) - 0.2, y - w / 2 - 0.2, max(x, x_end) + 0.2, y + w / 2 + 0.2)
+        return heads
+
+    def via_stack(self, x, y):
+        """Metal 1 to metal 4 at (x, y), the metal 3 kept small for the capacitors' spacing."""
+        c = self.canvas
+        for dx in (-0.3, 0.3):
+            c.square("via1", x + dx, y, 0.15)
+        c.box("met2", x - 0.6, y - 0.3, x + 0.6, y + 0.3)
+        c.square("via2", x, y, 0.2)
+        c.box("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        c.square("via3", x, y, 0.2)
+        c.box("met4", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
     def grow(self, x1, y1, x2, y2):
         if self.extent == [0.0, 0.0, 0.0, 0.0]:
@@ -620,24 +670,41 @@ def draw_ota(layout, library):
         where.setdefault(net, []).append(x)
     low, high = span(spots)
 
-    # compensation capacitors below the rows, bottom contacts facing the vss spine on the axis
+    # compensation capacitors below the rows, bottom contacts facing the vss spine on the axis, each
+    # with its zero resistor above it, from the output's spine outwards to a strap down to the top plate
     drawing = Drawing(layout, schematic.name)
     straps = []
-    left_cap, right_cap = d("xcompn"), d("xcompp")
-    w, l = left_cap.size("w"), left_cap.size("l")
+    left, right = (d("xcompn"), d("xrzn")), (d("xcompp"), d("xrzp"))
+    w, l = left[0].size("w"), left[0].size("l")
     # metal 3 keeps 1.34 um from a MIM capacitor of another net
     route = l + 0.2 + 1.6
-    for cap, x, contact, outer in ((left_cap, -1.0 - 1.66 - w, "right", min), (right_cap, 1.0 + 1.66, "left", max)):
+    for (cap, resistor), x, contact, direction in ((left, -1.0 - 1.66 - w, "right", -1), (right, 1.0 + 1.66, "left", 1)):
         plates = drawing.mim(x, 0.0, cap.size("w"), cap.size("l"), cap.nets[0], cap.nets[1], contact)
         straps.append(drawing.join(plates["bottom"], 0.0))
-        straps.append(drawing.join(plates["top"], outer(where[cap.nets[0]], key=abs), route))
-    drawing.y = route + 1.0
+        middle = cap.nets[0]
+        output = next(net for net in resistor.nets[:2] if net != middle)
+        if middle not in resistor.nets[:2]:
+            raise ValueError(f"{resistor.name} does not meet the top plate of {cap.name}")
+        spine_x = max(where[output], key=abs)
+        inner, outer = drawing.poly_resistor(spine_x + direction * 1.0, route, resistor_width(resistor),
+                                             resistor.size("l"), direction)
+        drawing.canvas.box("met4", spine_x - direction * STRAP_W / 2, route - STRAP_W / 2, inner, route + STRAP_W / 2)
+        drawing.canvas.square("via3", spine_x, route, 0.2)
+        straps.append((output, spine_x, route))
+        top = plates["top"]
+        drawing.canvas.box("met4", outer - STRAP_W / 2, top[4] - 1.0, outer + STRAP_W / 2, route)
+    drawing.y = route + 3.0
     drawing.stack(rows, span=(low, high))
     for net, x in spots:
         drawing.spine(net, x, straps)
     for net in schematic.ports:
         drawing.pin(net)
     return drawing, schematic
+
+
+def resistor_width(device):
+    """The kit's fixed width of a res_high_po, from its name (sky130_fd_pr__res_high_po_1p41)."""
+    return float(device.model.rsplit("_", 1)[1].replace("p", "."))
 
 
 def check_counts(schematic, rows, flat=None):
