@@ -36,6 +36,28 @@ taken to a metal 4 strip on one side as in Magic's own generator, and their
 top plate on metal 4. Both plates reach their spines by metal 4 straps, and
 metal 3 keeps 1.34 um from the capacitor of another net.
 
+Zero resistors
+--------------
+
+Each compensation capacitor of ``reeve_ota`` reaches its output through a
+``sky130_fd_pr__res_high_po_1p41``, drawn with the layers and dimensions of
+the kit's own generator for that device
+(``sky130::sky130_fd_pr__res_high_po_1p41_draw`` among the kit's Magic device
+generators). The body is poly 1.41 um wide, and the poly resistor marker
+(66/13) covers exactly the schematic's length of 5.3 um. The
+poly runs 2.08 um further at each end as a contact head with two licon slots
+of 0.19 by 2.0 um, starting at the marker's edge, under local interconnect,
+metal 1 and a via stack up to metal 4. RPM (86/20) encloses the poly by 0.2 um,
+p+ implant by 0.11 um and nitride poly cut by 0.095 um.
+
+Magic reads poly under RPM, implant, nitride cut and the marker as the
+resistor body, and the heads, plus 0.08 um into the marker, as its contacts.
+It then reports the length as the body plus those 0.16 um, which is the
+marker's length again, and it takes the 1p41 device for a body between 1.40
+and 1.42 um wide. The extracted netlist therefore holds
+``sky130_fd_pr__res_high_po_1p41 l=5.3`` on each side, with the substrate
+(``vss``) as its body.
+
 Floorplans
 ----------
 
@@ -46,8 +68,9 @@ reeve_tgate LVT NMOS (one finger), LVT PMOS (one finger, with a second tap rail)
 reeve_bias  NMOS on iref and vbs, NMOS on vbn and vbcn, PMOS sources on vbp, PMOS on vbcp
 reeve_cmfb  LVT NMOS of the eight switches, LVT PMOS of the eight switches, with the sense and
             refresh capacitors of the n side on the left and of the p side on the right
-reeve_ota   compensation capacitors, tail (two rows), output sinks (two rows), NMOS cascodes,
-            input pair, folding sources (six rows), PMOS cascodes (two rows)
+reeve_ota   compensation capacitors with a zero resistor above each, tail (two rows), output
+            sinks (two rows), NMOS cascodes, input pair, folding sources (six rows), PMOS
+            cascodes (two rows)
 =========== ==================================================================================
 
 In ``reeve_cmfb`` the eight switches share their diffusions in two islands,
@@ -62,7 +85,10 @@ The halves of the OTA are mirror images about a vertical axis. Every net of
 the folda side (inp, folda, sinka, outn) has its spine at the mirror position of
 its partner (inn, foldb, sinkb, outp), and every shared net (tail, the bias lines,
 cmc, vdd) has one spine on each side. The vss spine sits on the axis, between
-the two compensation capacitors, whose bottom contacts face it.
+the two compensation capacitors, whose bottom contacts face it. Each zero
+resistor lies above its capacitor, from 1 um outside its output's spine
+outwards, and its outer head drops straight onto the top plate, so the two
+resistors are mirror images too.
 
 =================== ======================================================================
 Devices             Arrangement
@@ -75,7 +101,7 @@ xfixa/b, xcmfp/n    Two rows, the four devices interleaved evenly in units of tw
                     their a and b sides swapped in the second row
 xncasa, xncasb      One row as A, B, A, because their sources (sinka, sinkb) differ
 xpcasa, xpcasb      Two rows, A beside B and B beside A, because their sources differ
-xtail               Two rows of 22 fingers
+xtail               Two rows of 24 fingers
 bias sources on vbp The diode, the vbn source and the slicer source interleaved in pairs
 =================== ======================================================================
 
@@ -88,41 +114,44 @@ vbn sinks), as their schematics ask.
 Results
 -------
 
-All figures below are from ``signoff run signoff/reeve_ota.toml`` on the
+The figures below are from ``signoff run signoff/reeve_ota.toml -j 2`` on the
 layout of ``make layout``. DRC is the kit's KLayout deck and Magic's full
 rules, LVS is Magic's extraction against the schematic through netgen, and the
-wiring capacitance is Magic's extraction of capacitance only.
+wiring capacitance is Magic's extraction of capacitance only. The schematics
+hold no estimated wire loads any more, so every cell is matched in full.
 
-=========== ========== ========== ========== =========== ======== ===== ===========
-Cell        DRC        LVS        Area (um2) Transistors Dummies  MIM   Wiring (fF)
-=========== ========== ========== ========== =========== ======== ===== ===========
-reeve_tgate clean      match      184        2           0        0     23.4
-reeve_bias  clean      match      1381       43          20       0     159.0
-reeve_cmfb  clean      see below  1644       16          0        4     214.1
-reeve_ota   clean      see below  7493       488         36       2     1316.1
-=========== ========== ========== ========== =========== ======== ===== ===========
+=========== ========== ========== ========== =========== ======== ===== ========= ===========
+Cell        DRC        LVS        Area (um2) Transistors Dummies  MIM   Resistors Wiring (fF)
+=========== ========== ========== ========== =========== ======== ===== ========= ===========
+reeve_tgate clean      match      184        2           0        0     0         23.4
+reeve_bias  clean      match      1344       46          18       0     0         199.5
+reeve_cmfb  clean      match      1644       16          0        4     0         214.1
+reeve_ota   clean      match      16962      870         50       2     2         2462.1
+=========== ========== ========== ========== =========== ======== ===== ========= ===========
 
-The schematics of ``reeve_ota`` and ``reeve_cmfb`` still hold their estimated wire loads (``cwfolda``, ``cwfoldb``
-and ``cwcmc``), which the lvs check refuses as ideal elements. These stay until
-the main configuration gives the core its layout, so that the schematic
-benches keep them. The match itself is made by ``signoff extract
-signoff/reeve_ota.toml CELL``, which reports no difference for either cell.
+``reeve_ota`` is 127.5 by 132.5 um, more than twice its previous 7493 um2,
+because the folding sources went from 132 to 244 fingers each, the PMOS
+cascodes from 135 to 405 um and the input pair from 40 to 200 um. The NMOS
+cascode row is the widest (126.5 um), followed by the
+folding source rows (112.5 um).
 
 The wiring that matters most for the loop sits on the folding nodes and the
-outputs, against the schematic's 20 fF estimate on each folding node.
+outputs. The table sums every extracted capacitor on each net, to ground and
+to other nets.
 
 =========== ===================================================================
 Cell        Wiring on the nets that matter (fF)
 =========== ===================================================================
-reeve_ota   folda 188.4, foldb 189.0, outn 103.0, outp 101.1, tail 64.3, cmc 59.4,
-            inp 7.8, inn 6.7
+reeve_ota   folda 394.8, foldb 395.1, outn 158.2, outp 157.7, tail 115.4,
+            compn 57.0, compp 57.0, cmc 50.3, inp 30.1, inn 27.7
 reeve_cmfb  cmc 75.6, outn 38.5, outp 38.1
 reeve_tgate a 8.6, b 8.1
 =========== ===================================================================
 
-The folding nodes gain most from their tracks over the six source rows (74 fF
-to vdd and 37 fF to vbp on each) and from folda and foldb running side by side
-(32 fF between them).
+Each folding node has 135 fF to vdd, 68 fF to vbp, 61.5 fF to the other
+folding node and 60 fF to its output.
+The 20 fF estimate that the schematic used to carry on each folding node was
+therefore low by a factor of 20.
 
 Loop of the drawn core
 ----------------------
@@ -138,30 +167,80 @@ with its strobe low at tt) and the filter netlist's wire estimates.
 ``pm_deg`` is the worse of the two configurations, and the row ``core_pm``
 holds it to 60 degrees.
 
-The table gives ``signoff sim signoff/reeve_ota.toml ota_core --corner C``
-on the extracted netlists and the same command with ``--schematic``.
+The table gives ``signoff sim signoff/reeve_ota.toml ota_core --corner C -j 1``
+on the extracted netlists and the same command with ``--schematic``. The
+extracted figures equal those of the signoff run.
 
 =============== ========= ========= ========= =========
 Figure          tt        ss_cold   ss_hot    ff_cold
 =============== ========= ========= ========= =========
-pm_deg          75.7      71.4      74.8      75.4
- on schematics  76.7      73.0      76.1      76.2
-pm_clear_deg    75.7      71.4      74.8      75.4
-pm_update_deg   87.6      84.7      86.8      88.2
-ugf_clear_mhz   73.8      69.1      58.2      92.5
- on schematics  92.6      85.8      71.9      118.2
-ugf_update_mhz  31.7      30.1      24.5      39.8
- on schematics  40.5      38.3      30.7      52.1
+pm_deg          66.5      63.1      67.2      65.4
+ on schematics  69.5      66.6      70.7      68.4
+pm_clear_deg    66.5      63.1      67.2      65.4
+pm_update_deg   96.7      93.4      95.1      98.9
+ on schematics  101.0     100.3     100.3     103.2
+ugf_clear_mhz   81.4      74.4      64.4      99.0
+ on schematics  104.3     93.3      81.2      128.5
+ugf_update_mhz  38.6      33.6      29.3      48.6
+ on schematics  49.5      41.8      36.5      64.3
 =============== ========= ========= ========= =========
 
-The clear configuration sets the margin at every corner. Its crossover falls
-by about a fifth on the extracted netlists. The switches account for much of
-that, because each drawn unit switch carries 8 to 9 fF of its own wiring on
-each terminal and each output carries 44 unit switches, about 0.4 pF in all
-against the 0.8 pF compensation capacitor. The filter netlist's estimate of
-2 fF of wire per switch connection is therefore low for switches drawn like
-this unit. One ``ota_core`` run takes 12 to 16 s of CPU time, and the whole
-``signoff run`` 43 to 55 s of CPU time (15 to 20 s of wall time).
+The clear configuration sets the margin at every corner, and the worst is
+63.1 degrees at ss_cold, 3.1 degrees above the row. The crossover falls by
+about a fifth on the extracted netlists and the margin by 3 to 3.5 degrees.
+Both the switches' own wiring on the outputs (8 to 9 fF on each terminal of
+each of the 44 unit switches on an output) and the folding nodes' 395 fF add
+load, and we have not separated the two. One extracted ``ota_core`` run takes
+17 to 19 s of CPU time and one on the schematics about 5 s. The whole
+``signoff run`` took 82 s of CPU time (43 s of wall time) with ``-j 2``.
+
+Block benches on the extracted core
+-----------------------------------
+
+``signoff/reeve.toml`` gives ``reeve_ota``, ``reeve_cmfb`` and ``reeve_bias``
+their layouts, so every bench of that configuration that holds them simulates
+their extracted netlists. ``reeve_tgate`` keeps its schematic there, because
+the filter network instantiates it with ``units=N`` and the drawn cell is one
+unit with no such parameter. The slicer is not drawn yet.
+
+The table gives ``signoff sim signoff/reeve.toml BENCH --corner C -j 1`` on
+the extracted core beside the schematic figures of the OTA document (Results),
+which were taken with the estimated wire loads still in the schematics.
+
+=============== ============ ======= ======= ======= ======= =========
+Figure          Bench        tt      ss_cold ss_hot  ff_cold Limit
+=============== ============ ======= ======= ======= ======= =========
+settle_ns       ota_settle   56.7    64.8    72.3    47.5    160
+ schematic                   57.1    66.3    72.0    47.8
+settle_p8_ns    ota_settle   50.6    55.6    60.1    42.1
+ schematic                   50.3    56.6    59.6    41.9
+settle_p9_ns    ota_settle   56.7    64.8    72.3    47.5
+ schematic                   57.1    66.3    72.0    47.8
+cm_shift_mv     ota_settle   9.83    9.13    6.50    5.69    20
+ schematic                   3.24    4.66    2.85    4.09
+pm_deg          ota_loop     65.9    63.5    67.1    64.6    60
+ schematic                   69.4    66.4    70.5    68.3
+cm_pm_deg       ota_loop     89.1    90.6    89.3    89.3    45
+ schematic                   87.8    89.6    88.3    87.6
+dc_gain_db      ota_loop     72.75   69.76   67.35   74.12   66
+ schematic                   72.8    69.9    67.3    74.1
+=============== ============ ======= ======= ======= ======= =========
+
+Every row holds at every corner on the extracted core. The differential
+margin drops by 2.9 to 3.7 degrees, as in ``ota_core``, and the worst is 63.5
+degrees at ss_cold. Settling and gain barely move. The common-mode shift
+grows 1.4 to 3 times, to 9.8 mV at tt, which leaves 10 mV to its limit.
+The output common mode before the step sits lower on the extracted core, at
+882.7 mV against 888.6 mV on the schematic at tt and 870.6 mV against
+875.8 mV at ss_hot (``cm_before_p9``, schematic from the same command with
+``--schematic``).
+
+Each extracted ``ota_loop`` run took 303 to 350 s of CPU time and each
+``ota_settle`` run 771 to 891 s, against 7.4 to 8.6 s and 92 to 98 s on the
+schematics (OTA document). The extracted OTA has one transistor for each of
+its 920 drawn fingers, dummies included, where the schematic has 13
+transistors with their finger counts, and ``ota_loop`` holds nine copies of
+it.
 
 Planted fault
 -------------
@@ -169,8 +248,6 @@ Planted fault
 ``tests/faults/ota_via_misplaced.patch`` moves the via2 that joins the folda
 spine to the input pair's folda track one track up, onto foldb. The folda
 half of the pair is then cut from its folding source and the two folding
-nodes are shorted. ``signoff extract`` reports the mismatch and DRC stays
-clean. The fault is entered in ``signoff/reeve_ota.toml`` against
-``lvs:reeve_ota`` and is rebuilt with ``make -s layout``. It can only be
-judged once the wire estimates leave the schematic, since until then that
-item fails without the fault too.
+nodes are shorted. The fault is entered in ``signoff/reeve_ota.toml`` against
+``lvs:reeve_ota`` and is rebuilt with ``make -s layout``. In the signoff run
+above, lvs of ``reeve_ota`` fails under it with folda and foldb unmatched.
