@@ -33,9 +33,10 @@ CROSSING_CORNERS=ss_cold_1v98,ff_hot_1v62``).
 Results
 -------
 
-The block figures below are from the schematic, from ``signoff sim
+The block figures below are from the schematic of the OTA after its output-stage change, with the
+bias and CMFB as committed, from ``make crossings`` (``signoff sim
 benches/crossings/reeve_crossings.toml ota_loop ota_settle tgate_ron
-slicer_decide -j 1``, which took 1079 s of CPU (user and system) for the 32 runs. The limits are
+slicer_decide -j 2``), which took 1109 s of CPU (user and system) for the 32 runs. The limits are
 those of the sign-off rows. tgate_ron is held to the 1464 ohm a unit that the
 switch widths were sized from, and slicer_decide to no wrong decision.
 
@@ -44,22 +45,24 @@ Crossing               settle   cm shift pm     cm pm  gain    Ron    errors del
                        (ns)     (mV)     (deg)  (deg)  (dB)    (ohm)         (ns)
 ====================== ======== ======== ====== ====== ======= ====== ====== ========
 Limit                  160      20       60     45     66      1464   0
-ss_cold_1v98           61.74    1.85     76.90  85.58  70.08   486    0      5.64
-ff_hot_1v62            432.61   5.99     76.34  86.76  52.29   525    0      5.08
-ff_cold_passives_high  56.00    0.64     77.84  84.96  69.55   282    0      4.85
-ss_hot_passives_low    52.45    6.18     74.55  87.01  53.28   893    0      5.84
-tt_iref9               61.04    1.55     76.66  85.82  68.95   499    0      5.67
-tt_iref11              52.60    1.96     76.82  86.32  68.56   499    0      4.92
-ss_hot_iref9           70.64    5.01     76.12  86.34  56.46   893    0      6.27
-ff_cold_iref11         41.95    0.44     76.51  85.83  69.72   282    0      4.53
+ss_cold_1v98           63.05    7.57     68.60  89.67  73.06   486    0      5.57
+ff_hot_1v62            440.52   6.43     70.05  86.47  66.92   525    0      5.01
+ff_cold_passives_high  57.94    3.54     69.38  90.28  73.94   282    0      4.79
+ss_hot_passives_low    59.82    1.98     67.05  86.14  67.39   893    0      5.76
+tt_iref9               63.20    4.24     69.86  87.25  72.71   499    0      5.61
+tt_iref11              51.79    2.88     69.36  88.31  72.85   499    0      4.86
+ss_hot_iref9           78.90    4.74     71.11  87.69  67.87   893    0      6.19
+ff_cold_iref11         43.47    4.56     68.45  88.03  74.20   282    0      4.47
 ====================== ======== ======== ====== ====== ======= ====== ====== ========
 
-Two rows miss. Settling at ff_hot_1v62 is 432.61 ns, because an off clear
+One row misses. Settling at ff_hot_1v62 is 440.52 ns, because an off clear
 switch leaks about 4 nA into the summing node when the output stands 0.24 V
 below the supply, and the output then creeps out of the 0.1% band (see the
-note on settling at ff, 85 C and 1.62 V). The gain misses 66 dB at the three
-hot crossings, as it does at ss_hot, where the sign-off row does not judge it.
-Every other figure holds at every crossing.
+note on settling at ff, 85 C and 1.62 V). Every other figure holds at every
+crossing. The OTA before its output-stage change also missed the gain at the
+three hot crossings (52.29, 53.28 and 56.46 dB at ff_hot_1v62,
+ss_hot_passives_low and ss_hot_iref9, in the first run of the same command);
+the new output stage gives 66.92, 67.39 and 67.87 dB there.
 
 seq_gap met its rows at both of its crossings, from ``signoff sim
 benches/crossings/reeve_crossings.toml seq_gap -j 1 --corner

@@ -304,3 +304,52 @@ Review of the first landing
      - A diagnostic deck at tt with PWL switch lines (not kept): 39.0 mV before, 1.1 mV after, the rest
        finite OTA gain; tests/test_netlist.py holds both changes. filter_step with the new network met step_agreement at every corner: 1.833, 1.668,
        3.097 and 2.461 mV at tt, ss_cold, ss_hot and ff_cold, within 5 mV.
+
+Corners, mismatch and the drawn core
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 25
+     - The OTA gave 53.3 dB at ss_hot for outputs at vcm +- 0.3 V per side, because the folding sources
+       and the PMOS cascodes share only 0.37 V at 1.25 V out and 1.62 V, and the gain row judged
+       ss_cold alone.
+     - high
+     - Folding sources at half the current density, a 75 uA output branch, wider PMOS cascodes with
+       vbcp resplit, long NMOS cascodes, and a poly zero resistor in series with each compensation
+       capacitor for the clear configuration's margin (doc/notes/ota_gain_swing_hot.rst). ota_gain is
+       judged at every corner over vcm +- 0.35 V per side.
+     - ota_loop at every corner (``signoff sim signoff/reeve.toml ota_loop --corner C -j 1``, schematic):
+       72.80, 69.92, 67.33 and 74.06 dB at tt, ss_cold, ss_hot and ff_cold, pm 69.40, 66.37, 70.48 and
+       68.31 deg; ota_settle 57.13, 66.30, 72.01 and 47.84 ns, within the 80 ns stretch row.
+   * - 26
+     - The estimated wire load of 20 fF on each folding node was far below the drawn one.
+     - medium
+     - The estimates leave the schematics once the cells are drawn; the drawn core is judged on its
+       extracted netlist (doc/layout.rst).
+     - Extraction of reeve_ota: 395 fF on each folding node. ota_core on the extracted core (``signoff sim
+       signoff/reeve_ota.toml ota_core --corner C -j 1``): 66.5, 63.1, 67.2 and 65.4 deg against 69.5,
+       66.6, 70.7 and 68.4 on the schematic, all above 60 deg.
+   * - 27
+     - The extracted OTA holds each of its 920 fingers as a device, and with it the whole-circuit startup
+       took 37.3 minutes of one core at tt instead of 24.8, and ota_settle about 14 minutes a corner.
+     - medium
+     - reeve.toml takes the bias and CMFB from their layouts and keeps the OTA's schematic, so that the
+       startup and seq_gap runs still fit CI's hour; the extracted OTA is judged in
+       signoff/reeve_ota.toml and by runs recorded in signoff/pending (layout_ota_key).
+     - The runs of ota_loop and ota_settle on the extracted OTA, CMFB and bias met every row at every corner
+       (signoff/pending, layout_ota_key); startup on them at tt gave 4.327 mV and a least gap of 2.642 ns.
+   * - 28
+     - The offset budget of 50 mV at 3 sigma had never been measured.
+     - medium
+     - The offset bench measures the OTA and the slicer of one mismatch sample together and prints their
+       sum at the output (doc/offset.rst).
+     - 30 samples at tt (``signoff sim signoff/reeve.toml offset --corner tt -j 1``, the OTA before its
+       output-stage change): OTA 3.8 mV, slicer 36.1 mV and the sum 30.73 mV at 3 sigma.

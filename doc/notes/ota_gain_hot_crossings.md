@@ -15,4 +15,6 @@ overdrive.
 
 ## Fix
 
-Not fixed yet. It is the same item as ota_gain_ss_hot, so its fix must be judged at ff_hot_1v62 as well.
+The output-stage change that holds 66 dB over vcm +- 0.35 V per side at every sign-off corner
+(doc/notes/ota_gain_swing_hot.rst) fixed it here too: `make crossings` on the new stage gave 66.92 dB
+at ff_hot_1v62, 67.39 dB at ss_hot_passives_low and 67.87 dB at ss_hot_iref9 (doc/crossings.rst).
