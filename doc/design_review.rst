@@ -250,9 +250,10 @@ Review of the first landing
      - The bits start 0.4 of a clock into phase 8 of sample 1, an instant off the phase grid, and the
        decision sample is four samples after each bit's first, where the model's step response
        (reeve.ook.decision_delay) is nearest its final value.
-     - tests/test_ook.py; filter_ook from benches/whole/reeve_whole.toml at tt. Its run at tt with the six-sample clear was stopped by its former
-       180-minute limit (177.3 minutes of one core) before the end, so the bench has no figure yet and
-       ook_transistor stays in signoff/pending.
+     - tests/test_ook.py; filter_ook from benches/whole/reeve_whole.toml at tt (``signoff sim
+       benches/whole/reeve_whole.toml filter_ook --corner tt -j 1``, the OTA before its output-stage
+       change): bits_correct 4 of 4 in 133.8 minutes of one core. ook_transistor stays in
+       signoff/pending because the bench is not in CI.
    * - 19
      - The block benches set cmc through a bench source at the balance point, which hid that the OTA's
        balance needs cmc about 21 mV below vbn, so the whole circuit sat 20.87 mV below vcm at tt.

@@ -31,6 +31,8 @@ Yosys, Verilator, Icarus and the `signoff` command installed):
 |---|---|
 | `make` | installs the Python packages, builds the sequencer netlists from RTL, and runs the typical-corner OOK demonstration through the whole transistor circuit (filter_ook; more than three hours of one core, see Whole circuit) |
 | `make test` | the same build, then the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws the OTA core (reeve_tgate, reeve_bias, reeve_cmfb, reeve_ota) from the schematics into build/layout (part of the build) |
+| `make crossings` | the block benches at eight crossings outside CI (doc/crossings.rst) |
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
 
@@ -100,6 +102,34 @@ Synthesis figures from `make synthesis`: root error 0.000979 against 0.001, kT/C
 37.8 pF of MIM per side, the capacitor table's own stopband 66.58 dB from 150 to 250 kHz, and an offset gain of
 0.013 from OTA offset to the output.
 
+## Drawn OTA core
+
+`layout/reeve_layout.py` draws reeve_tgate, reeve_bias, reeve_cmfb and reeve_ota on the kit's layers, taking every
+width, length and finger count from the schematics (doc/layout.rst), with a common-centroid input pair,
+interdigitated folding sources and mirrors, dummies at the ends and mirrored halves. `signoff/reeve_ota.toml`
+judges them: `signoff run signoff/reeve_ota.toml -j 2` gave SIGNOFF PASS (drc, lvs, pex, the core_pm row and the
+misplaced-via fault, 82 s of CPU).
+
+| Cell | Area | Wiring capacitance | Transistors drawn |
+|---|---|---|---|
+| reeve_tgate | 184 um2 | 23.4 fF | 2 |
+| reeve_bias | 1,344 um2 | 199.5 fF | 46 and 18 dummies |
+| reeve_cmfb | 1,644 um2 | 214.1 fF | 16 |
+| reeve_ota | 16,962 um2 (127.5 x 132.5 um) | 2,462 fF | 870 and 50 dummies |
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| core_pm, extracted (at least 60 deg) | 66.5 | 63.1 | 67.2 | 65.4 | `signoff sim signoff/reeve_ota.toml ota_core --corner C -j 1` |
+| core_pm, schematic | 69.5 | 66.6 | 70.7 | 68.4 | same, `--schematic` |
+
+signoff/reeve.toml takes the bias and CMFB from their layouts. It keeps the OTA's schematic, because Magic
+extracts each of the OTA's 920 fingers as a device: with the extracted OTA the startup run at tt took 37.3 minutes
+of one core instead of 24.8, and ota_settle about 14 minutes a corner, which CI's hour cannot hold next to the
+seq_gap runs. The OTA rows on the extracted OTA, CMFB and bias (`signoff sim signoff/reeve.toml BENCH --corner C
+-j 1` with the OTA's layout key) are kept in signoff/pending (layout_ota_key), all met: ota_settle 56.7, 64.8, 72.3
+and 47.5 ns, ota_pm 65.9, 63.5, 67.1 and 64.6 deg, ota_gain 72.75, 69.76, 67.35 and 74.12 dB at tt, ss_cold, ss_hot
+and ff_cold. reeve_tgate keeps its schematic because the network uses it in several widths (`units=N`).
+
 ## Run times
 
 The settling figures above come from `signoff sim signoff/reeve.toml ota_settle --corner C` with the CMFB
@@ -128,16 +158,18 @@ over the first 3 us of the startup deck at tt, so the fixture uses KLU.
 
 | Bench | Simulated | CPU time, one core | Figures | Run |
 |---|---|---|---|---|
+| filter_step, tt, new output stage | 62.7 us | 94.9 min | step_error_mv 1.739, power_mw 0.806; least gap 2.649 ns, largest 3.282 ns, early lead 2.359 ns, strobe lead 0.331 ns | `signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j 1`, the OTA of the output-stage change on its schematic with the wire estimates then in it |
 | filter_step, tt | 62.7 us | 136.5 min | step_error_mv 1.833, power_mw 0.862 | `signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j 1` |
 | filter_step, ss_cold | 62.7 us | 136.7 min | step_error_mv 1.668, power_mw 0.714 | same, `--corner ss_cold` |
 | filter_step, ss_hot | 62.7 us | 129.7 min | step_error_mv 3.097, power_mw 0.756 | same, `--corner ss_hot` |
 | filter_step, ff_cold | 62.7 us | 146.0 min | step_error_mv 2.461, power_mw 0.976 | same, `--corner ff_cold` |
-| filter_ook, tt | 89.2 us | stopped at 177.3 min | none: stopped by the 180-minute limit the file then had, now 300 minutes | `signoff sim benches/whole/reeve_whole.toml filter_ook --corner tt -j 1` |
+| filter_ook, tt | 89.2 us | 133.8 min | bits_correct 4 of 4; least gap 2.648 ns, largest 3.285 ns, early lead 2.356 ns, strobe lead 0.331 ns | `signoff sim benches/whole/reeve_whole.toml filter_ook --corner tt -j 1`, the circuit before the OTA's output-stage change |
 | startup, ss_hot | 16.75 us | 28.6 min | startup_cm_mv 18.951, first strobe 16.638 us | `signoff sim signoff/reeve.toml startup --corner ss_hot -j 1` |
 | startup, tt | 16.75 us | 24.8 min | startup_cm_mv 13.27, gap_min_ns 2.658, gap_max_ns 3.288, lead_min_ns 2.360, strobe_lead_ns 0.330 | `signoff sim signoff/reeve.toml startup --corner tt -j 1`, with the gap rows |
 
-These runs were made at once on one machine of eight cores with the six-sample clear and the circuit as committed, with
-two block runs beside them. The in-run gap rows of filter_step were met at every corner: least gap 2.655,
+The four filter_step rows without a note and the startup rows ran the circuit before the OTA's output-stage change (the commit before it, 5a0d727, and
+the filter_step runs at once on one machine of eight cores with two block runs beside them); filter_ook ran that circuit too, beside up to
+six other runs. The new output stage ran filter_step at tt alone so far, beside up to six other runs. The in-run gap rows of filter_step were met at every corner: least gap 2.655,
 4.250, 4.064 and 1.826 ns, largest gap 3.284, 5.357, 4.966 and 2.379 ns, least early lead 2.356, 3.930, 3.639
 and 1.597 ns and strobe lead 0.331, 0.400, 0.494 and 0.242 ns at tt, ss_cold, ss_hot and ff_cold. filter_step
 is over its aim of 30 minutes of one core by more than four times, and filter_ook over its aim of 45 minutes,
@@ -191,6 +223,7 @@ Every tone within 100 kHz of a multiple of 500 kHz falls into the passband and n
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest suite, own test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design notes, the review table, and notes on each design failure |
+| layout/ | the layout script of the OTA core (klayout.db) and its plot script |
 
 ## Out of scope
 
