@@ -222,7 +222,8 @@ Review of the first landing
      - startup in CI at every corner. With the five-sample clear (``signoff sim signoff/reeve.toml startup --corner C -j 1``)
        startup_cm was 13.273, 14.678, 18.925 and 3.419 mV at tt, ss_cold, ss_hot and ff_cold; with the
        six-sample clear the clean-clone CI run gave 13.270, 14.679, 18.951 and 3.424 mV, within the 20 mV
-       row.
+       row. After the OTA's output-stage change, with the bias and CMFB extracted, the clean-clone CI run
+       gave 4.099, 1.112, 1.198 and 12.598 mV.
    * - 16
      - The clear of eight samples was not set from any measurement, and the two samples of the first cut
        left the output common mode still falling when the clear ended.
@@ -352,5 +353,5 @@ Corners, mismatch and the drawn core
      - medium
      - The offset bench measures the OTA and the slicer of one mismatch sample together and prints their
        sum at the output (doc/offset.rst).
-     - 30 samples at tt (``signoff sim signoff/reeve.toml offset --corner tt -j 1``, the OTA before its
-       output-stage change): OTA 3.8 mV, slicer 36.1 mV and the sum 30.73 mV at 3 sigma.
+     - The rows ota_offset, slicer_offset and offset_budget, 30 samples at tt, in the clean-clone CI run:
+       OTA -1.94 to 1.83 mV, slicer -38.19 to 36.77 mV and the sum 30.58 mV at 3 sigma, against 50 mV.

@@ -60,32 +60,40 @@ and every filter bench include the 0.1 pF per side allowed here.
 
 ## Results
 
-Every figure below is from the schematic (junction areas and estimated wire loads, no layout yet), from the
-clean-clone run of `.ci/run` that `signoff run signoff/reeve.toml` made at the corners named, unless a row says
-otherwise. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, cap and res high), ss_hot (1.62 V, 85 C),
-ff_cold (1.98 V, -20 C, cap and res low).
+Every figure below is from the clean-clone run of `.ci/run` (`signoff run signoff/reeve.toml`) at the corners
+named, unless a row says otherwise. The bias and CMFB are simulated from their extracted layouts and the OTA,
+switches and slicer from their schematics (Drawn OTA core). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
+cap and res high), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C, cap and res low).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| ota_settle | at most 160 ns | 56.44 | 60.96 | 65.25 | 44.84 | ota_settle |
-| ota_settle_stretch | at most 80 ns | 56.44 | 60.96 | 65.25 | 44.84 | ota_settle |
-| ota_pm | at least 60 deg | 76.74 | 72.96 | 76.10 | 76.38 | ota_loop |
-| ota_cm_pm | at least 45 deg | 86.10 | 85.62 | 86.54 | 85.50 | ota_loop |
-| ota_cm_shift (own) | at most 20 mV | 1.74 | 3.11 | 5.15 | 0.52 | ota_settle |
-| ota_gain (own) | at least 66 dB at ss_cold | 68.81 | 66.27 | 53.27 (not judged) | 69.60 | ota_loop |
-| step_agreement | at most 5 mV | 1.833 | 1.668 | 3.097 | 2.461 | filter_step, out of CI (pending; see Whole circuit) |
-| power | at most 1.2 mW at tt | 0.862 | 0.714 | 0.756 | 0.976 | filter_step, out of CI (pending) |
-| ook_transistor | 4 bits at tt | no figure: the run was stopped at its limit | | | | filter_ook, out of CI (pending) |
-| startup_cm (own) | at most 20 mV | 13.27 | 14.68 | 18.95 | 3.42 | startup |
+| ota_settle | at most 160 ns | 57.17 | 65.54 | 70.61 | 48.50 | ota_settle |
+| ota_settle_stretch | at most 80 ns | 57.17 | 65.54 | 70.61 | 48.50 | ota_settle |
+| ota_pm | at least 60 deg | 69.79 | 66.97 | 71.02 | 68.49 | ota_loop |
+| ota_cm_pm | at least 45 deg | 88.27 | 90.03 | 88.83 | 87.91 | ota_loop |
+| ota_cm_shift (own) | at most 20 mV | 7.92 | 6.27 | 4.36 | 4.05 | ota_settle |
+| ota_gain (own) | at least 66 dB over vcm +- 0.35 V per side | 72.78 | 69.78 | 67.37 | 74.15 | ota_loop |
+| step_agreement | at most 5 mV | 1.739 (1.833 before the output-stage change) | 1.668 | 3.097 | 2.461 | filter_step, out of CI (pending; see Whole circuit); ss_cold, ss_hot and ff_cold before the output-stage change |
+| power | at most 1.2 mW at tt | 0.806 (0.862 before) | 0.714 | 0.756 | 0.976 | filter_step, out of CI (pending) |
+| ook_transistor | 4 bits at tt | 4 | | | | filter_ook, out of CI (pending), before the output-stage change |
+| startup_cm (own) | at most 20 mV | 4.10 | 1.11 | 1.20 | 12.60 | startup |
+| startup_gap_min (own) | at least 1 ns | 2.649 | 4.294 | 4.068 | 1.847 | startup, whole circuit |
+| startup_gap_max (own) | at most 8 ns | 3.282 | 5.365 | 4.982 | 2.382 | startup |
+| startup_lead (own) | at least 0.5 ns | 2.350 | 3.928 | 3.620 | 1.563 | startup |
+| startup_strobe_lead (own) | at least 0 ns | 0.330 | 0.402 | 0.498 | 0.239 | startup |
 | seq_gap_min (own) | at least 1 ns | 1.951 | 2.965 | 3.152 | 1.190 | seq_gap |
 | seq_gap_max (own) | at most 8 ns | 3.874 | 6.386 | 5.816 | 2.861 | seq_gap |
 | seq_lead (own) | at least 0.5 ns | 1.440 | 2.211 | 2.438 | 0.758 | seq_gap |
 | seq_strobe_lead (own) | at least 0 ns | 0.270 | 0.313 | 0.426 | 0.176 | seq_gap |
-| startup_gap_min (own) | at least 1 ns | 2.658 | | | | startup, whole circuit (tt from its own run; CI figures to come) |
-| startup_gap_max (own) | at most 8 ns | 3.288 | | | | startup |
-| startup_lead (own) | at least 0.5 ns | 2.360 | | | | startup |
-| startup_strobe_lead (own) | at least 0 ns | 0.330 | | | | startup |
+| ota_offset (own) | within +-10 mV, 3 sigma of 30 samples | -1.94 to 1.83 | | | | offset, at tt |
+| slicer_offset (own) | within +-45 mV, 3 sigma of 30 samples | -38.19 to 36.77 | | | | offset, at tt |
+| offset_budget (own) | at most 50 mV, 3 sigma of 30 samples | 30.58 | | | | offset, at tt |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | logic_bench |
+
+The offset bench measures the OTA and the slicer of one mismatch sample together (doc/offset.rst). The
+specification budgets only their sum at the output, 50 mV at 3 sigma, and the split of 10 mV at the OTA's input and
+45 mV at the slicer is ours. startup_cm under mismatch is judged from benches/whole/reeve_whole.toml
+(startup_cm_mismatch, two samples) and not in CI, for its run time.
 
 The model rows (gain_20k, gain_90k, stopband_yield, thd, noise, ook_model, ook_model_mismatch) and the logic flow
 rows (logic_setup, logic_hold, logic_route) are not built yet and stand in signoff/pending.
@@ -175,18 +183,26 @@ and 1.597 ns and strobe lead 0.331, 0.400, 0.494 and 0.242 ns at tt, ss_cold, ss
 is over its aim of 30 minutes of one core by more than four times, and filter_ook over its aim of 45 minutes,
 so neither fits CI's hour of wall time; whole_cpu_time in signoff/pending keeps that open.
 
-The CI figures below are wall times from the run's own files; the run had at most nine simulations on eight
-cores, so each is close to its CPU time.
+The CI figures below are wall times from the run's own files. That run had two more whole-circuit runs
+beside it for its first 18 minutes and one for the rest (the startup mismatch samples), so up to ten simulations
+shared eight cores and each figure is above its CPU time.
 
-| Bench in CI | Time a corner, one core |
+| Bench in CI | Time a corner |
 |---|---|
-| ota_settle (two phases) | 2.1 to 2.3 min |
-| ota_loop | 11 to 15 s |
-| seq_gap (16.42 us, through the six-sample clear) | 32.1 to 36.5 min in the CI run; 30.4 min of CPU at ff_cold in a run of its own (`/usr/bin/time`, seven runs on the machine) |
-| startup (16.75 us, to the first strobe after the six-sample clear) | 33.4 to 38.3 min in the CI run; 28.6 min of CPU at ss_hot in a run of its own (same) |
+| ota_settle (two phases) | 3.5 to 4.1 min |
+| ota_loop | 15 to 19 s |
+| offset (30 mismatch samples at tt) | 4.9 min for the 30 |
+| seq_gap (16.42 us, through the six-sample clear) | 39.4 to 45.1 min; 30.4 min of CPU at ff_cold in a run of its own (`/usr/bin/time`) |
+| startup (16.75 us, to the first strobe after the six-sample clear) | 43.0 to 47.3 min; 24.8 min of CPU at tt on the schematic core, in a run of its own (`/usr/bin/time`) |
 | logic_bench | under 1 minute |
+| signoff/reeve_ota.toml (drc, lvs, pex, ota_core, the via fault) | under 1 minute |
 
-The clean-clone run of `.ci/run` (`env -i PATH="$PATH" PDK_ROOT=/opt/pdk PDK=sky130A HOME= CI=true bash .ci/run` on a fresh clone, the commit that set the filter benches' minutes from their runs) took 43.0 minutes of wall time on eight cores (2,580 s for `make test`) and 278 core-minutes of CPU (16,678 s, user and system, from `/usr/bin/time`), over the aim of 200 core-minutes, so it would not pass within 120 minutes on two cores; a filter_ook run shared the machine during its first 25 minutes. The startup and seq_gap runs, eight of about 33 minutes each, are almost all of it.
+The clean-clone run of `.ci/run` (`env -i PATH="$PATH" PDK_ROOT=/opt/pdk PDK=sky130A HOME= CI=true bash .ci/run` on
+a fresh clone of the commit that reran the crossings) took 56.0 minutes of wall time on eight cores (3,360 s for
+`make test`) and 336 core-minutes of CPU (20,178 s, user and system, from `/usr/bin/time`). That is within the hour
+but over the aim of 200 core-minutes, so it would not pass within 120 minutes on two cores. The eight startup and
+seq_gap runs are almost all of it. The previous clean-clone run, with the OTA before its output-stage change and
+no layouts, took 43.0 minutes and 278 core-minutes.
 
 ## Alias bands
 
