@@ -355,3 +355,20 @@ Corners, mismatch and the drawn core
        sum at the output (doc/offset.rst).
      - The rows ota_offset, slicer_offset and offset_budget, 30 samples at tt, in the clean-clone CI run:
        OTA -1.94 to 1.83 mV, slicer -38.19 to 36.77 mV and the sum 30.58 mV at 3 sigma, against 50 mV.
+   * - 29
+     - Under mismatch the whole circuit's output common mode at the first strobe reached 21.3 mV from vcm
+       in one of two samples at tt, against the 20 mV row, with the OTA before its output-stage change.
+     - medium
+     - The output-stage change moved the CMFB balance 8 to 9 mV down, and the bias mirrors grew with it
+       (doc/notes/startup_cm_mismatch.md). The row startup_cm_mismatch holds two fixed-seed samples of the
+       startup bench, from benches/whole/reeve_whole.toml.
+     - ``signoff sim benches/whole/reeve_whole.toml startup --corner tt --samples 2 -j 2``: 6.537 and
+       5.797 mV, and 4.099 mV without mismatch.
+   * - 30
+     - At ff, 85 C and 1.62 V, a crossing outside the sign-off corners, ota_settle does not settle: the
+       output creeps out of the 0.1% band after about 100 ns, 440.52 ns in all.
+     - medium
+     - Not fixed. The off clear switch's LVT PMOS leaks about 4 nA into the summing node when the output
+       stands 0.24 V below the supply (doc/notes/settle_leak_ff_hot.md); the crossing stays in
+       signoff/pending.
+     - ``make crossings`` (doc/crossings.rst), every other figure at every crossing met.

@@ -19,7 +19,9 @@ spread.
 
 ## Fix
 
-Not fixed yet. The nominal level and the spread both have to shrink: the refresh offset, by centring
-the balance so that the clocked CMFB settles near vcm, and the spread, by more CMFB gain from the output
-common mode to cmc, or larger devices in the bias mirrors that set the folding and tail currents. Which
-mirror carries most of the spread has not been measured.
+The OTA's output-stage change (doc/notes/ota_gain_swing_hot.rst) moved the CMFB balance about 8 to 9 mV
+down, and the bias mirrors grew with it, now drawn and extracted finger by finger. The same two samples on
+that circuit (`signoff sim benches/whole/reeve_whole.toml startup --corner tt --samples 2 -j 2`, the bias
+and CMFB extracted) gave 6.537 and 5.797 mV, and 4.099 mV without mismatch, within the 20 mV row. Two
+samples say little about the spread, so the row stays at two samples only because each run takes about
+35 minutes of one core. It is judged from benches/whole/reeve_whole.toml, outside CI.
