@@ -8,7 +8,7 @@ typical crossings gave 68.56 to 70.08 dB.
 ## Cause
 
 It is the loss of headroom at 85 C and 1.62 V that already keeps the gain at 53.3 dB at ss_hot
-(signoff/pending, ota_gain_ss_hot), where the PMOS cascodes at 1.2 V out leave saturation. The fast
+(then in signoff/pending as ota_gain_ss_hot), where the PMOS cascodes at 1.2 V out leave saturation. The fast
 process gives about the same figure, so the process corner does not cure it. A reference 10% low gave
 56.46 dB against 53.27 dB at ss_hot in the sign-off run, most likely because less current needs less
 overdrive.
