@@ -384,13 +384,19 @@ def step_measure(prefix):
     ]
 
 
-def bench_sources():
-    """Supply, vcm and the slicer's threshold pins, common to both decks."""
+def supply_sources():
+    """Reference current, supply and vcm, common to every deck."""
     return [
         "* reference current, a parameter so that a corner can move it",
         f".param iref={IREF_A * 1e6:g}u",
         "vsup vdd 0 {vdd}",
         f"vcm vcmsrc 0 {VCM_V:g}",
+    ]
+
+
+def bench_sources():
+    """The supplies and the slicer's threshold pins, common to the settling and loop decks."""
+    return supply_sources() + [
         "vthp thpsrc 0 0.95",
         "vthn thnsrc 0 0.85",
         "rthp thpsrc thp 1k",
@@ -610,12 +616,7 @@ def core_text(table, table_path=TABLE_PATH):
         f"* differential loop in the clear configuration and in phase {light}, with the drawn OTA,",
         "* CMFB, bias and switches and kit MIM capacitors for the rest of the filter and the slicer",
         "",
-        "* reference current, a parameter so that a corner can move it",
-        f".param iref={IREF_A * 1e6:g}u",
-        "vsup vdd 0 {vdd}",
-        f"vcm vcmsrc 0 {VCM_V:g}",
-        "",
-    ] + static_lines()
+    ] + supply_sources() + [""] + static_lines()
     body = []
     for copy in differential_copies(table, drawn=True):
         body += [""] + copy.lines
