@@ -67,3 +67,12 @@ sharing would take the switches from 588 to about 300 transistors and the load t
 The tolerance is not ours to trade, and the point count follows from it and from the edges that the
 timing must have. We keep filter_step and filter_ook out of CI and record their figures in
 signoff/pending (whole_cpu_time).
+
+The drawn OTA
+-------------
+
+Magic extracts the drawn OTA finger by finger, 870 transistors and 50 dummies against some 20 devices in
+the schematic. With the OTA, CMFB and bias extracted, startup at tt took 37.3 minutes of one core instead
+of 24.8 (``/usr/bin/time`` on ``signoff sim signoff/reeve.toml startup --corner tt -j 1``), and
+ota_settle about 14 minutes a corner instead of 1.6. Four such startup runs and four seq_gap runs do not
+fit CI's hour on eight cores, so reeve.toml keeps the OTA's schematic (signoff/pending, layout_ota_key).
