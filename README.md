@@ -202,7 +202,7 @@ a fresh clone of the commit that reran the crossings) took 56.0 minutes of wall 
 `make test`) and 336 core-minutes of CPU (20,178 s, user and system, from `/usr/bin/time`). That is within the hour
 but over the aim of 200 core-minutes, so it would not pass within 120 minutes on two cores. The eight startup and
 seq_gap runs are almost all of it. The previous clean-clone run, with the OTA before its output-stage change and
-no layouts, took 43.0 minutes and 278 core-minutes.
+no layouts, took 43.0 minutes and 278 core-minutes. A second clean-clone run, of the commit that added the notes on the CMFB fault and the extracted OTA's run time, had the machine to itself: 52.2 minutes of wall time (3,131 s for `make test`) and 361 core-minutes (21,673 s), with the same verdicts.
 
 ## Alias bands
 
