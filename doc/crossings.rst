@@ -25,7 +25,7 @@ ff_cold_iref11         ff      1.98 V -20      low   11 uA
 ====================== ======= ====== ======== ===== =========
 
 ``make crossings`` runs ota_loop, ota_settle, tgate_ron and slicer_decide at
-every crossing on two cores. seq_gap takes about 30 minutes a corner and only
+every crossing on two cores. seq_gap takes about 15 minutes a corner and only
 process, supply and temperature move its gates, so it runs at the first two
 crossings alone (``make crossings CROSSING_BENCHES=seq_gap
 CROSSING_CORNERS=ss_cold_1v98,ff_hot_1v62``).
@@ -64,10 +64,19 @@ three hot crossings (52.29, 53.28 and 56.46 dB at ff_hot_1v62,
 ss_hot_passives_low and ss_hot_iref9, in the first run of the same command);
 the new output stage gives 66.92, 67.39 and 67.87 dB there.
 
-seq_gap met its rows at both of its crossings, from ``signoff sim
-benches/crossings/reeve_crossings.toml seq_gap -j 1 --corner
-ss_cold_1v98,ff_hot_1v62`` (2832 s of CPU for the two runs).
+seq_gap met its rows at both of its crossings with the loaded delay cells of
+the window, from ``make crossings CROSSING_BENCHES=seq_gap
+CROSSING_CORNERS=ss_cold_1v98,ff_hot_1v62`` (1692 s of CPU for the two runs,
+beside six other simulations). The delay chains before them gave a least gap
+of 1.742 and 2.151 ns there.
 
+============= ======== ======== ========== ============
+Crossing      Least    Largest  Least      Strobe
+              gap (ns) gap (ns) lead (ns)  lead (ns)
+============= ======== ======== ========== ============
+Limit         1        8        0.5        0
+ss_cold_1v98  2.888    4.965    1.678      0.269
+ff_hot_1v62   1.822    3.866    1.271      0.259
 ============= ======== ======== ========== ============
 Crossing      Least    Largest  Least      Strobe
               gap (ns) gap (ns) lead (ns)  lead (ns)

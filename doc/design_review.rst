@@ -276,8 +276,9 @@ Review of the first landing
        heaviest phase settles only at 115 ns.
      - high
      - The refresh moves to the start of each phase, and the second part of each phase sees no CMFB
-       switching. seq_gap measured cm2 on the outputs until 12 ns after the rising clk at ss_cold, so
-       ota_settle runs its CMFB clocks at the latest edges of every corner, cm2 from 2.5 to 12.5 ns.
+       switching. seq_gap measured cm2 on the outputs until 13.3 ns after the rising clk at ss_cold with the
+       loaded delay cells of the window, so ota_settle runs its CMFB clocks at the latest edges of every
+       corner, cm2 from 2.5 to 13.5 ns.
      - ota_settle in the clean-clone CI run: 56.44 ns at tt, 60.96 ns at ss_cold, 65.25 ns at ss_hot and
        44.84 ns at ff_cold, within the 80 ns stretch row.
    * - 22
@@ -360,10 +361,11 @@ Corners, mismatch and the drawn core
        in one of two samples at tt, against the 20 mV row, with the OTA before its output-stage change.
      - medium
      - The output-stage change moved the CMFB balance 8 to 9 mV down, and the bias mirrors grew with it
-       (doc/notes/startup_cm_mismatch.md). The row startup_cm_mismatch holds two fixed-seed samples of the
-       startup bench, from benches/whole/reeve_whole.toml.
-     - ``signoff sim benches/whole/reeve_whole.toml startup --corner tt --samples 2 -j 2``: 6.537 and
-       5.797 mV, and 4.099 mV without mismatch.
+       (doc/notes/startup_cm_mismatch.md). The row startup_cm_mismatch of signoff/reeve.toml holds two fixed-seed
+       samples of the startup bench.
+     - Before the window's loaded delay cells, ``signoff sim benches/whole/reeve_whole.toml startup --corner tt --samples 2 -j 2``: 6.537 and
+       5.797 mV, and 4.099 mV without mismatch. With them, the same command gave 6.409 and 5.356 mV,
+       and the row runs in CI.
    * - 30
      - At ff, 85 C and 1.62 V, a crossing outside the sign-off corners, ota_settle does not settle: the
        output creeps out of the 0.1% band after about 100 ns, 440.52 ns in all.

@@ -38,20 +38,22 @@ so the budget is the slicer's alone.
 Start-up under mismatch
 -----------------------
 
-The row ``startup_cm_mismatch`` holds the startup bench's output common mode
-at the first strobe after clear within 20 mV in every one of two mismatch
-samples at tt. Each run takes about 26 minutes of one core, so the row takes only
-two samples.
+The row ``startup_cm_mismatch`` of signoff/reeve.toml holds the startup bench's
+output common mode at the first strobe after clear within 20 mV in every one
+of two mismatch samples at tt. Two samples say little about the spread, and
+each run takes about 15 minutes of one core, so the row takes only two.
 
 =========== ================ ============================
 Run         startup_cm_mv    Output common mode from vcm
 =========== ================ ============================
-no mismatch 13.270           +13.27 mV
-sample 1    3.573            -3.57 mV
-sample 2    21.300           +21.30 mV, missed
+no mismatch 3.849            within 3.85 mV
+sample 1    6.409            within 6.41 mV
+sample 2    5.356            within 5.36 mV
 =========== ================ ============================
 
-The three runs are from ``signoff sim signoff/reeve.toml startup --corner tt
--j 1`` (schematic), which took 4572 s of CPU (user and system) for all three,
-26.4, 25.4 and 26.7 minutes each by their files. The cause is in the note on
+The three runs are from ``signoff sim benches/whole/reeve_whole.toml startup
+--corner tt --samples 2 -j 3`` (bias and CMFB extracted, OTA schematic, the
+window with its loaded delay cells), which took 2636 s of CPU for all three.
+The first two samples, on the OTA before its output-stage change, gave 3.573
+and 21.300 mV, and the second missed the row; the cause is in the note on
 startup_cm under mismatch.

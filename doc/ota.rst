@@ -171,7 +171,7 @@ The CMFB clocks run through the reset and through the phase's own clock
 period at the latest edges that the seq_gap bench measures on the sequencer
 over the four corners (``doc/sequencer.rst``), rounded up. At the 50% points of
 their sources, ``cm1`` is high until 1.5 ns after each rising clock edge,
-``cm2`` from 2.5 to 12.5 ns, and ``cm1`` again from 14 ns. After that period
+``cm2`` from 2.5 to 13.5 ns, and ``cm1`` again from 16.5 ns. After that period
 ``cm1`` is held. The refresh capacitors thus meet the outputs only while the
 phase starts to slew, and the settling tail sees no CMFB switching.
 

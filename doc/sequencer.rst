@@ -56,22 +56,30 @@ Clocks and enable windows
 
 ``reeve_window`` (``rtl/reeve_window.sv``) orders the events of each clock by
 cause rather than by matched delays, so that the order holds at every corner.
-The buffered ``clk`` runs down a lead chain of seven clkdlybuf4s50_1 cells. A
-settle flop (dfrbp_1, D tied high) is clocked with the state registers and
-cleared while the end of the lead chain is low, and its inverted output runs
-down a reopen chain of eight more cells to ``reopen_b``.
+The buffered ``clk`` (``lead_early``) drives the lead delay, whose output is
+``lead_late``. A settle flop (dfrbp_1, D tied high) is clocked with the state
+registers and cleared while ``lead_late`` is low, and its inverted output
+drives the settle delay to ``reopen_b``.
+
+Each delay is one ``reeve_delay`` (``design/reeve_delay.spice``): a kit
+clkdlybuf4s50_1 whose weak output stage charges a MIM load, and a kit buf_1
+that restores a sharp edge. The load sets the delay, so it follows process,
+supply and temperature as a chain of delay cells does. A 12 um square
+(about 300 fF) gives the rising delay of the earlier seven-cell lead chain,
+and a 14 um square covers the eight-cell reopen chain's falling delay at
+every corner.
 
 ============== ========================================= ====================================
 Signal         Made from                                 Event at each rising clk
 ============== ========================================= ====================================
 en_early       NAND of clk, reopen_b and NOT hold        falls with clk
-en_late        NAND of lead chain end, reopen_b, NOT     falls seven cells after en_early
+en_late        NAND of lead_late, reopen_b and NOT       falls one lead delay after en_early
                hold
 clock_state    NAND of en_late and the late request      rises once en_late has fallen
                delayed by one cell
-reopen_b       settle flop through the reopen chain      falls clock-to-output plus eight
-                                                         cells after clock_state, and both
-                                                         windows rise together
+reopen_b       settle flop through the settle delay      falls clock-to-output plus one
+                                                         settle delay after clock_state,
+                                                         and both windows rise together
 cm2            cm1_b AND reopen_b delayed by one cell    on once cm1_b has risen, off one
                                                          cell after the windows reopen
 cm1            NAND of clk and (reopen_b delayed OR      off with clk, on once cm2_b has
@@ -81,15 +89,13 @@ cm1            NAND of clk and (reopen_b delayed OR      off with clk, on once c
 Every early line is its decode AND en_early and every late line its decode
 AND en_late. The state registers take their clock from en_late itself, so
 the decode can only change once the late gates are already closed. The
-reopen chain starts at the settle flop, whose clock-to-output tracks that of
-the state registers, and its eight cells cover the decode at every corner.
-With seven, a scratch copy of the seq_gap deck with a truncation-error tolerance
-of 1 gave a least gap of 0.947 ns at ff_cold. The settle flop is cleared from
-the end of the lead chain, so ``reopen_b`` rises again only after the falling
-clk has already opened both windows. The lead chain sets the early lead, and
-the reopen chain with the flop sets the gap. The lines themselves turn off
-about 1 ns slower than they turn on at ff_cold (the heavy complements rise
-through hvt PMOS), and the two chains are sized to cover that.
+settle delay starts at the settle flop, whose clock-to-output tracks that of
+the state registers, and it covers the decode at every corner. The settle flop
+is cleared from ``lead_late``, so ``reopen_b`` rises again only after the
+falling clk has already opened both windows. The lead delay sets the early
+lead, and the settle delay with the flop sets the gap. The lines themselves
+turn off about 1 ns slower than they turn on at ff_cold (the heavy
+complements rise through hvt PMOS), and the two delays are sized to cover that.
 
 While ``hold`` is high (the clear, up to its last clock) both windows stay
 open and the clear lines do not dip. ``clock_state`` then follows the late
@@ -107,8 +113,14 @@ hold-off term.
 
 We use clkdlybuf4s50_1 rather than the dlygate4sd cells, because the kit's ss
 model bin of the long PMOS in dlygate4sd3_1 has negative parameters and gives
-a shorter delay at ss than at tt. The chain has 16 delay cells in all (seven,
-eight and one for the late request) and one more for the end of cm2.
+a shorter delay at ss than at tt. Besides the two loaded ones, one plain
+clkdlybuf4s50_1 delays the late request and one the end of cm2.
+
+The delays were chains of seven and eight clkdlybuf4s50_1 cells before. Every
+cell's two edges a clock made ngspice take short steps, and in the whole-circuit
+runs the chains drew 58% of all time points (doc/notes/whole_circuit_runtime.rst).
+An RC delay on the kit's xhigh poly was tried first and dropped
+(doc/notes/window_rc_delay.md).
 
 The strobe and data flops take ``clk`` itself, ahead of the windows, so
 strobe rises before fb6e falls at the edge that ends p11. Strobe stays high
@@ -147,21 +159,22 @@ netlist's first line.
 ================================== ======= ============
 Part                               Cells   Transistors
 ================================== ======= ============
-line gates and drivers (36 lines)  144     590
-flops                              10      288
-decode, counters and tie cell      54      299
-clock input, chains, windows,      27      216
-settle flop and state clock
+line gates and drivers (36 lines)  144     692
+flops                              10      284
+decode, counters and tie cell      59      377
+clock input, delays, windows and   13      88
+state clock
 cm1 and cm2                        11      42
 strobe driver                      1       6
-whole sequencer                    247     1441
+whole sequencer                    238     1489
 ================================== ======= ============
 
-``make rtl`` prints 247 kit cells and 1441 transistors for the whole
-sequencer and 186 cells and 922 transistors for ``reeve_sequencer_drive``, the
-timing half that the whole-circuit benches keep as transistors. The flops,
-counters and decode take about 590 transistors before any line is driven, and
-the line drivers are sized for about 20 pF of switch gates in all.
+``make rtl`` prints 238 cells and 1489 transistors for the whole sequencer and
+173 cells and 928 transistors for ``reeve_sequencer_drive``, the timing half
+that the whole-circuit benches keep as transistors. The two ``reeve_delay``
+cells count as one cell each, with the 12 transistors of their kit cells.
+The flops, counters and decode take about 660 transistors before any line is
+driven, and the line drivers are sized for about 20 pF of switch gates in all.
 
 Verification
 ------------

@@ -14,7 +14,7 @@ build/ron/%/ron.txt: sweeps/ron/ron_%.spice sweeps/ron/ron_body.spice
 
 # Sequencer synthesis and transistor netlist
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-SEQUENCER_RTL := rtl/reeve_line.sv rtl/reeve_window.sv rtl/reeve_phase_state.sv \
+SEQUENCER_RTL := rtl/reeve_delay.sv rtl/reeve_line.sv rtl/reeve_window.sv rtl/reeve_phase_state.sv \
   rtl/reeve_sequencer_drive.sv rtl/reeve_sequencer.sv
 KIT_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 KIT_DEFINES := -DFUNCTIONAL -DUNIT_DELAY=\#1
@@ -26,8 +26,8 @@ build/rtl/reeve_sequencer.v build/rtl/reeve_sequencer_drive.v &: $(SEQUENCER_RTL
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -c rtl/synth.tcl
 
-build/rtl/%.spice: build/rtl/%.v python/reeve/gatenet.py
-	$(PYTHON) -m reeve.gatenet $< -o $@ --top $*
+build/rtl/%.spice: build/rtl/%.v python/reeve/gatenet.py design/reeve_delay.spice
+	$(PYTHON) -m reeve.gatenet $< -o $@ --top $* --macros design/reeve_delay.spice
 
 # Phase state for d_cosim in the whole-circuit benches
 build/rtl/reeve_phase_cosim.vvp: rtl/reeve_phase_state.sv rtl/reeve_phase_cosim.sv

@@ -9,6 +9,8 @@ set out build/rtl
 foreach top {reeve_sequencer reeve_sequencer_drive} {
   design -reset
   read_liberty -lib $liberty
+  # The RC delay is a SPICE cell of its own (design/reeve_delay.spice).
+  read_verilog -sv -lib rtl/reeve_delay.sv
   read_verilog -sv rtl/reeve_line.sv rtl/reeve_window.sv rtl/reeve_phase_state.sv \
     rtl/reeve_sequencer_drive.sv rtl/reeve_sequencer.sv
   hierarchy -check -top $top

@@ -163,5 +163,86 @@ def test_main_writes_count(tmp_path, capsys):
     output = tmp_path / "small.spice"
     status = gatenet.main([str(verilog), "-o", str(output), "--cells", str(cells), "--liberty", str(liberty)])
     assert status == 0
-    assert "3 kit cells, 9 transistors" in capsys.readouterr().out
-    assert output.read_text().splitlines()[0].endswith("3 kit cells, 9 transistors")
+    assert "3 cells, 9 transistors" in capsys.readouterr().out
+    assert output.read_text().splitlines()[0].endswith("3 cells, 9 transistors")
+
+
+MACROS = """* one project cell holding a kit gate
+.subckt reeve_delay A VGND VNB VPB VPWR X side=12
+xr A node VGND sky130_fd_pr__res_xhigh_po_0p35 l={side}
+xgate node node VGND VNB VPB VPWR X sky130_fd_sc_hd__nand2_1
+.ends reeve_delay
+"""
+
+DELAYS = r"""
+module delays(a, y);
+  input a;
+  output y;
+  wire mid;
+  reeve_delay #(
+    .SIDE(32'sb00000000000000000000000000000101)
+  ) \w.lead  (
+    .A(a),
+    .X(mid)
+  );
+  reeve_delay #(.SIDE(4)) \w.settle  (
+    .A(mid),
+    .X(y)
+  );
+endmodule
+"""
+
+
+def convert_delays(text=DELAYS):
+    macros = gatenet.read_kit_cells_text(MACROS)
+    return gatenet.convert(text, gatenet.read_kit_cells_text(KIT_SPICE), OUTPUTS, macros=macros)
+
+
+def test_macro_parameters_pass_to_instances():
+    lines = convert_delays().splitlines()
+    assert lines[1] == "xw_lead a vss vss vdd vdd mid reeve_delay side=5"
+    assert lines[2] == "xw_settle mid vss vss vdd vdd y reeve_delay side=4"
+
+
+def test_macro_transistors_come_from_its_kit_cells():
+    kit_devices = gatenet.read_kit_devices_text(KIT_SPICE)
+    devices = gatenet.macro_devices(MACROS, kit_devices)
+    assert devices == {"reeve_delay": 4}
+    assert gatenet.count_devices(convert_delays(), devices) == (2, 8)
+
+
+def test_parameter_on_kit_cell_fails():
+    text = NETLIST.replace("sky130_fd_sc_hd__conb_1 _2_", "sky130_fd_sc_hd__conb_1 #(.W(2)) _2_")
+    with pytest.raises(gatenet.NetlistError, match="kit cell"):
+        convert(text)
+
+
+def test_garbled_parameter_fails():
+    with pytest.raises(gatenet.NetlistError, match="SIDE"):
+        convert_delays(DELAYS.replace(".SIDE(4)", ".SIDE(short)"))
+    with pytest.raises(gatenet.NetlistError, match="plain number"):
+        convert_delays(DELAYS.replace(".SIDE(4)", ".SIDE(4'bx01z)"))
+
+
+def test_macro_without_its_file_fails():
+    with pytest.raises(gatenet.NetlistError, match="reeve_delay"):
+        gatenet.convert(DELAYS, gatenet.read_kit_cells_text(KIT_SPICE), OUTPUTS)
+
+
+def test_main_copies_project_cells(tmp_path, capsys):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(KIT_SPICE)
+    liberty = tmp_path / "cells.lib"
+    liberty.write_text('cell ("sky130_fd_sc_hd__nand2_1") {\n pin ("Y") {\n direction : "output";\n }\n}\n')
+    macros = tmp_path / "delay.spice"
+    macros.write_text(MACROS)
+    verilog = tmp_path / "delays.v"
+    verilog.write_text(DELAYS)
+    output = tmp_path / "delays.spice"
+    status = gatenet.main([str(verilog), "-o", str(output), "--cells", str(cells), "--liberty", str(liberty),
+                           "--macros", str(macros)])
+    assert status == 0
+    assert "2 cells, 8 transistors" in capsys.readouterr().out
+    text = output.read_text()
+    assert text.count(".subckt reeve_delay ") == 1
+    assert text.index(".ends delays") < text.index(".subckt reeve_delay ")

@@ -166,8 +166,8 @@ def test_cmfb_clocks_follow_the_sequencer(table):
     sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("vck")}
     cm2 = _midpoints(sources["vck2"].replace("{tperiod}", ""))
     cm1 = _midpoints(sources["vck1"].replace("{tperiod}", ""))
-    assert cm2 == pytest.approx((2.5, 12.5))
-    assert cm1 == pytest.approx((14.0, otabench.PERIOD_NS + 1.5))
+    assert cm2 == pytest.approx((2.5, 13.5))
+    assert cm1 == pytest.approx((16.5, otabench.PERIOD_NS + 1.5))
     # cm1 ends after the next edge, still ahead of cm2, and starts after cm2 ends
     assert cm1[1] - otabench.PERIOD_NS < cm2[0] and cm2[1] < cm1[0]
     assert re.search(r"vck[12] \S+ 0 pulse\(0 \{vdd\} \S+ 1n 1n \S+ \{tperiod\}\)", sources["vck1"])

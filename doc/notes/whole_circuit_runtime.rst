@@ -62,11 +62,56 @@ steps, 2,480 accepted points for each microsecond. Each point takes 6.5 iteratio
 steps counted. And each iteration evaluates every one of about 1,750 transistors (1,024 in the timing
 half, 588 in the switches, the rest in the OTA, CMFB, bias and slicer), which is almost all of the time.
 
-To reach 30 minutes for filter_step, the product of the three must fall by about 4.5 times. Switch
-sharing would take the switches from 588 to about 300 transistors and the load time by about a sixth.
-The tolerance is not ours to trade, and the point count follows from it and from the edges that the
-timing must have. We keep filter_step and filter_ook out of CI and record their figures in
-signoff/pending (whole_cpu_time).
+Where the time points are
+-------------------------
+
+A second scratch copy of the tt filter_step deck, run to 22 us with every net of the timing half and of the
+filter saved, shows where the steps fall. Each accepted step from 16.64 to 22 us (about 29 clocks of running)
+is given to the net that moved fastest over it, or to quiet when none moved faster than 20 mV/ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Accepted steps
+     - Share
+   * - reopen chain (eight cells)
+     - 5,063
+     - 34.6%
+   * - lead chain (seven cells)
+     - 3,434
+     - 23.5%
+   * - switch lines
+     - 2,328
+     - 15.9%
+   * - rest of the window (gates, state clock, CMFB clock gates)
+     - 1,613
+     - 11.0%
+   * - line gates and predrivers
+     - 845
+     - 5.8%
+   * - quiet
+     - 758
+     - 5.2%
+   * - clk and clock_state
+     - 595
+     - 4.0%
+
+The run accepted 2,731 steps a microsecond. By the time since the rising clk, 262 steps of each clock fell
+in the first 8 ns and 187 in the 9 ns after the falling clk, where only the chains move. The OTA's settling
+costs almost nothing: fewer than 25 steps in the 80 ns of each phase between the edges. At trtol 1, every
+edge of every chain cell takes its own run of short steps: a deck of the buffered clock and seven
+clkdlybuf4s50_1 cells took 1,893 steps for six clocks, against about 500 for the buffer alone.
+
+The window now has one loaded delay cell in place of each chain (doc/sequencer.rst). The first running
+sample of startup at tt then took 1,578 steps a microsecond instead of 2,742, and the whole startup run 840 s
+of one core instead of 1,488 s (``/usr/bin/time`` on ``signoff sim signoff/reeve.toml startup --corner tt -j 1``,
+six runs sharing the machine, against one).
+
+What is left is the lines and the rest of the window at each edge, and the cost of a point: the load of about
+1,650 transistors (928 in the timing half, 588 in the switches), which no step control changes. Switch
+sharing would take the switches from 588 to about 300 transistors. The tolerance is not ours to trade, and the
+point count follows from it and from the edges that the timing must have.
 
 The drawn OTA
 -------------

@@ -94,11 +94,30 @@ def read_kit_devices_text(text):
     return devices
 
 
+def macro_devices(text, kit_devices):
+    """Transistors of each project cell, from the kit cells that it holds."""
+    devices = {}
+    cell = None
+    for line in joined_lines(text):
+        fields = [field for field in line.split() if "=" not in field]
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            cell = fields[1]
+            devices[cell] = 0
+        elif keyword.startswith(".ends"):
+            cell = None
+        elif cell and keyword.startswith("x"):
+            devices[cell] += kit_devices.get(fields[-1], 0)
+    return devices
+
+
 def count_devices(spice, devices):
-    """Kit cells and transistors of a converted netlist."""
+    """Cells and transistors of a converted netlist."""
     cells = transistors = 0
     for line in spice.splitlines():
-        fields = line.split()
+        fields = [field for field in line.split() if "=" not in field]
         if not fields or not fields[0].lower().startswith("x"):
             continue
         cell = fields[-1]
@@ -132,6 +151,15 @@ def read_outputs(path):
     if not outputs:
         raise NetlistError(f"no cell found in {path}")
     return outputs
+
+
+def constant_value(text):
+    """Value of a sized Verilog constant such as 32'sb101 or 8'd5."""
+    match = re.fullmatch(r"\d*'[sS]?([bBoOdDhH])([0-9a-fA-F_]+)", text)
+    if not match:
+        raise NetlistError(f"constant {text} is not a plain number")
+    base = {"b": 2, "o": 8, "d": 10, "h": 16}[match.group(1).lower()]
+    return int(match.group(2).replace("_", ""), base)
 
 
 class Parser:
@@ -201,6 +229,28 @@ class Parser:
         step = -1 if high >= low else 1
         return [f"{value}[{bit}]" for bit in range(high, low + step, step)]
 
+    def parameters(self):
+        """Integer parameters of an instance, #(.NAME(value), ...)."""
+        self.take("#")
+        self.take("(")
+        parameters = {}
+        while self.peek()[1] != ")":
+            self.take(".")
+            name = self.take()[1]
+            self.take("(")
+            kind, value = self.take()
+            if kind == "number":
+                parameters[name] = int(value)
+            elif kind == "const":
+                parameters[name] = constant_value(value)
+            else:
+                raise NetlistError(f"parameter {name} is not a number: {value!r}")
+            self.take(")")
+            if self.peek()[1] == ",":
+                self.take(",")
+        self.take(")")
+        return parameters
+
     def range_width(self):
         if self.peek()[1] != "[":
             return None
@@ -264,8 +314,9 @@ def parse_module(text, top=None):
             assigns += zip(left, right)
         elif kind == "name":
             cell = parser.take()[1]
+            parameters = {}
             if parser.peek()[1] == "#":
-                raise NetlistError(f"parameterized instance of {cell}")
+                parameters = parser.parameters()
             instance = parser.take()[1]
             pins = {}
             parser.take("(")
@@ -279,7 +330,7 @@ def parse_module(text, top=None):
                     parser.take(",")
             parser.take(")")
             parser.take(";")
-            instances.append((cell, instance, pins))
+            instances.append((cell, instance, pins, parameters))
         else:
             raise NetlistError(f"unexpected {value!r} in module {name}")
 
@@ -301,7 +352,8 @@ def spice_name(net):
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
-def convert(verilog_text, kit_cells, outputs, top=None):
+def convert(verilog_text, kit_cells, outputs, top=None, macros=None):
+    macros = macros or {}
     name, ports, assigns, instances = parse_module(verilog_text, top)
     port_set = set(ports)
 
@@ -334,10 +386,15 @@ def convert(verilog_text, kit_cells, outputs, top=None):
         return spice
 
     lines = [f".subckt {name} " + " ".join(node(port) for port in ports) + " vdd vss"]
-    for cell, instance, pins in instances:
-        if cell not in kit_cells:
+    for cell, instance, pins, parameters in instances:
+        if cell in macros:
+            order = macros[cell]
+        elif cell not in kit_cells:
             raise NetlistError(f"cell {cell} ({instance}) is not in the kit's SPICE")
-        order = kit_cells[cell]
+        else:
+            order = kit_cells[cell]
+        if parameters and cell not in macros:
+            raise NetlistError(f"parameterized instance of kit cell {cell}")
         unknown = set(pins) - set(order)
         if unknown:
             raise NetlistError(f"{cell} has no pin {', '.join(sorted(unknown))}")
@@ -353,7 +410,8 @@ def convert(verilog_text, kit_cells, outputs, top=None):
                 nodes.append(spice_name(f"nc_{instance}_{pin}"))
             else:
                 nodes.append(node(pins[pin]))
-        lines.append(f"x{spice_name(instance)} " + " ".join(nodes) + f" {cell}")
+        settings = "".join(f" {name.lower()}={value}" for name, value in sorted(parameters.items()))
+        lines.append(f"x{spice_name(instance)} " + " ".join(nodes) + f" {cell}{settings}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -365,6 +423,8 @@ def main(argv=None):
     arguments.add_argument("--top")
     arguments.add_argument("--cells", help="kit SPICE file, default from PDK_ROOT")
     arguments.add_argument("--liberty", help="kit Liberty file, default from PDK_ROOT")
+    arguments.add_argument("--macros", action="append", default=[],
+                           help="SPICE file of project cells that the netlist holds, copied into the output")
     options = arguments.parse_args(argv)
 
     cells_path, liberty_path = options.cells, options.liberty
@@ -382,17 +442,30 @@ def main(argv=None):
         kit_cells = read_kit_cells_text(kit_text)
         if not kit_cells:
             raise NetlistError(f"no .subckt found in {cells_path}")
-        spice = convert(text, kit_cells, read_outputs(liberty_path), options.top)
-        cells, transistors = count_devices(spice, read_kit_devices_text(kit_text))
+        kit_devices = read_kit_devices_text(kit_text)
+        macro_text = ""
+        for path in options.macros:
+            with open(path) as handle:
+                macro_text += handle.read()
+        macros = read_kit_cells_text(macro_text)
+        if options.macros and not macros:
+            raise NetlistError(f"no .subckt found in {', '.join(options.macros)}")
+        spice = convert(text, kit_cells, read_outputs(liberty_path), options.top, macros)
+        devices = dict(kit_devices)
+        devices.update(macro_devices(macro_text, kit_devices))
+        cells, transistors = count_devices(spice, devices)
     except (OSError, NetlistError) as error:
         print(f"gatenet: {error}", file=sys.stderr)
         return 1
 
-    summary = f"{cells} kit cells, {transistors} transistors"
+    summary = f"{cells} cells, {transistors} transistors"
     with open(options.output, "w") as handle:
         handle.write(f"* {os.path.basename(options.output)}: written by reeve.gatenet from "
                      f"{os.path.basename(options.verilog)}, {summary}\n")
         handle.write(spice)
+        if macro_text:
+            handle.write(f"* project cells, copied from {', '.join(options.macros)}\n")
+            handle.write(macro_text)
     print(f"{os.path.basename(options.output)}: {summary}")
     return 0
 

@@ -28,8 +28,8 @@ IREF_A = 10e-6
 # the four corners, rounded up, so cm2 reaches into the phase as far as it ever does
 CM1_FALL_NS = 1.5
 CM2_RISE_NS = 2.5
-CM2_FALL_NS = 12.5
-CM1_RISE_NS = 14.0
+CM2_FALL_NS = 13.5
+CM1_RISE_NS = 16.5
 
 
 def update_phase_caps(table, phase):

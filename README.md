@@ -92,8 +92,8 @@ cap and res high), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C, cap and res lo
 
 The offset bench measures the OTA and the slicer of one mismatch sample together (doc/offset.rst). The
 specification budgets only their sum at the output, 50 mV at 3 sigma, and the split of 10 mV at the OTA's input and
-45 mV at the slicer is ours. startup_cm under mismatch is judged from benches/whole/reeve_whole.toml
-(startup_cm_mismatch, two samples) and not in CI, for its run time.
+45 mV at the slicer is ours. startup_cm under mismatch is the row startup_cm_mismatch, two fixed-seed samples of
+the startup bench at tt.
 
 The model rows (gain_20k, gain_90k, stopband_yield, thd, noise, ook_model, ook_model_mismatch) and the logic flow
 rows (logic_setup, logic_hold, logic_route) are not built yet and stand in signoff/pending.
@@ -141,7 +141,7 @@ and ff_cold. reeve_tgate keeps its schematic because the network uses it in seve
 ## Run times
 
 The settling figures above come from `signoff sim signoff/reeve.toml ota_settle --corner C` with the CMFB
-clocks at the sequencer's latest edges (cm2 from 2.5 to 12.5 ns after the rising clk, as seq_gap measured them at
+clocks at the sequencer's latest edges (cm2 from 2.5 to 13.5 ns after the rising clk, as seq_gap measured them at
 ss_cold), with the step set to the largest jump into each benched phase (0.708 V into p8 and 0.969 V into the
 lighter p9, printed by `make synthesis`).
 

@@ -23,5 +23,6 @@ The OTA's output-stage change (doc/notes/ota_gain_swing_hot.rst) moved the CMFB 
 down, and the bias mirrors grew with it, now drawn and extracted finger by finger. The same two samples on
 that circuit (`signoff sim benches/whole/reeve_whole.toml startup --corner tt --samples 2 -j 2`, the bias
 and CMFB extracted) gave 6.537 and 5.797 mV, and 4.099 mV without mismatch, within the 20 mV row. Two
-samples say little about the spread, so the row stays at two samples only because each run takes about
-35 minutes of one core. It is judged from benches/whole/reeve_whole.toml, outside CI.
+samples say little about the spread. With the loaded delay cells of the window each run takes about 15 minutes
+of one core, and the row moved into signoff/reeve.toml, so CI judges it: the same command gave 6.409 and
+5.356 mV, and 3.849 mV without mismatch.
