@@ -75,28 +75,8 @@ def read_kit_cells_text(text):
     return cells
 
 
-def read_kit_devices_text(text):
-    """Transistor count of every .subckt in a kit SPICE text (its X and M lines)."""
-    devices = {}
-    cell = None
-    for line in joined_lines(text):
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            cell = fields[1]
-            devices[cell] = 0
-        elif keyword.startswith(".ends"):
-            cell = None
-        elif cell and keyword[0] in "xm":
-            devices[cell] += 1
-    return devices
-
-
-def macro_devices(text, kit_devices):
-    """Transistors of each project cell, from the kit cells that it holds."""
-    devices = {}
+def subckt_lines(text):
+    """(subckt, fields without parameters) of every element line inside a .subckt."""
     cell = None
     for line in joined_lines(text):
         fields = [field for field in line.split() if "=" not in field]
@@ -105,10 +85,29 @@ def macro_devices(text, kit_devices):
         keyword = fields[0].lower()
         if keyword == ".subckt":
             cell = fields[1]
-            devices[cell] = 0
+            yield cell, None
         elif keyword.startswith(".ends"):
             cell = None
-        elif cell and keyword.startswith("x"):
+        elif cell:
+            yield cell, fields
+
+
+def read_kit_devices_text(text):
+    """Transistor count of every .subckt in a kit SPICE text (its X and M lines)."""
+    devices = {}
+    for cell, fields in subckt_lines(text):
+        devices.setdefault(cell, 0)
+        if fields and fields[0][0].lower() in "xm":
+            devices[cell] += 1
+    return devices
+
+
+def macro_devices(text, kit_devices):
+    """Transistors of each project cell, from the kit cells that it holds."""
+    devices = {}
+    for cell, fields in subckt_lines(text):
+        devices.setdefault(cell, 0)
+        if fields and fields[0][0].lower() == "x":
             devices[cell] += kit_devices.get(fields[-1], 0)
     return devices
 
