@@ -191,8 +191,9 @@ Review of the first landing
        print the least gap, largest gap, early lead and strobe lead of sample 4 at the switch gates.
      - The cell split in benches/common/reeve_sequencer_cosim.spice; in CI the rows startup_gap_min,
        startup_gap_max, startup_lead and startup_strobe_lead of signoff/reeve.toml, over the eleven
-       boundaries of the first running sample before the first strobe (at tt, ``signoff sim
-       signoff/reeve.toml startup --corner tt -j 1``: 2.658, 3.288, 2.360 and 0.330 ns); the rows step_gap_min, step_gap_max,
+       boundaries of the first running sample before the first strobe (in the clean-clone CI run
+       with the window's loaded delay cells, least gap 3.083, 5.676, 5.471 and 1.889 ns at tt, ss_cold, ss_hot
+       and ff_cold); the rows step_gap_min, step_gap_max,
        step_lead, step_strobe_lead, ook_gap_min, ook_gap_max, ook_lead and ook_strobe_lead of
        benches/whole/reeve_whole.toml. The filter_step runs above met the rows at every corner: least gap 2.655, 4.250,
        4.064 and 1.826 ns, largest gap 3.284, 5.357, 4.966 and 2.379 ns, least early lead 2.356, 3.930,
@@ -208,9 +209,10 @@ Review of the first landing
        default step control a master-slave latch of the kit settled in the wrong state within one time
        step (a three-flop deck at ff_cold lost 16 of 86 output transitions; doc/notes/logic_window_fast_corner.md).
      - seq_gap in CI at every corner, rows seq_gap_min, seq_gap_max, seq_lead and seq_strobe_lead; the
-       clean-clone CI run with the six-sample clear gave least gap 1.951, 2.965, 3.152 and 1.190 ns, least
-       early lead 1.440, 2.211, 2.438 and 0.758 ns, strobe lead 0.270, 0.313, 0.426 and 0.176 ns at tt,
-       ss_cold, ss_hot and ff_cold.
+       clean-clone CI run with the window's loaded delay cells gave least gap 2.380, 4.361, 4.552 and 1.241 ns,
+       largest gap 4.313, 7.792, 7.184 and 2.913 ns, least early lead 1.412, 3.291, 2.711 and 0.771 ns, strobe
+       lead 0.270, 0.315, 0.428 and 0.178 ns at tt, ss_cold, ss_hot and ff_cold (with the delay chains: least gap
+       1.951, 2.965, 3.152 and 1.190 ns).
    * - 15
      - Started from the supply ramp with the real switched-capacitor CMFB, the whole circuit settled its
        output common mode 20.87 mV below vcm at tt, because the OTA's current balance needs cmc about
@@ -279,14 +281,16 @@ Review of the first landing
        switching. seq_gap measured cm2 on the outputs until 13.3 ns after the rising clk at ss_cold with the
        loaded delay cells of the window, so ota_settle runs its CMFB clocks at the latest edges of every
        corner, cm2 from 2.5 to 13.5 ns.
-     - ota_settle in the clean-clone CI run: 56.44 ns at tt, 60.96 ns at ss_cold, 65.25 ns at ss_hot and
-       44.84 ns at ff_cold, within the 80 ns stretch row.
+     - ota_settle in the latest clean-clone CI run, with cm2 to 13.5 ns and the OTA's new output stage:
+       57.18 ns at tt, 65.55 ns at ss_cold, 70.59 ns at ss_hot and 48.51 ns at ff_cold, within the 80 ns
+       stretch row.
    * - 22
      - filter_step and filter_ook ran their transient twice and voided the first pass's power measure.
      - medium
      - One transient in .control, the power measure on saved vectors.
      - filter_step at every corner ran one transient and printed power_mw from saved
-       vectors: 0.862, 0.714, 0.756 and 0.976 mW at tt, ss_cold, ss_hot and ff_cold.
+       vectors: 0.862, 0.714, 0.756 and 0.976 mW at tt, ss_cold, ss_hot and ff_cold, and with the OTA's new
+       output stage and the window's loaded delay cells 0.815, 0.683, 0.721 and 0.915 mW.
    * - 23
      - In the whole-circuit deck the event-driven phase state counted more edges than clk gives, by an
        amount that depended on the corner: first strobe 11.365 us at ss_cold and after 13.5 us at tt,
@@ -306,7 +310,8 @@ Review of the first landing
        the group's plate on the dump line, and C6 is cleared with both plates to vcm instead of shorted.
      - A diagnostic deck at tt with PWL switch lines (not kept): 39.0 mV before, 1.1 mV after, the rest
        finite OTA gain; tests/test_netlist.py holds both changes. filter_step with the new network met step_agreement at every corner: 1.833, 1.668,
-       3.097 and 2.461 mV at tt, ss_cold, ss_hot and ff_cold, within 5 mV.
+       3.097 and 2.461 mV at tt, ss_cold, ss_hot and ff_cold, within 5 mV, and 1.643, 1.399, 1.574 and
+       2.136 mV with the OTA's new output stage and the window's loaded delay cells.
 
 Corners, mismatch and the drawn core
 ------------------------------------
@@ -374,3 +379,19 @@ Corners, mismatch and the drawn core
        stands 0.24 V below the supply (doc/notes/settle_leak_ff_hot.md); the crossing stays in
        signoff/pending.
      - ``make crossings`` (doc/crossings.rst), every other figure at every crossing met.
+   * - 31
+     - The window's delay chains drew 58% of the time points of a whole-circuit run: at trtol 1 every
+       edge of each of the fifteen chain cells, twice a clock, took its own run of short steps, and the
+       running part of filter_step at tt took 2,731 steps a microsecond.
+     - high
+     - Each chain is one kit delay cell into a MIM load and a kit buf_1 (design/reeve_delay.spice), sized
+       from the chains' delays at the four corners (doc/sequencer.rst). An RC delay on the kit's xhigh poly
+       was tried first and stopped the sequencer at tt and ff_cold (doc/notes/window_rc_delay.md).
+     - seq_gap at every corner and at its two crossings, startup at every corner and under mismatch, and
+       filter_step at tt (``signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j 1``):
+       60.4 minutes of one core instead of 94.9, step_error_mv 1.643 and power 0.815 mW, and 61.2, 57.4
+       and 65.4 minutes at ss_cold, ss_hot and ff_cold; filter_ook at tt 88.1 minutes instead of 133.8,
+       4 bits of 4; startup at tt
+       took 1,578 steps a microsecond over its first running sample instead of 2,742, and 840 s of one core
+       instead of 1,488 s (doc/notes/whole_circuit_runtime.rst). Still over the aims of 30 and 45 minutes,
+       so filter_step and filter_ook stay out of CI (whole_cpu_time in signoff/pending).

@@ -108,6 +108,12 @@ sample of startup at tt then took 1,578 steps a microsecond instead of 2,742, an
 of one core instead of 1,488 s (``/usr/bin/time`` on ``signoff sim signoff/reeve.toml startup --corner tt -j 1``,
 six runs sharing the machine, against one).
 
+filter_step at tt took 60.4 minutes of one core instead of 94.9 (3,624 s, ``signoff sim
+benches/whole/reeve_whole.toml filter_step --corner tt -j 1``, beside up to eight other simulations on eight
+cores). A copy of the startup deck at tt with Gear integration (``.option method=gear``) was slower: it had
+used 1,235 s of one core and not finished when it was stopped, against 922 s for the unchanged copy run beside
+it, so the fixture keeps the trapezoidal rule.
+
 What is left is the lines and the rest of the window at each edge, and the cost of a point: the load of about
 1,650 transistors (928 in the timing half, 588 in the switches), which no step control changes. Switch
 sharing would take the switches from 588 to about 300 transistors. The tolerance is not ours to trade, and the

@@ -67,24 +67,25 @@ cap and res high), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C, cap and res lo
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| ota_settle | at most 160 ns | 57.17 | 65.54 | 70.61 | 48.50 | ota_settle |
-| ota_settle_stretch | at most 80 ns | 57.17 | 65.54 | 70.61 | 48.50 | ota_settle |
+| ota_settle | at most 160 ns | 57.18 | 65.55 | 70.59 | 48.51 | ota_settle |
+| ota_settle_stretch | at most 80 ns | 57.18 | 65.55 | 70.59 | 48.51 | ota_settle |
 | ota_pm | at least 60 deg | 69.79 | 66.97 | 71.02 | 68.49 | ota_loop |
 | ota_cm_pm | at least 45 deg | 88.27 | 90.03 | 88.83 | 87.91 | ota_loop |
-| ota_cm_shift (own) | at most 20 mV | 7.92 | 6.27 | 4.36 | 4.05 | ota_settle |
+| ota_cm_shift (own) | at most 20 mV | 8.32 | 6.30 | 4.39 | 4.67 | ota_settle |
 | ota_gain (own) | at least 66 dB over vcm +- 0.35 V per side | 72.78 | 69.78 | 67.37 | 74.15 | ota_loop |
-| step_agreement | at most 5 mV | 1.739 (1.833 before the output-stage change) | 1.668 | 3.097 | 2.461 | filter_step, out of CI (pending; see Whole circuit); ss_cold, ss_hot and ff_cold before the output-stage change |
-| power | at most 1.2 mW at tt | 0.806 (0.862 before) | 0.714 | 0.756 | 0.976 | filter_step, out of CI (pending) |
-| ook_transistor | 4 bits at tt | 4 | | | | filter_ook, out of CI (pending), before the output-stage change |
-| startup_cm (own) | at most 20 mV | 4.10 | 1.11 | 1.20 | 12.60 | startup |
-| startup_gap_min (own) | at least 1 ns | 2.649 | 4.294 | 4.068 | 1.847 | startup, whole circuit |
-| startup_gap_max (own) | at most 8 ns | 3.282 | 5.365 | 4.982 | 2.382 | startup |
-| startup_lead (own) | at least 0.5 ns | 2.350 | 3.928 | 3.620 | 1.563 | startup |
-| startup_strobe_lead (own) | at least 0 ns | 0.330 | 0.402 | 0.498 | 0.239 | startup |
-| seq_gap_min (own) | at least 1 ns | 1.951 | 2.965 | 3.152 | 1.190 | seq_gap |
-| seq_gap_max (own) | at most 8 ns | 3.874 | 6.386 | 5.816 | 2.861 | seq_gap |
-| seq_lead (own) | at least 0.5 ns | 1.440 | 2.211 | 2.438 | 0.758 | seq_gap |
-| seq_strobe_lead (own) | at least 0 ns | 0.270 | 0.313 | 0.426 | 0.176 | seq_gap |
+| step_agreement | at most 5 mV | 1.643 | 1.399 | 1.574 | 2.136 | filter_step, out of CI (pending; see Whole circuit) |
+| power | at most 1.2 mW at tt | 0.815 | 0.683 | 0.721 | 0.915 | filter_step, out of CI (pending) |
+| ook_transistor | 4 bits at tt | 4 | | | | filter_ook, out of CI (pending) |
+| startup_cm (own) | at most 20 mV | 3.849 | 1.005 | 1.789 | 12.545 | startup |
+| startup_cm_mismatch (own) | at most 20 mV, each of 2 samples | 6.409, 5.356 | | | | startup, at tt |
+| startup_gap_min (own) | at least 1 ns | 3.083 | 5.676 | 5.471 | 1.889 | startup, whole circuit |
+| startup_gap_max (own) | at most 8 ns | 3.715 | 6.736 | 6.366 | 2.433 | startup |
+| startup_lead (own) | at least 0.5 ns | 2.326 | 4.983 | 3.896 | 1.591 | startup |
+| startup_strobe_lead (own) | at least 0 ns | 0.331 | 0.400 | 0.498 | 0.240 | startup |
+| seq_gap_min (own) | at least 1 ns | 2.380 | 4.361 | 4.552 | 1.241 | seq_gap |
+| seq_gap_max (own) | at most 8 ns | 4.313 | 7.792 | 7.184 | 2.913 | seq_gap |
+| seq_lead (own) | at least 0.5 ns | 1.412 | 3.291 | 2.711 | 0.771 | seq_gap |
+| seq_strobe_lead (own) | at least 0 ns | 0.270 | 0.315 | 0.428 | 0.178 | seq_gap |
 | ota_offset (own) | within +-10 mV, 3 sigma of 30 samples | -1.94 to 1.83 | | | | offset, at tt |
 | slicer_offset (own) | within +-45 mV, 3 sigma of 30 samples | -38.19 to 36.77 | | | | offset, at tt |
 | offset_budget (own) | at most 50 mV, 3 sigma of 30 samples | 30.58 | | | | offset, at tt |
@@ -132,8 +133,9 @@ misplaced-via fault, 82 s of CPU).
 
 signoff/reeve.toml takes the bias and CMFB from their layouts. It keeps the OTA's schematic, because Magic
 extracts each of the OTA's 920 fingers as a device: with the extracted OTA the startup run at tt took 37.3 minutes
-of one core instead of 24.8, and ota_settle about 14 minutes a corner, which CI's hour cannot hold next to the
-seq_gap runs. The OTA rows on the extracted OTA, CMFB and bias (`signoff sim signoff/reeve.toml BENCH --corner C
+of one core instead of 24.8 (with the window's former delay chains), and ota_settle about 14 minutes a corner,
+which CI runs eight times (four corners and the CMFB fault) beside six startup runs; by that estimate CI would
+pass its hour. The OTA rows on the extracted OTA, CMFB and bias (`signoff sim signoff/reeve.toml BENCH --corner C
 -j 1` with the OTA's layout key) are kept in signoff/pending (layout_ota_key), all met: ota_settle 56.7, 64.8, 72.3
 and 47.5 ns, ota_pm 65.9, 63.5, 67.1 and 64.6 deg, ota_gain 72.75, 69.76, 67.35 and 74.12 dB at tt, ss_cold, ss_hot
 and ff_cold. reeve_tgate keeps its schematic because the network uses it in several widths (`units=N`).
@@ -149,60 +151,65 @@ lighter p9, printed by `make synthesis`).
 
 The whole-circuit benches run every analog block as kit transistors (bias, OTA, CMFB, the 294 switch pairs
 of the network, the slicer), with the sequencer split in two. Its timing half,
-`build/rtl/reeve_sequencer_drive.spice` (186 kit cells, 1,024 transistors), holds every cell that times the
-switches: the clock input, the enable windows, the line gates and drivers, the CMFB clock lines and the
-strobe and data flops. Only its phase state and decode (`rtl/reeve_phase_state.sv`) run event-driven, in
-Icarus through d_cosim, clocked from the transistor state clock (`benches/common/reeve_sequencer_cosim.spice`).
-Each whole run starts from the supply ramp, with the real switched-capacitor CMFB and no bench source on cmc.
-startup runs in CI at every corner and prints the least gap, largest gap, early lead and strobe lead at the
-switch gates over the eleven boundaries of the first running sample, held by its own rows. filter_step and filter_ook take longer than CI's hour of wall time, so
-they run from `benches/whole/reeve_whole.toml` (`make filter-step`, `make demo`), with their rows and the
-in-run gap rows there, and step_agreement, power and ook_transistor stand in signoff/pending.
+`build/rtl/reeve_sequencer_drive.spice` (173 cells, 928 transistors), holds every cell that times the
+switches: the clock input, the enable windows with their two loaded delay cells, the line gates and drivers,
+the CMFB clock lines and the strobe and data flops. Only its phase state and decode (`rtl/reeve_phase_state.sv`)
+run event-driven, in Icarus through d_cosim, clocked from the transistor state clock
+(`benches/common/reeve_sequencer_cosim.spice`). Each whole run starts from the supply ramp, with the real
+switched-capacitor CMFB and no bench source on cmc. startup runs in CI at every corner, and with two mismatch
+samples at tt, and prints the least gap, largest gap, early lead and strobe lead at the switch gates over the
+eleven boundaries of the first running sample, held by its own rows. filter_step and filter_ook take longer
+than CI's hour of wall time, so they run from `benches/whole/reeve_whole.toml` (`make filter-step`,
+`make demo`), with their rows and the in-run gap rows there, and step_agreement, power and ook_transistor
+stand in signoff/pending.
 
 These runs are slow. The XSPICE bridges make ngspice lower its truncation-error tolerance from 7 to 1 for the
-whole circuit, which seq_gap needs anyway at ff_cold, and every one of the 1,024 timing transistors and about
-650 analog ones is evaluated at each of some 330 time points a clock. KLU took 180 s where Sparse 1.3 took 241 s
-over the first 3 us of the startup deck at tt, so the fixture uses KLU.
+whole circuit, which the transistor flops need anyway, and every one of the 928 timing transistors and about
+710 analog ones is evaluated at each of some 290 time points a clock. The window's delay chains drew 58% of
+those points until each became one loaded delay cell (doc/notes/whole_circuit_runtime.rst). KLU took 180 s
+where Sparse 1.3 took 241 s over the first 3 us of the startup deck at tt, so the fixture uses KLU.
 
 | Bench | Simulated | CPU time, one core | Figures | Run |
 |---|---|---|---|---|
-| filter_step, tt, new output stage | 62.7 us | 94.9 min | step_error_mv 1.739, power_mw 0.806; least gap 2.649 ns, largest 3.282 ns, early lead 2.359 ns, strobe lead 0.331 ns | `signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j 1`, the OTA of the output-stage change on its schematic with the wire estimates then in it |
-| filter_step, tt | 62.7 us | 136.5 min | step_error_mv 1.833, power_mw 0.862 | `signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j 1` |
-| filter_step, ss_cold | 62.7 us | 136.7 min | step_error_mv 1.668, power_mw 0.714 | same, `--corner ss_cold` |
-| filter_step, ss_hot | 62.7 us | 129.7 min | step_error_mv 3.097, power_mw 0.756 | same, `--corner ss_hot` |
-| filter_step, ff_cold | 62.7 us | 146.0 min | step_error_mv 2.461, power_mw 0.976 | same, `--corner ff_cold` |
-| filter_ook, tt | 89.2 us | 133.8 min | bits_correct 4 of 4; least gap 2.648 ns, largest 3.285 ns, early lead 2.356 ns, strobe lead 0.331 ns | `signoff sim benches/whole/reeve_whole.toml filter_ook --corner tt -j 1`, the circuit before the OTA's output-stage change |
-| startup, ss_hot | 16.75 us | 28.6 min | startup_cm_mv 18.951, first strobe 16.638 us | `signoff sim signoff/reeve.toml startup --corner ss_hot -j 1` |
-| startup, tt | 16.75 us | 24.8 min | startup_cm_mv 13.27, gap_min_ns 2.658, gap_max_ns 3.288, lead_min_ns 2.360, strobe_lead_ns 0.330 | `signoff sim signoff/reeve.toml startup --corner tt -j 1`, with the gap rows |
+| filter_step, tt | 62.7 us | 60.4 min | step_error_mv 1.643, power_mw 0.815; least gap 3.083 ns, largest 3.716 ns, early lead 2.322 ns, strobe lead 0.331 ns | `signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j 1` |
+| filter_step, ss_cold | 62.7 us | 61.2 min | step_error_mv 1.399, power_mw 0.683; least gap 5.663 ns, largest 6.744 ns, early lead 4.993 ns, strobe lead 0.401 ns | same, `--corner ss_cold` |
+| filter_step, ss_hot | 62.7 us | 57.4 min | step_error_mv 1.574, power_mw 0.721; least gap 5.466 ns, largest 6.360 ns, early lead 3.881 ns, strobe lead 0.493 ns | same, `--corner ss_hot` |
+| filter_step, ff_cold | 62.7 us | 65.4 min | step_error_mv 2.136, power_mw 0.915; least gap 1.884 ns, largest 2.429 ns, early lead 1.600 ns, strobe lead 0.240 ns | same, `--corner ff_cold` |
+| filter_ook, tt | 89.2 us | 88.1 min | bits_correct 4 of 4; least gap 3.078 ns, largest 3.718 ns, early lead 2.322 ns, strobe lead 0.331 ns | `signoff sim benches/whole/reeve_whole.toml filter_ook --corner tt -j 1` |
+| startup, tt | 16.75 us | 14.0 min | startup_cm_mv 3.849, gap_min_ns 3.083, gap_max_ns 3.715, lead_min_ns 2.326, strobe_lead_ns 0.331 | `signoff sim signoff/reeve.toml startup --corner tt -j 1` |
+| startup, ss_cold | 16.75 us | 15.5 min | startup_cm_mv 1.005, gap_min_ns 5.676, gap_max_ns 6.736, lead_min_ns 4.983, strobe_lead_ns 0.400 | same, `--corner ss_cold` |
+| startup, ss_hot | 16.75 us | 15.4 min | startup_cm_mv 1.789, gap_min_ns 5.471, gap_max_ns 6.366, lead_min_ns 3.896, strobe_lead_ns 0.498 | same, `--corner ss_hot` |
+| startup, ff_cold | 16.75 us | 15.9 min | startup_cm_mv 12.545, gap_min_ns 1.889, gap_max_ns 2.433, lead_min_ns 1.591, strobe_lead_ns 0.240 | same, `--corner ff_cold` |
+| startup, tt, two mismatch samples | 16.75 us each | 43.9 min for the three runs | startup_cm_mv 6.409 and 5.356, and 3.849 without mismatch | `signoff sim benches/whole/reeve_whole.toml startup --corner tt --samples 2 -j 3` |
 
-The four filter_step rows without a note and the startup rows ran the circuit before the OTA's output-stage change (the commit before it, 5a0d727, and
-the filter_step runs at once on one machine of eight cores with two block runs beside them); filter_ook ran that circuit too, beside up to
-six other runs. The new output stage ran filter_step at tt alone so far, beside up to six other runs. The in-run gap rows of filter_step were met at every corner: least gap 2.655,
-4.250, 4.064 and 1.826 ns, largest gap 3.284, 5.357, 4.966 and 2.379 ns, least early lead 2.356, 3.930, 3.639
-and 1.597 ns and strobe lead 0.331, 0.400, 0.494 and 0.242 ns at tt, ss_cold, ss_hot and ff_cold. filter_step
-is over its aim of 30 minutes of one core by more than four times, and filter_ook over its aim of 45 minutes,
-so neither fits CI's hour of wall time; whole_cpu_time in signoff/pending keeps that open.
+All these ran with the window's loaded delay cells, five to twelve simulations sharing the eight cores. Before
+them, with the delay chains, filter_step took 94.9 minutes of one core at tt (step_error_mv 1.739, power 0.806 mW)
+and 129.7 to 146.0 minutes at the four corners on the OTA before its output-stage change, filter_ook 133.8
+minutes, and startup 24.8 minutes at tt. filter_step is still over its aim of 30 minutes of one core by two
+times, and filter_ook over its aim of 45 minutes, so neither fits CI's hour of wall time; whole_cpu_time in
+signoff/pending keeps that open.
 
-The CI figures below are wall times from the run's own files. That run had two more whole-circuit runs
-beside it for its first 18 minutes and one for the rest (the startup mismatch samples), so up to ten simulations
-shared eight cores and each figure is above its CPU time.
+The CI figures below are wall times from the run's own files. That run had four whole-circuit runs beside it
+(filter_ook at tt for its first 40 minutes, filter_step at ss_cold, ss_hot and ff_cold throughout), so up to
+twelve simulations shared eight cores and each figure is above its CPU time.
 
 | Bench in CI | Time a corner |
 |---|---|
-| ota_settle (two phases) | 3.5 to 4.1 min |
-| ota_loop | 15 to 19 s |
-| offset (30 mismatch samples at tt) | 4.9 min for the 30 |
-| seq_gap (16.42 us, through the six-sample clear) | 39.4 to 45.1 min; 30.4 min of CPU at ff_cold in a run of its own (`/usr/bin/time`) |
-| startup (16.75 us, to the first strobe after the six-sample clear) | 43.0 to 47.3 min; 24.8 min of CPU at tt on the schematic core, in a run of its own (`/usr/bin/time`) |
+| ota_settle (two phases) | 4.8 to 6.0 min |
+| ota_loop | 26 to 36 s |
+| offset (30 mismatch samples at tt) | 3 min for the 30 |
+| seq_gap (16.42 us, through the six-sample clear) | 25.4 to 28.7 min; 13.4 min of CPU at tt beside five other runs (`/usr/bin/time`) |
+| startup (16.75 us, to the first strobe after the six-sample clear) | 23.9 to 27.6 min, and 17.1 to 17.3 min for each of the two mismatch samples; 14.0 min of CPU at tt beside five other runs (`/usr/bin/time`) |
 | logic_bench | under 1 minute |
 | signoff/reeve_ota.toml (drc, lvs, pex, ota_core, the via fault) | under 1 minute |
 
 The clean-clone run of `.ci/run` (`env -i PATH="$PATH" PDK_ROOT=/opt/pdk PDK=sky130A HOME= CI=true bash .ci/run` on
-a fresh clone of the commit that reran the crossings) took 56.0 minutes of wall time on eight cores (3,360 s for
-`make test`) and 336 core-minutes of CPU (20,178 s, user and system, from `/usr/bin/time`). That is within the hour
-but over the aim of 200 core-minutes, so it would not pass within 120 minutes on two cores. The eight startup and
-seq_gap runs are almost all of it. The previous clean-clone run, with the OTA before its output-stage change and
-no layouts, took 43.0 minutes and 278 core-minutes. A second clean-clone run, of the commit that added the notes on the CMFB fault and the extracted OTA's run time, had the machine to itself: 52.2 minutes of wall time (3,131 s for `make test`) and 361 core-minutes (21,673 s), with the same verdicts.
+a fresh clone of the commit that put the loaded delay cells into the window and the startup mismatch row into CI)
+took 48.3 minutes of wall time on eight cores (2,895 s for `make test`) and 201 core-minutes of CPU (12,084 s, user
+and system, from `/usr/bin/time`), with the four whole-circuit runs above on the same machine. That is within the
+hour and one core-minute over the aim of 200. The earlier clean-clone runs with the window's delay chains took 52.2
+minutes and 361 core-minutes with the machine to themselves, and 56.0 minutes and 336 core-minutes beside one or
+two whole-circuit runs.
 
 ## Alias bands
 
