@@ -65,9 +65,12 @@ Each delay is one ``reeve_delay`` (``design/reeve_delay.spice``): a kit
 clkdlybuf4s50_1 whose weak output stage charges a MIM load, and a kit buf_1
 that restores a sharp edge. The load sets the delay, so it follows process,
 supply and temperature as a chain of delay cells does. A 12 um square
-(about 300 fF) gives the rising delay of the earlier seven-cell lead chain,
-and a 14 um square covers the eight-cell reopen chain's falling delay at
-every corner.
+(about 300 fF) gives the rising delay of the earlier seven-cell lead chain at
+tt and ff_cold and up to 22% more at ss, and a 14 um square covers the
+eight-cell reopen chain's falling delay at every corner. The loaded cell
+spreads more over the corners than the chains did (2.9 times from ff_cold to
+ss_cold against 2.3), which leaves seq_gap with 0.24 ns over the least gap
+at ff_cold and 0.21 ns under the largest gap at ss_cold.
 
 ============== ========================================= ====================================
 Signal         Made from                                 Event at each rising clk
