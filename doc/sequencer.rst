@@ -69,7 +69,7 @@ supply and temperature as a chain of delay cells does. A 12 um square
 tt and ff_cold and up to 22% more at ss, and a 14 um square covers the
 eight-cell reopen chain's falling delay at every corner. The loaded cell
 spreads more over the corners than the chains did (2.9 times from ff_cold to
-ss_cold against 2.3), which leaves seq_gap with 0.24 ns over the least gap
+ss_cold against 2.2), which leaves seq_gap with 0.24 ns over the least gap
 at ff_cold and 0.21 ns under the largest gap at ss_cold.
 
 ============== ========================================= ====================================
