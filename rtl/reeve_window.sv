@@ -2,9 +2,9 @@
 // window, and a loaded delay cell closes the late one. The state registers are
 // clocked from the late window net once it has fallen, and a settle flop on
 // that same clock reopens both windows through a second loaded delay that
-// covers clock-to-output and decode at every corner. The CMFB clocks take the gap:
-// cm2 is on from the rising clk until just after the windows reopen, and cm1
-// for the rest of the period, each turned on only once the other is off.
+// covers clock-to-output and decode at every corner. The CMFB clocks take the
+// gap: cm2 is on from the rising clk until just after the windows reopen, and
+// cm1 for the rest of the period, each turned on only once the other is off.
 module reeve_window (
   input  logic clk,
   input  logic hold,

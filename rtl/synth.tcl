@@ -9,7 +9,7 @@ set out build/rtl
 foreach top {reeve_sequencer reeve_sequencer_drive} {
   design -reset
   read_liberty -lib $liberty
-  # The RC delay is a SPICE cell of its own (design/reeve_delay.spice).
+  # The loaded delay cell is a SPICE cell of the project (design/reeve_delay.spice).
   read_verilog -sv -lib rtl/reeve_delay.sv
   read_verilog -sv rtl/reeve_line.sv rtl/reeve_window.sv rtl/reeve_phase_state.sv \
     rtl/reeve_sequencer_drive.sv rtl/reeve_sequencer.sv

@@ -386,12 +386,9 @@ def convert(verilog_text, kit_cells, outputs, top=None, macros=None):
 
     lines = [f".subckt {name} " + " ".join(node(port) for port in ports) + " vdd vss"]
     for cell, instance, pins, parameters in instances:
-        if cell in macros:
-            order = macros[cell]
-        elif cell not in kit_cells:
+        order = macros.get(cell) or kit_cells.get(cell)
+        if order is None:
             raise NetlistError(f"cell {cell} ({instance}) is not in the kit's SPICE")
-        else:
-            order = kit_cells[cell]
         if parameters and cell not in macros:
             raise NetlistError(f"parameterized instance of kit cell {cell}")
         unknown = set(pins) - set(order)
