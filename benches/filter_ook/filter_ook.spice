@@ -30,7 +30,8 @@ set lines = ( fb1e fb1e_b fb2e fb2e_b fb3e fb3e_b fb4e fb4e_b fb5e fb5e_b fb6e f
 save data strobe outp outn clk xtop.fb1e xtop.fb1e_b xtop.fb2e xtop.fb2e_b xtop.fb3e xtop.fb3e_b xtop.fb4e xtop.fb4e_b xtop.fb5e xtop.fb5e_b xtop.fb6e xtop.fb6e_b xtop.vcm6e xtop.vcm6e_b xtop.vcm7e xtop.vcm7e_b xtop.vcm8e xtop.vcm8e_b xtop.vcm9e xtop.vcm9e_b xtop.vcm10e xtop.vcm10e_b xtop.dmp1e xtop.dmp1e_b xtop.dmp2e xtop.dmp2e_b xtop.dmp3e xtop.dmp3e_b xtop.dmp4e xtop.dmp4e_b xtop.dmp5e xtop.dmp5e_b xtop.dmp11e xtop.dmp11e_b xtop.fb1 xtop.fb1_b xtop.fb2 xtop.fb2_b xtop.fb3 xtop.fb3_b xtop.fb4 xtop.fb4_b xtop.fb5 xtop.fb5_b xtop.fb6 xtop.fb6_b xtop.smp6 xtop.smp6_b xtop.smp7 xtop.smp7_b xtop.smp8 xtop.smp8_b xtop.smp9 xtop.smp9_b xtop.smp10 xtop.smp10_b xtop.dmp1 xtop.dmp1_b xtop.dmp2 xtop.dmp2_b xtop.dmp3 xtop.dmp3_b xtop.dmp4 xtop.dmp4_b xtop.dmp5 xtop.dmp5_b xtop.dmp11 xtop.dmp11_b xtop.sh6 xtop.sh6_b xtop.clr xtop.clr_b xtop.cm1 xtop.cm1_b xtop.cm2 xtop.cm2_b
 tran 1n $&tstop 0 10n
 let out = v(outp) - v(outn)
-wrdata ook.txt v(data) v(strobe) out
+let common = (v(outp) + v(outn)) / 2
+wrdata ook.txt v(data) v(strobe) out common
 
 * switch lines over the gap window, for the gap rows
 set tranplot = $curplot

@@ -18,6 +18,8 @@ GRID_MARGIN = 20e-9
 RESPONSE_SAMPLES = 60
 # the deck's gap window holds the rising clk edges of one whole sample and the next p1
 GAP_BOUNDARIES = 12
+# common mode read this long before each strobe rises, late in phase 11
+READ_LEAD = 2e-9
 
 
 def decision_samples(strobes, table):
@@ -34,7 +36,7 @@ def decision_samples(strobes, table):
 
 
 def main(run_dir, table_path):
-    time, signals = measure.read_wrdata(run_dir / "ook.txt", ["data", "strobe", "out"])
+    time, signals = measure.read_wrdata(run_dir / "ook.txt", ["data", "strobe", "out", "common"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     strobes = measure.rising_edges(time, signals["strobe"], vdd / 2)
     samples, delay = decision_samples(strobes, captable.load(table_path))
@@ -45,6 +47,8 @@ def main(run_dir, table_path):
     instants = [strobes[sample] + 2 * measure.CLOCK_PERIOD for sample in samples]
     levels = measure.sample_before(time, signals["data"], instants, 0.0)
     print(f"bits_correct = {measure.bits_correct(list(levels), PATTERN, vdd)}")
+    common = measure.sample_before(time, signals["common"], strobes, READ_LEAD)
+    print(f"cm_strobe_mv = {measure.worst_error_mv(common, np.full(len(common), measure.VCM)):.3f}")
     gaps.print_figures(gaps.judge_wrdata(run_dir / "lines.txt", vdd / 2, GAP_BOUNDARIES))
 
 

@@ -6,7 +6,7 @@ REEVE filter_step: 0.4 V differential step through the whole circuit
 * timing
 * tstrobe0 comes from the fixture. The post script checks the step against the strobes.
 .param tstep = {tstrobe0 + 18*tclk + 1n}
-.param tstop = {tstrobe0 + 23*11*tclk + 50n}
+.param tstop = {tstrobe0 + 26*11*tclk + 50n}
 .param twindow = {tstrobe0 + 20*11*tclk}
 .csparam tstop = {tstop}
 .csparam tstrobe0 = {tstrobe0}
@@ -31,7 +31,8 @@ let supply_power = -v(vdd) * i(vsupply) * 1000
 meas tran power_mw avg supply_power from=$&tstrobe0 to=$&twindow
 let out = v(outp) - v(outn)
 let input = v(inp_source) - v(inn_source)
-wrdata step.txt out strobe input
+let common = (v(outp) + v(outn)) / 2
+wrdata step.txt out strobe input common
 
 * switch lines over the gap window, for the gap rows
 set tranplot = $curplot

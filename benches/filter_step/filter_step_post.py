@@ -8,22 +8,25 @@ import numpy as np
 
 from reeve import captable, gaps, measure, sampled
 
+# 24 samples judged from the first that the step reaches, sample 3
 SAMPLES = 24
 # the deck's gap window holds the rising clk edges of one whole sample and the next p1
 GAP_BOUNDARIES = 12
 STEP_VOLTS = 0.4
 STEP_SAMPLE = 2
 STEP_PHASE = 8
+FIRST_JUDGED = STEP_SAMPLE + 1
 # Output is read this long before the strobe rises, late in phase 11.
 READ_LEAD = 2e-9
 
 
 def main(run_dir, table_path):
-    time, signals = measure.read_wrdata(run_dir / "step.txt", ["out", "strobe", "input"])
+    time, signals = measure.read_wrdata(run_dir / "step.txt", ["out", "strobe", "input", "common"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     strobes = measure.rising_edges(time, signals["strobe"], vdd / 2)
-    measure.check_strobe_period(strobes, SAMPLES)
-    strobes = strobes[:SAMPLES]
+    count = FIRST_JUDGED + SAMPLES
+    measure.check_strobe_period(strobes, count)
+    strobes = strobes[:count]
 
     # the step must start within the first quarter of phase 8 of sample 2
     edges = measure.rising_edges(time, signals["input"], STEP_VOLTS / 2)
@@ -34,10 +37,13 @@ def main(run_dir, table_path):
         raise measure.MeasurementError(f"input step at {edges[0]:.4e} s, phase 8 of sample 2 starts at {start:.4e} s")
 
     measured = measure.sample_before(time, signals["out"], strobes, READ_LEAD)
-    inputs = np.where(np.arange(SAMPLES) > STEP_SAMPLE, STEP_VOLTS, 0.0)
+    inputs = np.where(np.arange(count) >= FIRST_JUDGED, STEP_VOLTS, 0.0)
     expected = sampled.simulate(captable.load(table_path), inputs)
     np.savetxt(run_dir / "step_samples.txt", np.column_stack([measured, expected]), header="transistors model")
-    print(f"step_error_mv = {measure.worst_error_mv(measured, expected):.3f}")
+    print(f"step_error_mv = {measure.worst_error_mv(measured[FIRST_JUDGED:], expected[FIRST_JUDGED:]):.3f}")
+    print(f"before_step_error_mv = {measure.worst_error_mv(measured[:FIRST_JUDGED], expected[:FIRST_JUDGED]):.3f}")
+    common = measure.sample_before(time, signals["common"], strobes, READ_LEAD)
+    print(f"cm_strobe_mv = {measure.worst_error_mv(common, np.full(count, measure.VCM)):.3f}")
     gaps.print_figures(gaps.judge_wrdata(run_dir / "lines.txt", vdd / 2, GAP_BOUNDARIES))
 
 

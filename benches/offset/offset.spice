@@ -97,9 +97,11 @@ end
 if bracket eq 1
   let slicer = (low_mv + high_mv) / 2
   echo "slicer_offset_mv = $&slicer"
-  * DC gain from OTA offset to the filter output, from the synthesis report (make synthesis)
+  * DC gain from OTA offset to the filter output, from the synthesis report (make synthesis).
+  * The unity-feedback offset above moves the filter output by +offset_gain times itself, so
+  * the slicer flips when the ideal output less its threshold equals slicer - offset_gain * ota.
   let offset_gain = 0.013
-  let budget = abs($ota) * offset_gain + abs(slicer)
+  let budget = slicer - offset_gain * $ota
   echo "offset_budget_mv = $&budget"
 end
 .endc

@@ -6,7 +6,6 @@ from pathlib import Path
 
 from reeve import gaps, measure
 
-VCM = 0.9
 READ_LEAD = 2e-9
 # First strobe by the phase count: the 87th clk edge, clk rising from the end of the 1 us supply
 # ramp (benches/common/reeve_fixture.spice), about 1 ns after the edge
@@ -26,7 +25,7 @@ def main(run_dir):
     supply_up = measure.rising_edges(time, signals["vdd"], 0.99 * vdd)
     if len(supply_up) == 0:
         raise measure.MeasurementError("the supply never reaches 99% of vdd")
-    print(f"startup_cm_mv = {abs(common - VCM) * 1e3:.3f}")
+    print(f"startup_cm_mv = {abs(common - measure.VCM) * 1e3:.3f}")
     print(f"first_strobe_us = {strobes[0] * 1e6:.4f}")
 
     # Start-up is judged up to two clocks before clr falls. The windows close again one clock

@@ -5,6 +5,8 @@ import math
 import numpy as np
 
 CLOCK_HZ = 5.5e6
+# vcm pin of the fixture
+VCM = 0.9
 CLOCK_PERIOD = 1.0 / CLOCK_HZ
 PHASES = 11
 
