@@ -81,14 +81,8 @@ def test_loop_deck_prints_its_figures(table):
     text = otabench.loop_text(table, TABLE)
     for figure in ("pm_deg", "cm_pm_deg", "dc_gain_db"):
         assert f'echo "{figure} = ' in text
-    settle = otabench.settle_deck(table, TABLE)
-    for figure in ("settle_ns", "cm_shift_mv", "settle_p8_ns", "settle_p9_ns", "cm_shift_p8_mv", "cm_shift_p9_mv"):
-        assert f'echo "{figure} = ' in settle
-    assert "let settle = max(settle_p8, settle_p9)" in settle
-    assert "let shift = max(shift_p8, shift_p9)" in settle
     for prefix in otabench.CM_COPIES:
         assert f"v{prefix}_probe {prefix}_cmc {prefix}_cmfb dc 0 ac 1" in text
-
 
 
 def test_gain_copies_span_the_output_range(table):
@@ -115,43 +109,162 @@ def test_rejects_garbled_table(tmp_path):
                        "--loop", str(tmp_path / "l.spice")])
 
 
-def test_settle_cases_of_the_committed_table(table):
-    # phase 8 steps by its largest jump, 0.708 V on a 100 kHz sine, and phase 9 moves more
-    # charge with 0.968 V into 4.75 pF
-    assert otabench.settle_cases(table) == [(8, 0.708), (9, 0.969)]
+@pytest.fixture(scope="module")
+def levels(table):
+    return otabench.real_levels(table)
 
 
-def _jumps(**into):
-    jumps = [0.1] * synthesis.PHASES
-    for phase, value in into.items():
-        jumps[int(phase[1:]) - 1] = value
-    return jumps
+def test_settle_cases_of_the_committed_table(table, levels):
+    # phase 8 takes its largest jump, 0.708 V on a 100 kHz sine, and phase 9 moves more charge
+    # with 0.968 V into 4.75 pF; both run between levels of the synthesis, inside its 0.661 V
+    starts, ends, limit_v, hold = levels
+    assert otabench.settle_cases(table) == [(8, -0.361, 0.347), (9, -0.482, 0.486)]
+    assert limit_v == pytest.approx(0.661, abs=5e-4)
+    assert hold == (5, 0.661)
+    for case in otabench.settle_cases(table):
+        assert (case.start_v, case.end_v) == pytest.approx((starts[case.phase - 1], ends[case.phase - 1]), abs=5e-4)
+
+
+def _levels(**into):
+    """Start and end levels of every phase, 0 to 0.1 V unless given as pN=(start, end)."""
+    starts, ends = [0.0] * synthesis.PHASES, [0.1] * synthesis.PHASES
+    for phase, (start, end) in into.items():
+        starts[int(phase[1:]) - 1], ends[int(phase[1:]) - 1] = start, end
+    return starts, ends
 
 
 def test_settle_cases_known_answers(table):
     # a larger jump into a much lighter phase moves less charge and is left out
-    assert otabench.settle_cases(table, _jumps(p8=0.7, p6=1.0)) == [(8, 0.7)]
+    assert otabench.settle_cases(table, *_levels(p8=(-0.3, 0.4), p6=(0.5, -0.5)), 0.6) == [(8, -0.3, 0.4)]
     # a smaller jump into a lighter phase is left out
-    assert otabench.settle_cases(table, _jumps(p8=0.7, p9=0.6, p10=0.5)) == [(8, 0.7)]
+    assert otabench.settle_cases(table, *_levels(p8=(0.3, -0.4), p9=(0.0, 0.6), p10=(0.1, 0.6)), 0.6) \
+        == [(8, 0.3, -0.4)]
     # of two lighter phases that move more charge, the one that moves the most, in either order
-    assert otabench.settle_cases(table, _jumps(p8=0.5, p9=0.9, p10=0.7)) == [(8, 0.5), (9, 0.9)]
-    assert otabench.settle_cases(table, _jumps(p8=0.5, p9=0.7, p10=0.9)) == [(8, 0.5), (10, 0.9)]
+    assert otabench.settle_cases(table, *_levels(p8=(0.0, 0.5), p9=(-0.4, 0.5), p10=(0.3, -0.4)), 0.6) \
+        == [(8, 0.0, 0.5), (9, -0.4, 0.5)]
+    assert otabench.settle_cases(table, *_levels(p8=(0.0, 0.5), p9=(0.3, -0.4), p10=(-0.4, 0.5)), 0.6) \
+        == [(8, 0.0, 0.5), (10, -0.4, 0.5)]
+    # levels go in rounded to 1 mV, and the step is the signed difference
+    case = otabench.settle_cases(table, *_levels(p8=(-0.36149, 0.34651)), 0.6)[0]
+    assert case == (8, -0.361, 0.347) and case.step_v == pytest.approx(0.708)
 
 
-def test_settle_cases_reject_garbled_jumps(table):
+def test_settle_cases_refuse_a_jump_past_the_range(table):
+    # the old bench's phase 9, from 0 to 0.969 V, is past the filter's 0.661 V
+    with pytest.raises(ValueError, match="past the filter"):
+        otabench.settle_cases(table, *_levels(p9=(0.0, -0.969)), 0.661)
+    with pytest.raises(ValueError, match="past the filter"):
+        otabench.settle_cases(table, *_levels(p8=(-0.663, 0.3)), 0.661)
+    # within the rounding it is taken
+    assert otabench.settle_cases(table, *_levels(p8=(-0.6614, 0.3)), 0.661)[0] == (8, -0.661, 0.3)
+
+
+def test_settle_cases_reject_garbled_levels(table):
+    starts, ends = _levels()
     with pytest.raises(ValueError):
-        otabench.settle_cases(table, [0.5] * 10)
+        otabench.settle_cases(table, starts[:10], ends[:10], 0.6)
     with pytest.raises(ValueError):
-        otabench.settle_cases(table, _jumps(p8=float("nan")))
+        otabench.settle_cases(table, *_levels(p8=(float("nan"), 0.3)), 0.6)
     with pytest.raises(ValueError):
-        otabench.settle_cases(table, _jumps(p8=0.0))
+        otabench.settle_cases(table, starts, ends, float("nan"))
+    with pytest.raises(ValueError):
+        otabench.settle_cases(table, starts, ends)
+    with pytest.raises(ValueError):
+        otabench.settle_cases(table, *_levels(p8=(0.2, 0.2)), 0.6)
 
 
-def test_settle_deck_steps_each_case(table):
-    text = otabench.settle_deck(table, TABLE, [(8, 0.5), (10, 0.9)])
-    assert "vp8_prep p8_presp 0 1.15" in text and "vp8_pren p8_presn 0 0.65" in text
-    assert "vp10_prep p10_presp 0 1.35" in text and "vp10_pren p10_presn 0 0.45" in text
+def test_feedback_index():
+    assert [otabench.feedback_index(phase) for phase in range(1, 12)] == [1, 2, 3, 4, 5, 1, 2, 3, 4, 5, 6]
+    for bad in (0, 12):
+        with pytest.raises(ValueError):
+            otabench.feedback_index(bad)
+
+
+def _sources(text):
+    return {fields[0]: float(fields[3]) for fields in (line.split() for line in text.splitlines())
+            if len(fields) == 4 and fields[0].startswith("v") and fields[1].endswith(("sp", "sn"))}
+
+
+def test_settle_deck_runs_each_case_between_its_levels(table):
+    cases = [otabench.SettleCase(8, -0.3, 0.5), otabench.SettleCase(10, 0.4, -0.2)]
+    text = otabench.settle_deck(table, TABLE, cases, (5, 0.6))
+    sources = _sources(text)
+    # the p half's bottom plate drives outn, so a positive level puts it below vcm
+    assert sources["vp8_endsp"] == pytest.approx(0.65) and sources["vp8_endsn"] == pytest.approx(1.15)
+    assert sources["vp8_startsp"] == pytest.approx(1.05) and sources["vp8_startsn"] == pytest.approx(0.75)
+    assert sources["vp10_endsp"] == pytest.approx(1.0) and sources["vp10_startsp"] == pytest.approx(0.7)
     assert "p9_" not in text
+    fields = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("xs")}
+    # phase 8 ends on C3, switched in by the update line; C2 of phase 7 holds the start before it
+    assert fields["xsp8_c3p_fb"][:3] == ["p8_c3bp", "p8_outn", "upd_p8"]
+    assert fields["xsp8_c2p_fb"][:3] == ["p8_c2bp", "p8_outn", "prv_p8"]
+    assert fields["xsp8_c2n_fbe"][:3] == ["p8_sumn", "p8_c2tn", "prv_p8"]
+    assert fields["xsp8_c2p_prb"][:3] == ["p8_c2bp", "p8_startp", "rst_p8"]
+    assert fields["xsp8_c3p_prb"][:3] == ["p8_c3bp", "p8_endp", "rst_p8"]
+    # phase 10's phase before is phase 9, with C4
+    assert fields["xsp10_c4p_fb"][:3] == ["p10_c4bp", "p10_outn", "prv_p10"]
+
+
+def test_settle_deck_takes_the_synthesis_levels(table, levels):
+    starts, ends, _, _ = levels
+    sources = _sources(otabench.settle_deck(table, TABLE))
+    for phase in (8, 9):
+        assert sources[f"vp{phase}_startsn"] - sources[f"vp{phase}_startsp"] == pytest.approx(starts[phase - 1], abs=5e-4)
+        assert sources[f"vp{phase}_endsn"] - sources[f"vp{phase}_endsp"] == pytest.approx(ends[phase - 1], abs=5e-4)
+
+
+def test_previous_phase_line_fills_the_period_before_the_update():
+    lines = {line.split()[0]: line for line in otabench.clock_lines(["p8"]) if line}
+    assert "pulse(0 {vdd} 0 1n 1n {tedge-tperiod-4n} 20u)" in lines["vrst"]
+    assert "pulse(0 {vdd} {tedge-tperiod+1n} 1n 1n {tperiod-6n} 20u)" in lines["vprv"]
+    assert "pulse(0 {vdd} {tedge+1n} 1n 1n" in lines["vupd"]
+    assert "xiprv2_p8" in lines
+
+
+def test_settle_deck_measures(table):
+    text = otabench.settle_deck(table, TABLE)
+    for figure in ("settle_ns", "cm_shift_mv", "cm_cm2_mv", "fold_low_v", "fold_drop_mv", "hold_drift_mv_per_us"):
+        assert text.count(f'echo "{figure} = ') == 1
+    for prefix in ("p8", "p9"):
+        for figure in ("settle", "cm_shift", "cm_cm2", "fold_drop"):
+            assert f'echo "{figure}_{prefix}_mv = ' in text or f'echo "{figure}_{prefix}_ns = ' in text
+        assert f'echo "fold_low_{prefix}_v = ' in text
+        # the folding nodes are probed inside the OTA from the update edge to the end of its clock period
+        for node in ("folda", "foldb"):
+            assert f"v(x{prefix}_ota.{node})" in text.split("\n.control\n")[1].splitlines()[0]
+            assert (f"meas tran {node}_low_{prefix} min v(x{prefix}_ota.{node}) from=$&tupd_{prefix}"
+                    f" to={otabench.EDGE_NS + otabench.PERIOD_NS:.4f}n") in text
+            assert f"meas tran {node}_before_{prefix} find v(x{prefix}_ota.{node}) at=$&tbefore_{prefix}" in text
+        assert f"let tbefore_{prefix} = tupd_{prefix} - 1e-9" in text
+        assert f"let fold_drop_{prefix} = max(folda_before_{prefix} - folda_low_{prefix}, foldb_before_{prefix}" \
+               f" - foldb_low_{prefix}) * 1e3" in text
+        # the common mode as cm2 opens in the update phase, against vcm
+        assert f"meas tran tcm2_{prefix} when v(cm2_{prefix})=$&vhalf fall=1 td=$&tupd_{prefix}" in text
+        assert f"let cm2_{prefix} = (cm_cm2_{prefix} - vcm_cm2_{prefix}) * 1e3" in text
+        # the band is 0.1% of the step from the measured start to the measured end
+        assert f"let band_{prefix} = 1e-3 * abs(vfinal_{prefix} - vstart_{prefix})" in text
+    assert "let settle = max(settle_p8, settle_p9)" in text
+    assert "let shift = max(shift_p8, shift_p9)" in text
+    assert "let cm2 = max(abs(cm2_p8), abs(cm2_p9))" in text
+    assert "let fold_low = min(fold_low_p8, fold_low_p9)" in text
+    assert "let fold_drop = max(fold_drop_p8, fold_drop_p9)" in text
+
+
+def test_held_integrator(table):
+    text = otabench.settle_deck(table, TABLE, [otabench.SettleCase(8, -0.3, 0.5)], (5, 0.6))
+    switches_on_plates = [(fields, units) for fields, units in switches(text) if fields[0].startswith("xshd_")]
+    counts = netlist.switch_counts(table.integrating(5).value())
+    widths = {fields[0]: (fields[1:4], units) for fields, units in switches_on_plates}
+    # the filter's own switch units on both plates, every one off
+    assert widths["xshd_c5p_fbe"] == (["vcmsrc", "hd_c5tp", "off"], counts.summing)
+    assert widths["xshd_c5p_fb"] == (["hd_c5bp", "vcmsrc", "off"], counts.signal)
+    assert widths["xshd_c5n_sh"] == (["hd_c5tn", "hd_c5bn", "off"], 1)
+    assert len(widths) == 6
+    # preset to the level, n side's bottom plate high, with no bench switch
+    assert ".ic v(hd_c5tp)=0.9 v(hd_c5bp)=0.6 v(hd_c5tn)=0.9 v(hd_c5bn)=1.2" in text
+    assert "let vh = (v(hd_c5bn) - v(hd_c5tn)) - (v(hd_c5bp) - v(hd_c5tp))" in text
+    assert "meas tran hold_from find vh at=$&tupd_p8" in text
+    assert "let hold_drift = abs(hold_to - hold_from) * 1e3 / hold_span_us" in text
 
 
 def _midpoints(line):

@@ -143,3 +143,87 @@ def test_peak_gain_known_answer():
     assert np.allclose(synthesis.peak_gains(r), 2.0)
     r = StateSpace(a, np.array([1.0, 2.0, 0.5, 1.0, 1.0]), np.zeros(5), 0.0)
     assert np.allclose(synthesis.peak_gains(r), [2.0, 4.0, 1.0, 2.0, 2.0])
+
+
+# Levels around the largest jump into each phase
+
+def _outputs(*rows):
+    """Phase outputs with the given values in phases 8 and 9 of each sample, zero elsewhere."""
+    outputs = np.zeros((len(rows), synthesis.PHASES))
+    for k, (p8, p9) in enumerate(rows):
+        outputs[k, 7], outputs[k, 8] = p8, p9
+    return outputs
+
+
+def test_jump_ends_known_answer():
+    # p9 jumps from -0.3 to +0.5 in sample 1, more than from 0 to 0.2 in sample 0
+    starts, ends = synthesis.jump_ends(_outputs((0.0, 0.2), (-0.3, 0.5)))
+    assert (starts[8], ends[8]) == pytest.approx((-0.3, 0.5))
+    # p10 falls from +0.5 back to zero, a negative jump
+    assert (starts[9], ends[9]) == pytest.approx((0.5, 0.0))
+    # p1 of sample 0 starts from the cleared output
+    assert (starts[0], ends[0]) == (0.0, 0.0)
+
+
+def test_jump_ends_pick_the_larger_jump_in_either_order():
+    for rows in (((0.1, 0.3), (-0.2, 0.6)), ((-0.2, 0.6), (0.1, 0.3))):
+        starts, ends = synthesis.jump_ends(_outputs(*rows))
+        assert (starts[8], ends[8]) == pytest.approx((-0.2, 0.6))
+
+
+def _excursion(name, start, end):
+    levels = np.full(synthesis.PHASES, max(abs(start), abs(end)))
+    starts, ends = np.zeros(synthesis.PHASES), np.zeros(synthesis.PHASES)
+    starts[8], ends[8] = start, end
+    return synthesis.Excursion(name, levels, np.abs(ends - starts), starts, ends)
+
+
+def test_worst_jump_levels_pick_the_larger_jump_in_either_order():
+    small, large = _excursion("small", 0.1, 0.4), _excursion("large", 0.45, -0.35)
+    for found in ([small, large], [large, small]):
+        starts, ends, names = synthesis.worst_jump_levels(found)
+        assert (starts[8], ends[8], names[8]) == (0.45, -0.35, "large")
+
+
+def test_worst_jump_levels_reject_missing_or_inconsistent_levels():
+    bare = synthesis.Excursion("bare", np.ones(synthesis.PHASES), np.full(synthesis.PHASES, 0.9))
+    with pytest.raises(ValueError):
+        synthesis.worst_jump_levels([_excursion("known", 0.1, 0.4), bare])
+    wrong = _excursion("wrong", 0.1, 0.4)
+    wrong.jumps[8] = 0.5
+    with pytest.raises(ValueError):
+        synthesis.worst_jump_levels([wrong])
+
+
+def test_largest_level_and_state():
+    low, high = _excursion("low", 0.1, 0.2), _excursion("high", 0.1, 0.2)
+    high.levels[3] = 0.7
+    for found in ([low, high], [high, low]):
+        assert synthesis.largest_level(found) == 0.7
+        # phase 4 holds x4
+        assert synthesis.largest_state(found) == (4, 0.7)
+
+
+def test_sine_levels_match_a_direct_run():
+    from reeve import captable, sampled
+
+    table = captable.load("design/reeve_captable.csv")
+    frequency = 98e3
+    excursion, _ = synthesis.sine_excursion(table, np.array([frequency]))
+    # the largest jump into p9 seen over many sine phases, and the levels around it
+    k = np.arange(2500)
+    best = None
+    for phase in np.linspace(0.0, 2 * np.pi, 180, endpoint=False):
+        outputs = sampled.phase_outputs(table, 0.4 * np.cos(2 * np.pi * frequency / synthesis.SAMPLE_RATE * k + phase))
+        jumps = synthesis.phase_jumps(outputs)[2000:, 8]
+        row = np.argmax(jumps)
+        if best is None or jumps[row] > best[0]:
+            best = (jumps[row], outputs[2000 + row, 7], outputs[2000 + row, 8])
+    assert excursion.jumps[8] == pytest.approx(best[0], abs=2e-3)
+    assert (excursion.starts[8], excursion.ends[8]) == pytest.approx(best[1:], abs=5e-3)
+    assert excursion.ends[8] - excursion.starts[8] == pytest.approx(excursion.jumps[8])
+
+
+def test_report_prints_start_and_end_beside_the_jump():
+    text = synthesis.levels_report([_excursion("small", 0.1, 0.4), _excursion("large", 0.45, -0.35)])
+    assert "\n  p9      0.450  -0.350   0.800  large" in text

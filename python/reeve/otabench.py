@@ -3,6 +3,7 @@
 import argparse
 import math
 import sys
+from typing import NamedTuple
 
 from reeve import captable, netlist, synthesis
 from reeve.common import MIM_CA_NOM, MIM_DW_NOM, ORDER
@@ -30,6 +31,8 @@ CM1_FALL_NS = 1.5
 CM2_RISE_NS = 2.5
 CM2_FALL_NS = 13.5
 CM1_RISE_NS = 16.5
+# Levels go into the deck rounded to 1 mV
+LEVEL_ROUNDING_V = 0.5e-3
 
 
 def update_phase_caps(table, phase):
@@ -50,28 +53,68 @@ def lightest_update_phase(table):
     return min(range(6, 6 + ORDER), key=lambda phase: update_load_f(table, phase))
 
 
-def settle_cases(table, jumps=None):
-    """Update phases that ota_settle steps, each with its differential step in volts.
+class SettleCase(NamedTuple):
+    """An update phase that ota_settle runs, from the start to the end level of its largest
+    real jump, in volts differential at the OTA output."""
+    phase: int
+    start_v: float
+    end_v: float
 
-    The heaviest phase steps by the largest jump into it. A lighter phase with a larger jump
-    is added when it moves more charge (load times step) than the heaviest, because it could
-    then slew longer; of several, the one that moves the most.
+    @property
+    def step_v(self):
+        return self.end_v - self.start_v
+
+
+def real_levels(table):
+    """Start and end of the largest jump into each phase, the filter's range, and the state held
+    highest with its level, from the stimuli that the synthesis simulates."""
+    found = synthesis.excursions(table)
+    starts, ends, _ = synthesis.worst_jump_levels(found)
+    index, level = synthesis.largest_state(found)
+    return starts, ends, synthesis.largest_level(found), (index, round(level, 3))
+
+
+def settle_cases(table, starts=None, ends=None, limit_v=None):
+    """Update phases that ota_settle runs, each from the start to the end level of its largest jump.
+
+    The heaviest phase takes the largest jump into it. A lighter phase with a larger jump is added
+    when it moves more charge (load times jump) than the heaviest, because it could then slew
+    longer; of several, the one that moves the most. Every level is rounded to 1 mV and must lie
+    within limit_v, the largest level of the filter, or the bench would leave the filter's range.
     """
-    if jumps is None:
-        jumps = synthesis.worst_jumps(synthesis.excursions(table))[0]
-    jumps = list(jumps)
-    if len(jumps) != synthesis.PHASES or not all(math.isfinite(j) and j > 0 for j in jumps):
-        raise ValueError(f"expected {synthesis.PHASES} positive jumps, got {jumps}")
-    step = lambda phase: math.ceil(jumps[phase - 1] * 1e3) / 1e3
+    given = [value is None for value in (starts, ends, limit_v)]
+    if all(given):
+        starts, ends, limit_v, _ = real_levels(table)
+    elif any(given):
+        raise ValueError("starts, ends and limit_v go together")
+    starts, ends = list(starts), list(ends)
+    if len(starts) != synthesis.PHASES or len(ends) != synthesis.PHASES:
+        raise ValueError(f"expected {synthesis.PHASES} start and end levels, got {len(starts)} and {len(ends)}")
+    if not all(math.isfinite(v) for v in starts + ends + [limit_v]) or limit_v <= 0:
+        raise ValueError(f"levels {starts}, {ends} or range {limit_v} are not finite")
+    for phase, (start, end) in enumerate(zip(starts, ends), start=1):
+        if max(abs(round(start, 3)), abs(round(end, 3))) > limit_v + LEVEL_ROUNDING_V:
+            raise ValueError(f"phase {phase} runs from {start:.4f} to {end:.4f} V, past the filter's {limit_v:.4f} V")
+
+    case = lambda phase: SettleCase(phase, round(starts[phase - 1], 3), round(ends[phase - 1], 3))
+    step = lambda phase: abs(case(phase).step_v)
     charge = lambda phase: update_load_f(table, phase) * step(phase)
     heaviest = heaviest_update_phase(table)
-    cases = [(heaviest, step(heaviest))]
+    if step(heaviest) == 0:
+        raise ValueError(f"phase {heaviest} has no jump to settle")
+    cases = [case(heaviest)]
     lighter = [phase for phase in range(6, 6 + ORDER) if phase != heaviest
                and step(phase) > step(heaviest) and charge(phase) > charge(heaviest)]
     if lighter:
-        phase = max(lighter, key=charge)
-        cases.append((phase, step(phase)))
+        cases.append(case(max(lighter, key=charge)))
     return cases
+
+
+def feedback_index(phase):
+    """Integrating capacitor in feedback in a phase: C1 to C5 in phases 1 to 5 and again in 6 to 10."""
+    if not 1 <= phase <= synthesis.PHASES:
+        raise ValueError(f"no phase {phase}")
+    return ORDER + 1 if phase == synthesis.PHASES else (phase - 1) % ORDER + 1
 
 
 def filter_units(table):
@@ -286,7 +329,7 @@ def static_lines():
 
 
 def lines_of(prefix):
-    return {name: f"{name}_{prefix}" for name in ("rst", "upd", "cm1", "cm2")}
+    return {name: f"{name}_{prefix}" for name in ("rst", "prv", "upd", "cm1", "cm2")}
 
 
 def clock_lines(prefixes):
@@ -298,7 +341,8 @@ def clock_lines(prefixes):
     lines = [
         "* phase lines through kit gates, 1 ns edges at the sources, one driver chain for each copy",
         f".param tperiod={period:.4f}n tedge={edge:.4f}n",
-        "vrst rstsrc 0 pulse(0 {vdd} 0 1n 1n {tedge-4n} 20u)",
+        "vrst rstsrc 0 pulse(0 {vdd} 0 1n 1n {tedge-tperiod-4n} 20u)",
+        "vprv prvsrc 0 pulse(0 {vdd} {tedge-tperiod+1n} 1n 1n {tperiod-6n} 20u)",
         f"vupd updsrc 0 pulse(0 {{vdd}} {{tedge+1n}} 1n 1n {UPDATE_NS:g}n 20u)",
         "",
         f"* CMFB clocks at the sequencer's latest, cm2 from {CM2_RISE_NS:g} to {CM2_FALL_NS:g} ns after each clk rising",
@@ -316,6 +360,8 @@ def clock_lines(prefixes):
         lines += [
             f"xirst1_{prefix} rstsrc 0 0 vdd vdd {line['rst']}_b sky130_fd_sc_hd__inv_4",
             f"xirst2_{prefix} {line['rst']}_b 0 0 vdd vdd {line['rst']} sky130_fd_sc_hd__inv_4",
+            f"xiprv1_{prefix} prvsrc 0 0 vdd vdd {line['prv']}_b sky130_fd_sc_hd__inv_4",
+            f"xiprv2_{prefix} {line['prv']}_b 0 0 vdd vdd {line['prv']} sky130_fd_sc_hd__inv_4",
             f"xiupd1_{prefix} updsrc 0 0 vdd vdd {line['upd']}_b sky130_fd_sc_hd__inv_4",
             f"xiupd2_{prefix} {line['upd']}_b 0 0 vdd vdd {line['upd']} sky130_fd_sc_hd__inv_4",
             f"xick11_{prefix} ck1 0 0 vdd vdd {line['cm1']}_b sky130_fd_sc_hd__inv_2",
@@ -326,32 +372,47 @@ def clock_lines(prefixes):
     return lines + static_lines()
 
 
-def step_copy(table, phase, step_v):
-    """An update phase after a reset that loads its integrating capacitor with the step."""
-    prefix = f"p{phase}"
+def preset_integrator(copy, index, line, preset, level_v, note):
+    """An integrating capacitor switched into feedback by line, and loaded with level_v during reset
+    while the OTA is held, its top plates at vcm and its bottom plates at the preset sources."""
+    cap = copy.table.integrating(index)
+    counts = netlist.switch_counts(cap.value())
+    p = copy.prefix
+    copy.add(f"* {p}: {cap.name}, {cap.value() * 1e12:.3f} pF, {note}")
+    for half, nets in netlist.HALVES.items():
+        name = cap.name.lower()
+        top, bottom = f"{name}t{half}", f"{name}b{half}"
+        copy.capacitor(f"{name}{half}", top, bottom, cap)
+        copy.switch(f"{name}{half}_fbe", nets["summing"], top, line, counts.summing)
+        copy.switch(f"{name}{half}_fb", bottom, nets["straight_out"], line, counts.signal)
+        copy.switch(f"{name}{half}_sh", top, bottom, "off", 1)
+        copy.switch(f"{name}{half}_prt", top, "vcm", lines_of(p)["rst"], 1)
+        copy.switch(f"{name}{half}_prb", bottom, f"{preset}{half}", lines_of(p)["rst"], 1)
+
+    # the p half's bottom plate drives outn, so it sits below vcm for a positive level
+    copy.add(f"v{p}_{preset}sp {copy.net(preset + 'sp')} 0 {VCM_V - level_v / 2:g}")
+    copy.add(f"v{p}_{preset}sn {copy.net(preset + 'sn')} 0 {VCM_V + level_v / 2:g}")
+    copy.add(f"r{p}_{preset}p {copy.net(preset + 'sp')} {copy.net(preset + 'p')} 1k")
+    copy.add(f"r{p}_{preset}n {copy.net(preset + 'sn')} {copy.net(preset + 'n')} 1k")
+    return cap
+
+
+def step_copy(table, case):
+    """An update phase after a reset, from the start to the end level of its largest jump."""
+    prefix = f"p{case.phase}"
     line = lines_of(prefix)
-    index = phase - 5
+    previous = feedback_index(case.phase - 1)
     copy = Copy(prefix, table, ("on", "off"))
     copy.core(line["cm1"], line["cm2"])
-    cap = table.integrating(index)
-    counts = netlist.switch_counts(cap.value())
-    copy.add(f"* {prefix}: {cap.name} in feedback in phase {phase}, {cap.value() * 1e12:.3f} pF")
-    for half, nets in netlist.HALVES.items():
-        top, bottom = f"{cap.name.lower()}t{half}", f"{cap.name.lower()}b{half}"
-        copy.capacitor(f"{cap.name.lower()}{half}", top, bottom, cap)
-        copy.switch(f"{cap.name.lower()}{half}_fbe", nets["summing"], top, line["upd"], counts.summing)
-        copy.switch(f"{cap.name.lower()}{half}_fb", bottom, nets["straight_out"], line["upd"], counts.signal)
-        copy.switch(f"{cap.name.lower()}{half}_sh", top, bottom, "off", 1)
-        copy.switch(f"{cap.name.lower()}{half}_prt", top, "vcm", line["rst"], 1)
-        copy.switch(f"{cap.name.lower()}{half}_prb", bottom, f"pre{half}", line["rst"], 1)
-    for sampled in update_phase_caps(table, phase):
+    preset_integrator(copy, case.phase - 5, line["upd"], "end",
+                      case.end_v, f"in feedback in phase {case.phase}, loaded with {case.end_v:g} V")
+    copy.add(f"* {prefix}: as in the filter, the capacitor of the phase before holds the output at the start")
+    copy.add(f"* level for the clock period before the update edge.")
+    preset_integrator(copy, previous, line["prv"], "start",
+                      case.start_v, f"in feedback in phase {case.phase - 1}, loaded with {case.start_v:g} V")
+    for sampled in update_phase_caps(table, case.phase):
         copy.sampled(sampled, line["upd"], "on", "off", line["rst"])
-    copy.add(f"* {prefix}: state preset through 1 kohm, {step_v:g} V differential")
-    copy.add(f"v{prefix}_prep {copy.net('presp')} 0 {VCM_V + step_v / 2:g}")
-    copy.add(f"v{prefix}_pren {copy.net('presn')} 0 {VCM_V - step_v / 2:g}")
-    copy.add(f"r{prefix}_prep {copy.net('presp')} {copy.net('prep')} 1k")
-    copy.add(f"r{prefix}_pren {copy.net('presn')} {copy.net('pren')} 1k")
-    copy.add(f"* {prefix}: OTA held at its input common mode while the state is loaded")
+    copy.add(f"* {prefix}: OTA held at its input common mode while the capacitors are loaded")
     copy.add(f"xs{prefix}_hldp {copy.net('outp')} {copy.net('sumn')} {line['rst']} {line['rst']}_b vdd 0 reeve_tgate")
     copy.add(f"xs{prefix}_hldn {copy.net('outn')} {copy.net('sump')} {line['rst']} {line['rst']}_b vdd 0 reeve_tgate")
     copy.loads()
@@ -360,28 +421,103 @@ def step_copy(table, phase, step_v):
     return copy
 
 
-def step_measure(prefix):
-    """Settling from the 50% point of the update edge, and the common-mode shift at the end
-    of the phase's clock period."""
-    start = EDGE_NS - 5
+HOLD_PREFIX = "hd"
+
+
+def hold_copy(table, index, level_v):
+    """An integrating capacitor holding level_v between its phases, every switch of the filter on
+    its plates off, and its far ends at vcm."""
+    copy = Copy(HOLD_PREFIX, table, ("on", "off"))
+    cap = table.integrating(index)
+    counts = netlist.switch_counts(cap.value())
+    name = cap.name.lower()
+    copy.add(f"* {HOLD_PREFIX}: {cap.name}, {cap.value() * 1e12:.3f} pF, held at {level_v:g} V between its phases")
+    copy.add("* The summing node and the output sit at vcm beyond its open switches. The plates start at")
+    copy.add("* their levels from .ic, so that no bench switch touches them.")
+    for half in netlist.HALVES:
+        top, bottom = f"{name}t{half}", f"{name}b{half}"
+        copy.capacitor(f"{name}{half}", top, bottom, cap)
+        copy.switch(f"{name}{half}_fbe", "vcmsrc", top, "off", counts.summing)
+        copy.switch(f"{name}{half}_fb", bottom, "vcmsrc", "off", counts.signal)
+        copy.switch(f"{name}{half}_sh", top, bottom, "off", 1)
+    plates = {f"{name}tp": VCM_V, f"{name}bp": VCM_V - level_v / 2,
+              f"{name}tn": VCM_V, f"{name}bn": VCM_V + level_v / 2}
+    copy.add(".ic " + " ".join(f"v({copy.net(node)})={value:g}" for node, value in plates.items()))
+    return copy
+
+
+def hold_measure(table, index, first):
+    """Drift of the held capacitor's differential level over the update microsecond."""
+    name = table.integrating(index).name.lower()
+    p = HOLD_PREFIX
+    level = (f"(v({p}_{name}bn) - v({p}_{name}tn)) - (v({p}_{name}bp) - v({p}_{name}tp))")
+    end = EDGE_NS + UPDATE_NS - 10
     return [
-        f"* {prefix}: settling and common-mode shift",
+        f"* {p}: drift of the held capacitor",
+        f"let vh = {level}",
+        f"meas tran hold_from find vh at=$&tupd_{first}",
+        f"meas tran hold_to find vh at={end:.4f}n",
+        f"let hold_span_us = ({end:.4f}e-9 - tupd_{first}) * 1e6",
+        "let hold_drift = abs(hold_to - hold_from) * 1e3 / hold_span_us",
+        "echo \"hold_level_v = $&hold_from\"",
+        "echo \"hold_drift_mv_per_us = $&hold_drift\"",
+        "",
+    ]
+
+
+def step_measure(prefix):
+    """Settling from the 50% point of the update edge, the common mode at the end of the phase's
+    clock period and as cm2 opens in it, and the folding nodes over that period."""
+    start = EDGE_NS - 5
+    period_end = EDGE_NS + PERIOD_NS
+    lines = [
+        f"* {prefix}: settling",
         f"meas tran tupd_{prefix} when v(upd_{prefix})=$&vhalf rise=1",
         f"let vd_{prefix} = v({prefix}_outp) - v({prefix}_outn)",
         f"let vc_{prefix} = (v({prefix}_outp) + v({prefix}_outn)) / 2",
         f"meas tran vstart_{prefix} find vd_{prefix} at={start:.4f}n",
         f"meas tran vfinal_{prefix} find vd_{prefix} at={EDGE_NS + UPDATE_NS - 10:.4f}n",
+        f"echo \"start_{prefix}_v = $&vstart_{prefix}\"",
+        f"echo \"end_{prefix}_v = $&vfinal_{prefix}\"",
         f"let band_{prefix} = 1e-3 * abs(vfinal_{prefix} - vstart_{prefix})",
         f"let error_{prefix} = abs(vd_{prefix} - vfinal_{prefix})",
         f"meas tran tlast_{prefix} when error_{prefix}=$&band_{prefix} cross=last",
         f"let settle_{prefix} = (tlast_{prefix} - tupd_{prefix}) * 1e9",
         f"echo \"settle_{prefix}_ns = $&settle_{prefix}\"",
+        "",
+        f"* {prefix}: common mode",
         f"meas tran cm_before_{prefix} find vc_{prefix} at={start:.4f}n",
-        f"meas tran cm_after_{prefix} find vc_{prefix} at={EDGE_NS + PERIOD_NS - 4:.4f}n",
+        f"meas tran cm_after_{prefix} find vc_{prefix} at={period_end - 4:.4f}n",
         f"let shift_{prefix} = abs(cm_after_{prefix} - cm_before_{prefix}) * 1e3",
         f"echo \"cm_shift_{prefix}_mv = $&shift_{prefix}\"",
+        f"meas tran tcm2_{prefix} when v(cm2_{prefix})=$&vhalf fall=1 td=$&tupd_{prefix}",
+        f"meas tran cm_cm2_{prefix} find vc_{prefix} at=$&tcm2_{prefix}",
+        f"meas tran vcm_cm2_{prefix} find v(vcmsrc) at=$&tcm2_{prefix}",
+        f"let cm2_{prefix} = (cm_cm2_{prefix} - vcm_cm2_{prefix}) * 1e3",
+        f"echo \"cm_cm2_{prefix}_mv = $&cm2_{prefix}\"",
+        "",
+        f"* {prefix}: folding nodes",
+        f"let tbefore_{prefix} = tupd_{prefix} - 1e-9",
+    ]
+    for node in FOLDING_NODES:
+        probe = f"v(x{prefix}_ota.{node})"
+        lines += [
+            f"meas tran {node}_before_{prefix} find {probe} at=$&tbefore_{prefix}",
+            f"meas tran {node}_low_{prefix} min {probe} from=$&tupd_{prefix} to={period_end:.4f}n",
+        ]
+    first, second = FOLDING_NODES
+    lines += [
+        f"let fold_low_{prefix} = min({first}_low_{prefix}, {second}_low_{prefix})",
+        f"let fold_drop_{prefix} = max({first}_before_{prefix} - {first}_low_{prefix},"
+        f" {second}_before_{prefix} - {second}_low_{prefix}) * 1e3",
+        f"echo \"fold_low_{prefix}_v = $&fold_low_{prefix}\"",
+        f"echo \"fold_drop_{prefix}_mv = $&fold_drop_{prefix}\"",
         "",
     ]
+    return lines
+
+
+FOLDING_NODES = ("folda", "foldb")
 
 
 def supply_sources():
@@ -405,42 +541,62 @@ def bench_sources():
     ]
 
 
-def settle_deck(table, table_path=TABLE_PATH, cases=None):
-    cases = settle_cases(table) if cases is None else cases
-    copies = [step_copy(table, phase, step_v) for phase, step_v in cases]
+def settle_deck(table, table_path=TABLE_PATH, cases=None, hold=None):
+    """The settling deck; hold is the index of the integrating capacitor held alongside, and its level."""
+    if cases is None or hold is None:
+        starts, ends, limit_v, highest = real_levels(table)
+        cases = settle_cases(table, starts, ends, limit_v) if cases is None else cases
+        hold = highest if hold is None else hold
+    copies = [step_copy(table, case) for case in cases]
     prefixes = [copy.prefix for copy in copies]
-    phases = " and ".join(str(phase) for phase, _ in cases)
+    phases = " and ".join(str(case.phase) for case in cases)
+    held = table.integrating(hold[0]).name
     lines = [
         f"* ota_settle: OTA settling in phase {phases}, generated by `{COMMAND}` from {table_path}; do not edit",
     ]
-    for phase, step_v in cases:
-        loads = [cap.name for cap in update_phase_caps(table, phase)]
-        lines.append(f"* phase {phase}: {table.integrating(phase - 5).name} in feedback, {', '.join(loads)} sampled"
-                     f" ({update_load_f(table, phase) * 1e12:.2f} pF per side at typical), {step_v:g} V step")
+    for case in cases:
+        loads = [cap.name for cap in update_phase_caps(table, case.phase)]
+        lines.append(f"* phase {case.phase}: {table.integrating(case.phase - 5).name} in feedback, {', '.join(loads)}"
+                     f" sampled ({update_load_f(table, case.phase) * 1e12:.2f} pF per side at typical),"
+                     f" from {case.start_v:g} to {case.end_v:g} V")
+    lines.append(f"* {held} held at {hold[1]:g} V with its switches off")
     lines += [""] + bench_sources() + clock_lines(prefixes)
-    for copy in copies:
+    for copy in copies + [hold_copy(table, *hold)]:
         lines += [""] + copy.lines
+
+    probes = []
+    for p in prefixes:
+        probes += [f"v({p}_outp) v({p}_outn) v(upd_{p}) v(cm2_{p})"]
+        probes += [f"v(x{p}_ota.{node})" for node in FOLDING_NODES]
+    name = held.lower()
+    probes += [f"v({HOLD_PREFIX}_{name}{plate}{half})" for half in netlist.HALVES for plate in "tb"]
     lines += [
         "",
         ".control",
-        "save " + " ".join(f"v({p}_outp) v({p}_outn) v(upd_{p})" for p in prefixes) + " v(vdd)",
+        "save " + " ".join(probes) + " v(vcmsrc) v(vdd)",
         f"tran 0.1n {EDGE_NS + UPDATE_NS:.4f}n",
         "let vhalf = 0.5 * v(vdd)[0]",
         "",
     ]
     for prefix in prefixes:
         lines += step_measure(prefix)
-    settle = f"settle_{prefixes[0]}"
-    shift = f"shift_{prefixes[0]}"
-    for prefix in prefixes[1:]:
-        settle = f"max({settle}, settle_{prefix})"
-        shift = f"max({shift}, shift_{prefix})"
+    lines += hold_measure(table, hold[0], prefixes[0])
+
+    worst = {"settle": ("max", "settle"), "shift": ("max", "shift"), "cm2": ("max", "cm2"),
+             "fold_low": ("min", "fold_low"), "fold_drop": ("max", "fold_drop")}
+    lines.append("* worst of the cases")
+    for result, (pick, name) in worst.items():
+        value = f"abs({name}_{prefixes[0]})" if result == "cm2" else f"{name}_{prefixes[0]}"
+        for prefix in prefixes[1:]:
+            term = f"abs({name}_{prefix})" if result == "cm2" else f"{name}_{prefix}"
+            value = f"{pick}({value}, {term})"
+        lines.append(f"let {result} = {value}")
     lines += [
-        "* worst of the cases",
-        f"let settle = {settle}",
         "echo \"settle_ns = $&settle\"",
-        f"let shift = {shift}",
         "echo \"cm_shift_mv = $&shift\"",
+        "echo \"cm_cm2_mv = $&cm2\"",
+        "echo \"fold_low_v = $&fold_low\"",
+        "echo \"fold_drop_mv = $&fold_drop\"",
         ".endc",
         ".end",
         "",
@@ -650,15 +806,18 @@ def main(argv=None):
     parser.add_argument("--core", default=CORE_PATH)
     args = parser.parse_args(argv)
     table = captable.load(args.table)
-    cases = settle_cases(table)
-    decks = ((args.settle, settle_deck(table, args.table, cases)), (args.loop, loop_text(table, args.table)),
+    starts, ends, limit_v, hold = real_levels(table)
+    cases = settle_cases(table, starts, ends, limit_v)
+    decks = ((args.settle, settle_deck(table, args.table, cases, hold)), (args.loop, loop_text(table, args.table)),
              (args.core, core_text(table, args.table)))
     for path, text in decks:
         with open(path, "w") as handle:
             handle.write(text)
         print(f"wrote {path}")
-    for phase, step_v in cases:
-        print(f"ota_settle phase {phase}, {update_load_f(table, phase) * 1e12:.2f} pF per side, {step_v:g} V step")
+    for case in cases:
+        print(f"ota_settle phase {case.phase}, {update_load_f(table, case.phase) * 1e12:.2f} pF per side,"
+              f" from {case.start_v:g} to {case.end_v:g} V")
+    print(f"ota_settle holds {table.integrating(hold[0]).name} at {hold[1]:g} V, the filter's range {limit_v:g} V")
     print(f"heaviest update phase {heaviest_update_phase(table)}, "
           f"{update_load_f(table, heaviest_update_phase(table)) * 1e12:.2f} pF per side")
     print(f"lightest update phase {lightest_update_phase(table)}, "

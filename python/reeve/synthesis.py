@@ -503,10 +503,15 @@ IMPULSE_SAMPLES = 1500
 
 @dataclass
 class Excursion:
-    """Largest differential OTA output and largest jump into each phase, for one stimulus."""
+    """Largest differential OTA output and largest jump into each phase, for one stimulus.
+
+    starts and ends hold the output before and after the largest jump into each phase.
+    """
     name: str
     levels: np.ndarray
     jumps: np.ndarray
+    starts: np.ndarray = None
+    ends: np.ndarray = None
 
     def state_levels(self):
         return np.maximum(self.levels[:ORDER], self.levels[ORDER:2 * ORDER])
@@ -545,9 +550,21 @@ def ook_input(pattern, tail=TAIL_SAMPLES):
     return np.concatenate([[0.0] * STEP_SAMPLE, held, np.full(tail, levels[-1])])
 
 
+def jump_ends(outputs):
+    """Output before and after the largest jump into each phase, from the rows of phase outputs."""
+    outputs = np.asarray(outputs, dtype=float)
+    jumps = phase_jumps(outputs)
+    rows = np.argmax(np.abs(jumps), axis=0)
+    columns = np.arange(PHASES)
+    ends = outputs[rows, columns]
+    return ends - jumps[rows, columns], ends
+
+
 def transient_excursion(table, name, u):
     outputs = sampled.phase_outputs(table, u)
-    return Excursion(name, np.max(np.abs(outputs), axis=0), np.max(np.abs(phase_jumps(outputs)), axis=0))
+    starts, ends = jump_ends(outputs)
+    return Excursion(name, np.max(np.abs(outputs), axis=0), np.max(np.abs(phase_jumps(outputs)), axis=0),
+                     starts, ends)
 
 
 def sine_excursion(table, frequencies_hz=SINE_GRID_HZ, peak_v=SINE_PEAK_V):
@@ -560,9 +577,18 @@ def sine_excursion(table, frequencies_hz=SINE_GRID_HZ, peak_v=SINE_PEAK_V):
     outputs = sampled.phase_outputs(table, impulse)
     jumps = phase_jumps(outputs)
     turns = np.exp(-2j * np.pi * np.outer(frequencies_hz, np.arange(IMPULSE_SAMPLES)) / SAMPLE_RATE)
-    levels = peak_v * np.abs(turns @ outputs)
-    moves = peak_v * np.abs(turns @ jumps)
-    excursion = Excursion(f"sine {peak_v:g} V peak", levels.max(axis=0), moves.max(axis=0))
+    phasors = turns @ outputs
+    moves = turns @ jumps
+    levels = peak_v * np.abs(phasors)
+
+    # the sine's phase that makes the largest jump into each phase rise, and the levels around it
+    picks = np.abs(moves).argmax(axis=0)
+    columns = np.arange(PHASES)
+    turn = np.exp(-1j * np.angle(moves[picks, columns]))
+    ends = peak_v * np.real(phasors[picks, columns] * turn)
+    starts = ends - peak_v * np.abs(moves[picks, columns])
+    moves = peak_v * np.abs(moves)
+    excursion = Excursion(f"sine {peak_v:g} V peak", levels.max(axis=0), moves.max(axis=0), starts, ends)
     return excursion, (frequencies_hz[levels.argmax(axis=0)], frequencies_hz[moves.argmax(axis=0)])
 
 
@@ -581,6 +607,38 @@ def worst_jumps(found):
     jumps = np.array([e.jumps for e in found])
     picks = jumps.argmax(axis=0)
     return jumps.max(axis=0), [found[k].name for k in picks]
+
+
+def worst_jump_levels(found):
+    """Start and end of the largest jump into each phase over all stimuli, and the stimulus.
+
+    The jump is the one that worst_jumps picks, and its start and end are the output's levels
+    around it in that stimulus.
+    """
+    worst, names = worst_jumps(found)
+    picks = np.array([e.jumps for e in found]).argmax(axis=0)
+    starts, ends = np.empty(PHASES), np.empty(PHASES)
+    for phase, pick in enumerate(picks):
+        e = found[pick]
+        if e.starts is None or e.ends is None:
+            raise ValueError(f"{e.name} holds no levels around its jumps")
+        starts[phase], ends[phase] = e.starts[phase], e.ends[phase]
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(ends))):
+        raise ValueError("the levels around the largest jumps are not finite")
+    if not np.allclose(np.abs(ends - starts), worst, rtol=1e-9, atol=1e-12):
+        raise ValueError("the levels around the largest jumps do not span the jumps")
+    return starts, ends, names
+
+
+def largest_level(found):
+    """Largest differential OTA output over every phase and stimulus, the filter's range."""
+    return float(max(np.max(e.levels) for e in found))
+
+
+def largest_state(found):
+    """Index from 1 of the state with the largest level over all stimuli, and that level."""
+    levels = np.max([e.state_levels() for e in found], axis=0)
+    return int(np.argmax(levels)) + 1, float(np.max(levels))
 
 
 def levels_report(found, sine_peaks=None):
@@ -606,6 +664,13 @@ def levels_report(found, sine_peaks=None):
     lines.append("  " + "worst".ljust(width) + "".join(f"{v:7.3f}" for v in worst))
     if sine_peaks is not None:
         lines.append("  " + "sine at kHz".ljust(width) + "".join(f"{f / 1e3:7.2f}" for f in sine_peaks))
+    lines.append("")
+    lines.append("Largest jump into each phase from its start to its end level, V differential")
+    lines.append("  phase" + "start".rjust(8) + "end".rjust(8) + "jump".rjust(8) + "  stimulus")
+    starts, ends, names = worst_jump_levels(found)
+    for phase in range(PHASES):
+        lines.append(f"  {'p' + str(phase + 1):5s}{starts[phase]:8.3f}{ends[phase]:8.3f}{worst[phase]:8.3f}"
+                     f"  {names[phase]}")
     return "\n".join(lines)
 
 
