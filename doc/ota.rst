@@ -154,35 +154,107 @@ it (25 units on each summing node) by one more switch, open and tied to
 
 ``ota_settle`` runs the heaviest update phase, phase 8. C3 is in feedback, and
 Ca13, Ca23, Ca33, Ca43 and Ca53 are sampled from the output, 5.24 pF per side at
-typical. The table has no Cc3, because only x5 reaches the output sum. Its step
-is the largest jump into phase 8 that the synthesis prints over the step, the
-passband sines and the OOK patterns, 0.708 V differential. A lighter update
-phase with a larger jump is run too when it moves more charge (load times
-step), because it could then slew longer. That is phase 9, C4 in feedback with
-Ca14 to Ca54 sampled, 4.75 pF per side at typical and a 0.969 V step. Phase 6
-jumps by 0.928 V, more than phase 8, but into 2.01 pF it moves half the charge
-of phase 8, so it is left out. Each case
-is its own copy in the same deck with its own line drivers. The integrating
-capacitor is loaded with the step while the OTA is held at its input common
-mode, and the update phase, which starts at a rising clock edge, is lengthened
-to 1 us.
+typical. The table has no Cc3, because only x5 reaches the output sum. The phase
+runs through the largest jump into it that the synthesis finds over the input
+step, the passband sines and the OOK patterns, from the level that the output
+holds before the jump to the level after it. ``make synthesis`` prints each pair
+beside its jump. For phase 8 that is a 100 kHz sine, from -0.361 to +0.347 V
+differential. A lighter update phase with a larger jump is run too when it moves
+more charge (load times jump), because it could then slew longer. That is phase
+9, C4 in feedback with Ca14 to Ca54 sampled, 4.75 pF per side at typical, from
+-0.482 to +0.486 V on a 98 kHz sine. Phase 6 jumps by 0.928 V, more than phase 8,
+but into 2.01 pF it moves half the charge of phase 8, so it is left out. Each
+case is its own copy in the same deck with its own line drivers.
 
-The CMFB clocks run through the reset and through the phase's own clock
-period at the latest edges that the seq_gap bench measures on the sequencer
-over the four corners (``doc/sequencer.rst``), rounded up. At the 50% points of
-their sources, ``cm1`` is high until 1.5 ns after each rising clock edge,
-``cm2`` from 2.5 to 13.5 ns, and ``cm1`` again from 16.5 ns. After that period
-``cm1`` is held. The refresh capacitors thus meet the outputs only while the
-phase starts to slew, and the settling tail sees no CMFB switching.
+The bench never takes the output past the filter's range. The generator refuses
+a level beyond the largest level of any state or of the output over those
+stimuli (0.661 V, x5 after the input step), with 0.5 mV for rounding to 1 mV. An
+earlier bench stepped phase 9 from zero to the whole jump, which left one output
+at 1.377 V at a 1.62 V supply, and the off switches between that output and the
+summing node leaked enough at ff and 85 C to spoil the settling (see the note on
+settling at ff, 85 C and 1.62 V).
 
-``settle_ns`` and ``cm_shift_mv`` are the worst over the cases, and each case
-prints its own as ``settle_p8_ns``, ``settle_p9_ns``, ``cm_shift_p8_mv`` and
-``cm_shift_p9_mv``.
+During the reset the OTA is held at its input common mode, and two integrating
+capacitors are loaded through switches of their own. The phase's own capacitor
+takes the end level, and the capacitor in feedback in the phase before (C2 for
+phase 8 and C3 for phase 9) takes the start level. As in the filter, the
+capacitor of the phase before is then in feedback for one clock period, so that
+the output stands at the start level when the update phase begins. The sampled
+capacitors come from ``vcm``, as after their dump. The update phase starts at a
+rising clock edge and is lengthened to 1 us to find the final value. The band is
+0.1% of the step that the bench actually takes, from the output just before the
+edge to the final value. That step is 0.2 to 2.2% larger than the synthesis's
+over the four corners, because the bench's levels move outwards by 1 to 15 mV.
+At tt about half of that is charge that the preset switches inject as they
+open, and the rest comes as the capacitor joins the summing node.
 
-``cm_shift_mv`` is the shift of the output common mode from just before the
-step to the end of the phase's clock period. A correct
-CMFB holds it to a few mV. A sense capacitor on the wrong output makes the CMFB
-follow half the differential output, and the figure rises above 200 mV.
+The CMFB clocks run through the reset, the phase before and the phase's own
+clock period at the latest edges that the seq_gap bench measures on the sequencer
+over the four corners (Sequencer, Clocks and enable windows), rounded up. At
+the 50% points of their sources, ``cm1`` is high until 1.5 ns after each rising
+clock edge, ``cm2`` from 2.5 to 13.5 ns, and ``cm1`` again from 16.5 ns. After
+the update phase's first clock period ``cm1`` is held. The refresh capacitors
+thus meet the outputs only while the phase starts to slew, and the settling tail
+sees no CMFB switching.
+
+The deck also holds C5, the integrator with the largest level, at 0.661 V
+between its phases. It has the filter's switches on both plates, each off and
+with its far end at ``vcm``, and no other device. Its plates start at their
+levels from ``.ic``, so that no bench switch touches them, and the drift is read
+over the update microsecond on the same transient.
+
+======================== ============================================================
+Figure                   Meaning
+======================== ============================================================
+``settle_ns``            last entry into the 0.1% band after the 50% point of the
+                         update edge, worst case
+``cm_shift_mv``          shift of the output common mode from just before the edge
+                         to the end of the update phase's first clock period
+``cm_cm2_mv``            output common mode against ``vcm`` as ``cm2`` opens (its
+                         falling 50% point) in the update phase, magnitude
+``fold_low_v``           lowest voltage of either folding node (``folda``,
+                         ``foldb``) from the update edge to the end of the first
+                         clock period
+``fold_drop_mv``         largest fall of a folding node below its level 1 ns before
+                         the update edge, over the same time
+``hold_drift_mv_per_us`` drift of the held C5, differential, magnitude
+======================== ============================================================
+
+The first five are the worst over the cases. Each case prints its own with the
+phase in the name (``settle_p9_ns``, ``fold_low_p9_v`` and so on), with
+``cm_cm2_p9_mv`` and ``fold_drop_p9_mv`` signed, and its measured
+``start_p9_v`` and ``end_p9_v``.
+A correct CMFB holds ``cm_shift_mv`` to a few mV. A sense capacitor on the wrong
+output makes the CMFB follow half the differential output, which moves by
+nearly 1 V here, and the figure rises far above the 20 mV limit.
+
+The figures below are from ``signoff sim signoff/reeve.toml ota_settle --corner
+CORNER -j 1`` on the committed deck.
+
+======================== ======= ======= ======= =======
+Figure                   tt      ss_cold ss_hot  ff_cold
+======================== ======= ======= ======= =======
+settle_ns                43.44   48.42   50.65   37.04
+settle_p8_ns             34.25   37.24   32.25   30.38
+settle_p9_ns             43.44   48.42   50.65   37.04
+cm_shift_mv              1.00    0.22    2.43    1.18
+cm_cm2_p8_mv             +19.7   +21.0   +11.9   +18.0
+cm_cm2_p9_mv             +23.2   +24.3   +15.2   +23.8
+fold_low_p8_v            1.030   0.858   0.788   1.255
+fold_low_p9_v            0.754   0.587   0.505   0.984
+fold_drop_p8_mv          573     612     624     546
+fold_drop_p9_mv          845     883     908     812
+hold_drift_mv_per_us     0.0006  0.0005  0.0006  0.0007
+CPU time (s)             172.1   156.0   137.9   187.5
+======================== ======= ======= ======= =======
+
+Phase 9 is the slower case at every corner. Its jump is the larger, and its
+falling output slews at the branch current. The folding node on the side that
+takes the whole tail falls by 0.8 to 0.9 V in phase 9, because the tail carries
+more than a folding source (240 against 195 uA), and the output common mode
+stands 12 to 24 mV above ``vcm`` when ``cm2`` opens. The CPU times are user
+and system from ``/usr/bin/time`` for the whole run, on a machine shared with
+other runs, against 92 to 98 s for the earlier deck without the phase before.
 
 ``ota_loop`` runs only AC analyses. The differential loop is broken by voltage
 injection at the OTA gates in the clear configuration (C1 shorted by its clear
