@@ -31,7 +31,7 @@ CM1_FALL_NS = 1.5
 CM2_RISE_NS = 2.5
 CM2_FALL_NS = 13.5
 CM1_RISE_NS = 16.5
-# Levels go into the deck rounded to 1 mV
+# Levels go into the deck rounded to 1 mV, so a level may pass the filter's largest by half of that
 LEVEL_ROUNDING_V = 0.5e-3
 
 
@@ -407,7 +407,7 @@ def step_copy(table, case):
     preset_integrator(copy, case.phase - 5, line["upd"], "end",
                       case.end_v, f"in feedback in phase {case.phase}, loaded with {case.end_v:g} V")
     copy.add(f"* {prefix}: as in the filter, the capacitor of the phase before holds the output at the start")
-    copy.add(f"* level for the clock period before the update edge.")
+    copy.add("* level for the clock period before the update edge.")
     preset_integrator(copy, previous, line["prv"], "start",
                       case.start_v, f"in feedback in phase {case.phase - 1}, loaded with {case.start_v:g} V")
     for sampled in update_phase_caps(table, case.phase):
@@ -582,15 +582,13 @@ def settle_deck(table, table_path=TABLE_PATH, cases=None, hold=None):
         lines += step_measure(prefix)
     lines += hold_measure(table, hold[0], prefixes[0])
 
-    worst = {"settle": ("max", "settle"), "shift": ("max", "shift"), "cm2": ("max", "cm2"),
-             "fold_low": ("min", "fold_low"), "fold_drop": ("max", "fold_drop")}
     lines.append("* worst of the cases")
-    for result, (pick, name) in worst.items():
-        value = f"abs({name}_{prefixes[0]})" if result == "cm2" else f"{name}_{prefixes[0]}"
-        for prefix in prefixes[1:]:
-            term = f"abs({name}_{prefix})" if result == "cm2" else f"{name}_{prefix}"
+    for name, pick in (("settle", "max"), ("shift", "max"), ("cm2", "max"), ("fold_low", "min"), ("fold_drop", "max")):
+        terms = [f"abs({name}_{prefix})" if name == "cm2" else f"{name}_{prefix}" for prefix in prefixes]
+        value = terms[0]
+        for term in terms[1:]:
             value = f"{pick}({value}, {term})"
-        lines.append(f"let {result} = {value}")
+        lines.append(f"let {name} = {value}")
     lines += [
         "echo \"settle_ns = $&settle\"",
         "echo \"cm_shift_mv = $&shift\"",
@@ -817,7 +815,7 @@ def main(argv=None):
     for case in cases:
         print(f"ota_settle phase {case.phase}, {update_load_f(table, case.phase) * 1e12:.2f} pF per side,"
               f" from {case.start_v:g} to {case.end_v:g} V")
-    print(f"ota_settle holds {table.integrating(hold[0]).name} at {hold[1]:g} V, the filter's range {limit_v:g} V")
+    print(f"ota_settle holds {table.integrating(hold[0]).name} at {hold[1]:g} V, the filter's range {limit_v:.4f} V")
     print(f"heaviest update phase {heaviest_update_phase(table)}, "
           f"{update_load_f(table, heaviest_update_phase(table)) * 1e12:.2f} pF per side")
     print(f"lightest update phase {lightest_update_phase(table)}, "

@@ -578,16 +578,16 @@ def sine_excursion(table, frequencies_hz=SINE_GRID_HZ, peak_v=SINE_PEAK_V):
     jumps = phase_jumps(outputs)
     turns = np.exp(-2j * np.pi * np.outer(frequencies_hz, np.arange(IMPULSE_SAMPLES)) / SAMPLE_RATE)
     phasors = turns @ outputs
-    moves = turns @ jumps
+    jump_phasors = turns @ jumps
     levels = peak_v * np.abs(phasors)
+    moves = peak_v * np.abs(jump_phasors)
 
     # the sine's phase that makes the largest jump into each phase rise, and the levels around it
-    picks = np.abs(moves).argmax(axis=0)
+    picks = moves.argmax(axis=0)
     columns = np.arange(PHASES)
-    turn = np.exp(-1j * np.angle(moves[picks, columns]))
+    turn = np.exp(-1j * np.angle(jump_phasors[picks, columns]))
     ends = peak_v * np.real(phasors[picks, columns] * turn)
-    starts = ends - peak_v * np.abs(moves[picks, columns])
-    moves = peak_v * np.abs(moves)
+    starts = ends - moves[picks, columns]
     excursion = Excursion(f"sine {peak_v:g} V peak", levels.max(axis=0), moves.max(axis=0), starts, ends)
     return excursion, (frequencies_hz[levels.argmax(axis=0)], frequencies_hz[moves.argmax(axis=0)])
 
@@ -667,10 +667,10 @@ def levels_report(found, sine_peaks=None):
     lines.append("")
     lines.append("Largest jump into each phase from its start to its end level, V differential")
     lines.append("  phase" + "start".rjust(8) + "end".rjust(8) + "jump".rjust(8) + "  stimulus")
-    starts, ends, names = worst_jump_levels(found)
+    starts, ends, stimuli = worst_jump_levels(found)
     for phase in range(PHASES):
         lines.append(f"  {'p' + str(phase + 1):5s}{starts[phase]:8.3f}{ends[phase]:8.3f}{worst[phase]:8.3f}"
-                     f"  {names[phase]}")
+                     f"  {stimuli[phase]}")
     return "\n".join(lines)
 
 
