@@ -199,13 +199,15 @@ Block benches on the extracted core
 
 ``signoff/reeve.toml`` gives ``reeve_ota``, ``reeve_cmfb`` and ``reeve_bias``
 their layouts, so every bench of that configuration that holds them simulates
-their extracted netlists. ``reeve_tgate`` keeps its schematic there, because
+their extracted netlists, the OTA and the bias with their fingers merged
+(Merged fingers). ``reeve_tgate`` keeps its schematic there, because
 the filter network instantiates it with ``units=N`` and the drawn cell is one
 unit with no such parameter. The slicer is not drawn yet.
 
 The table gives ``signoff sim signoff/reeve.toml BENCH --corner C -j 1`` on
-the extracted core beside the schematic figures of the OTA document (Results),
-which were taken with the estimated wire loads still in the schematics.
+the extracted core, finger by finger, before the merge was added, beside the
+schematic figures of the OTA document (Results), which were taken with the
+estimated wire loads still in the schematics.
 
 =============== ============ ======= ======= ======= ======= =========
 Figure          Bench        tt      ss_cold ss_hot  ff_cold Limit
@@ -235,12 +237,110 @@ The output common mode before the step sits lower on the extracted core, at
 875.8 mV at ss_hot (``cm_before_p9``, schematic from the same command with
 ``--schematic``).
 
-Each extracted ``ota_loop`` run took 303 to 350 s of CPU time and each
-``ota_settle`` run 771 to 891 s, against 7.4 to 8.6 s and 92 to 98 s on the
-schematics (OTA document). The extracted OTA has one transistor for each of
-its 920 drawn fingers, dummies included, where the schematic has 13
-transistors with their finger counts, and ``ota_loop`` holds nine copies of
-it.
+Finger by finger, each extracted ``ota_loop`` run took 303 to 350 s of CPU
+time and each ``ota_settle`` run 771 to 891 s, against 7.4 to 8.6 s and 92 to
+98 s on the schematics (OTA document). The extracted OTA then had one
+transistor for each of its 920 drawn fingers, dummies included, where the
+schematic has 13 transistors with their finger counts, and ``ota_loop`` holds
+nine copies of it.
+
+Merged fingers
+--------------
+
+Magic extracts every drawn finger as a transistor of its own. ``make layout``
+therefore extracts each drawn cell with ``signoff extract
+signoff/reeve_ota.toml CELL``, which writes ``build/extracted/CELL.spice``
+after matching it against the schematic, and merges its fingers with
+``python3 -m reeve.fingers build/extracted/CELL.spice -o
+build/layout/CELL.spice``. ``signoff/reeve.toml`` and the crossings
+configuration hand the merged netlists of ``reeve_ota`` and ``reeve_bias`` to
+signoff through their ``extracted`` keys. signoff matches each against the
+schematic again through netgen and checks that it holds at least half of
+Magic's capacitance before it simulates it.
+
+Fingers are merged when they are exactly parallel, which means the same model,
+gate net, body net, the same two diffusion nets in either order, and the same
+finger width and length. Each such set is written the way the schematics
+write a multi-finger device, as one kit device with ``w`` the sum of the
+finger widths and ``nf`` the number of fingers. Junction areas and perimeters
+are summed net by net. A finger drawn with its drain and source swapped adds
+its ``ad`` and ``pd`` to the net it actually touches, so the merged ``ad``
+always belongs to the merged device's drain net. Shorted dummies are merged
+the same way and kept, because their junctions load real nets. Parasitic
+capacitors, MIM capacitors and resistors are copied unchanged, and the port
+order and net names stay Magic's.
+
+We never merge with ``m``. The kit scales MOS mismatch with the root of
+``l * w * mult``, and ngspice's ``m`` on an instance leaves ``mult`` at 1, so
+the copies would be sampled with the sigma of a single finger. With ``nf`` the
+whole gate area sets the sigma, as on the schematic.
+
+The script writes nothing and exits with an error on a device or continuation
+line it cannot read, on a device that is not a MOS, MIM capacitor or
+resistor, on a transistor with other parameters than Magic's six, and on a
+subcircuit without devices. ``signoff extract`` refuses a cell that does not
+match its schematic. The build then prints that the cell's netlist was not
+written and goes on, because the verdict on such a layout belongs to the
+``lvs`` check of ``signoff/reeve_ota.toml``, and every simulation that needs
+the missing netlist fails.
+
+``make layout`` prints the counts below.
+
+=========== ==================== ==========================
+Cell        Transistors from      Devices after merging
+            Magic
+=========== ==================== ==========================
+reeve_tgate 2                    2
+reeve_bias  64 (18 dummies)      29
+reeve_cmfb  16                   16
+reeve_ota   920 (50 dummies)     24
+=========== ==================== ==========================
+
+The OTA's 13 schematic transistors come back as 13 merged devices, beside 11
+groups of dummies that differ in width, length or net. Its MIM capacitors and
+zero resistors are four more devices. The bias likewise gives its 13
+schematic transistors and 16 groups of dummies, because its dummies sit on
+many nets and come in several sizes.
+
+The CMFB has no parallel fingers, so it keeps its ``layout`` key alone in
+``signoff/reeve.toml`` and the crossings configuration, and signoff simulates
+its own extraction, which is the same netlist. An ``extracted`` key would hide
+the planted CMFB fault (``cmfb_sense_wrong_output``). The faulty CMFB does not
+match its schematic, so its merged netlist is never written, every
+``ota_settle`` run of the fault gives no value, and signoff does not count
+that as a catch. On signoff's own extraction the fault is caught as before,
+with a common-mode shift of 266 to 418 mV over the four corners.
+
+The table compares the three netlists at tt, each from one whole
+``signoff sim signoff/reeve.toml BENCH --corner tt -j 1`` (merged),
+the same with ``--schematic``, and the same with the ``extracted`` keys
+removed (finger by finger). CPU time is user and system time of the whole
+command from ``/usr/bin/time -v``, with the extraction and LVS of the cells
+included. Other simulations shared the machine, and a second merged
+``ota_settle`` run took 119 s.
+
+=============== ============ ========= ================ =========
+Figure          Bench        Merged    Finger by finger Schematic
+=============== ============ ========= ================ =========
+settle_ns       ota_settle   56.742    56.734           56.934
+settle_p8_ns    ota_settle   50.595    50.595           50.157
+cm_shift_mv     ota_settle   10.265    10.268           3.731
+CPU time (s)    ota_settle   99.8      1140.5           92.1
+pm_deg          ota_loop     65.908    65.905           69.654
+cm_pm_deg       ota_loop     89.126    89.127           87.801
+dc_gain_db      ota_loop     72.752    72.750           72.797
+CPU time (s)    ota_loop     13.5      456.0            12.6
+=============== ============ ========= ================ =========
+
+The merged netlist agrees with the finger-by-finger one within 0.01 ns,
+0.003 mV and 0.003 degrees, and it takes ``ota_settle`` from 19 minutes of CPU
+time to under 2, close to the schematic. Most of an ``ota_loop`` run is now
+signoff's own work around ngspice. At the four corners the merged core gave
+``settle_ns`` of 56.7, 64.6, 72.1 and 47.7 ns and ``cm_shift_mv`` of 10.27,
+9.56, 6.79 and 5.99 mV at tt, ss_cold, ss_hot and ff_cold. These figures
+and the fault's come from ``signoff run --only spec,faults -j 1`` on a
+configuration that held only ``ota_settle``, ``ota_cm_shift`` and the CMFB
+fault beside the cells of ``signoff/reeve.toml``.
 
 Planted fault
 -------------
@@ -251,3 +351,5 @@ half of the pair is then cut from its folding source and the two folding
 nodes are shorted. The fault is entered in ``signoff/reeve_ota.toml`` against
 ``lvs:reeve_ota`` and is rebuilt with ``make -s layout``. In the signoff run
 above, lvs of ``reeve_ota`` fails under it with folda and foldb unmatched.
+The build finishes under the fault without ``build/layout/reeve_ota.spice``
+(Merged fingers).
