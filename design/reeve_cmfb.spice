@@ -3,7 +3,7 @@
 
 * sense capacitors
 xsensep outp cmc sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* 0.4 pF, against about 0.8 pF of sink gate on cmc (the two 36/2 CMFB sinks), so cmc follows about half of the output common mode
+* 0.4 pF, against about 1.7 pF of sink gate on cmc (the two 76/2 CMFB sinks), so cmc follows about a third of the output common mode
 xsensen outn cmc sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * matches xsensep
 

@@ -13,27 +13,32 @@ common-mode loop between them.
 Operation
 ---------
 
-The tail carries about 240 uA and each PMOS folding source about 195 uA, so
-each output branch carries 75 uA at balance. The branch is deliberately less
-than half the tail. It keeps the PMOS cascodes at a low current density, which
-is what lets them work in the 0.37 V that is left above an output at 1.25 V at
-1.62 V (see Headroom below). When the input steers the whole tail to one side,
-that side's folding node is pulled below its source current and its output falls
-at the branch current of 75 uA, while the other output rises at about 120 uA.
-The input devices sit near gm/ID 18. Each output sink is split into a fixed part
-on ``vbn`` and a part on ``cmc``. A 1.2 pF MIM capacitor in series with a
-1.5 kohm poly resistor from each output to ``vss`` compensates the loop. The
-capacitor holds the crossover of the clear configuration below the folding-node
-pole, and the resistor puts a zero near that crossover.
+The tail carries about 240 uA and each PMOS folding source about 270 uA, so
+each output branch carries 150 uA at balance. Each folding source carries 10 to
+12% more than the whole tail at every corner. Both come from the one reference,
+so the ratio moves by only 2% between corners. When a large step steers the
+whole tail into one input device, its folding source still covers that current
+and keeps about 25 uA in the PMOS cascode above it. The folding node then falls
+by only about 0.15 V, and both outputs slew at half the tail, 120 uA, one up
+and one down, so the output common mode stays where it was. The PMOS cascodes
+are wide enough to stay at a low current density, which is what lets them work
+in the 0.37 V that is left above an output at 1.25 V at 1.62 V (see Headroom
+below).
+
+The input devices sit near gm/ID 19 at ss_hot. Each output sink is split into a
+fixed part on ``vbn`` and a part on ``cmc``. A 1.2 pF MIM capacitor in series
+with a 1.5 kohm poly resistor from each output to ``vss`` compensates the loop.
+The capacitor holds the crossover of the clear configuration below the
+folding-node pole, and the resistor puts a zero near that crossover.
 
 ``reeve_cmfb`` has a 0.4 pF sense capacitor from each output to ``cmc`` and a
 0.1 pF refresh capacitor per side. During ``cm1`` each refresh capacitor is
 charged between ``vcm`` and ``vref``, and during ``cm2`` it is placed between its
 output and ``cmc``. In steady state ``cmc`` therefore sits at ``vref`` plus the
 output common-mode error. The filter ties ``vref`` to ``vbn``, because the
-controlled sinks are units of the ``vbn`` mirror and carry 60 uA when their gate
-equals ``vbn``. The sink gates put about 0.8 pF on ``cmc``, so ``cmc`` follows
-about half of the output common mode.
+controlled sinks are units of the ``vbn`` mirror and carry 95 uA when their gate
+equals ``vbn``. The sink gates put about 1.7 pF on ``cmc``, so ``cmc`` follows
+about a third of the output common mode.
 
 ============ ==========================================================
 Pin          reeve_ota
@@ -59,25 +64,31 @@ Device sizes
 ------------
 
 NMOS devices on ``vbn`` use a unit of W/L = 8/2 at 10 uA, and PMOS devices on
-``vbp`` a finger of W/L = 3.5/1 at 0.83 uA. Large devices are drawn as fingers of
+``vbp`` a finger of W/L = 3.5/1 at 0.42 uA. Large devices are drawn as fingers of
 the unit width, because the kit's binned models change threshold with the finger
 width.
 
-=========================== ================ ======== =======================================
+=========================== ================ ======== =========================================
 Device                      W/L (um)         Fingers  Reason
-=========================== ================ ======== =======================================
-Input pair xin1, xin2       200/0.5          20       120 uA, gm/ID near 18
-Tail xtail                  192/2            48       240 uA with its drain at 0.2 to 0.25 V
-Folding sources xsrc        854/1            244      195 uA, gds near 40 uS at 0.2 V
-PMOS cascodes xpcas         405/0.5          108      75 uA, Vdsat 0.08 V at ss_hot
-NMOS cascodes xncas         160/2            24       75 uA, gm/gds near 90 at 0.25 V
-Fixed sinks xfix            24/2             6        30 uA on vbn
-CMFB sinks xcmf             36/2             9        45 uA when cmc equals vbn
+=========================== ================ ======== =========================================
+Input pair xin1, xin2       360/0.6          36       120 uA, gm/ID near 19, low gds at L = 0.6
+Tail xtail                  192/2            48       240 uA with its drain at 0.21 to 0.28 V
+Folding sources xsrc        2366/1           676      270 uA, 10% over the tail, gds near 50 uS
+PMOS cascodes xpcas         787.5/0.5        210      150 uA, Vdsat 0.08 V at ss_hot
+NMOS cascodes xncas         480/4            72       150 uA, gm/gds near 105 at 0.25 V
+Fixed sinks xfix            48/2             12       60 uA on vbn
+CMFB sinks xcmf             76/2             19       95 uA when cmc equals vbn
 Compensation xcomp          24.5 x 24.5 MIM           1.2 pF per output
 Zero resistors xrz          1.41 x 5.3 poly           1.5 kohm at tt, res_high_po
 Sense capacitors            14 x 14 MIM               0.4 pF each
 Refresh capacitors          7 x 7 MIM                 0.1 pF each
-=========================== ================ ======== =======================================
+=========================== ================ ======== =========================================
+
+The folding sources' finger carries half the current it did before, so the
+bias's PMOS diode and every mirror on ``vbp`` have twice their former fingers
+for the same currents. The NMOS cascode of the ``vbn`` diode in the bias is
+five fingers of the OTA's NMOS cascodes at L = 4, so that the diode sits at the
+Vds of the sinks and the tail.
 
 The fixed and CMFB sinks carry 75 uA with ``cmc`` 0.3 to 5.4 mV below ``vbn``
 over the four corners, so the output common mode sits that much below ``vcm``
@@ -100,8 +111,17 @@ neither device can be fully saturated there. We therefore run both at a low
 current density and split the 0.37 V by ``vbcp`` where the product of the
 cascode's gm/gds and the folding node's resistance is largest. A wider cascode or
 source gains little more and loads the folding node, which costs phase margin
-in the clear configuration. The NMOS cascodes sit off the signal path, so they
-are made long at no cost in margin.
+in the clear configuration. A longer PMOS cascode gains more (L = 0.75 gave
+1.7 dB at ss_hot) but lost 15 degrees of margin, so it stays at L = 0.5.
+
+Because each folding source must carry more than the tail, the folding node
+sees 1.1 times the tail rather than 0.8 times, and at the old densities the gain
+at ss_hot would fall by about 2 dB. Three changes hold it. The folding sources
+run at half their former finger current, which lowers their Vdsat from 0.10 to
+0.085 V at ss_hot. The input devices are L = 0.6, which cuts their gds on the
+folding node. The NMOS cascodes are L = 4, which raises the resistance of the
+low output. The NMOS cascodes sit off the differential path, so their gate area
+costs no differential margin.
 
 The figures below are from a DC and 10 kHz AC deck of one OTA and its bias, with
 the outputs held through 1 Gohm networks as in ``ota_loop`` and 0.5 pF from each
@@ -111,20 +131,21 @@ each corner (outputs at 1.25 V and 0.55 V).
 ======================= ======= ======= ======= =======
 Quantity                tt      ss_cold ss_hot  ff_cold
 ======================= ======= ======= ======= =======
-Tail current (uA)       243     225     236     252
-Folding source (uA)     196     181     192     201
-Branch (uA)             75      69      74      75
-Input gm (mS)           2.52    2.59    2.16    2.88
-Folding source Vsd (V)  0.18    0.15    0.20    0.17
-PMOS cascode Vsd (V)    0.37    0.23    0.17    0.57
-NMOS cascode Vds (V)    0.29    0.31    0.25    0.33
-Sinks Vds (V)           0.25    0.24    0.30    0.21
-``cmc`` - ``vbn`` (mV)  -3.0    -3.6    -0.3    -5.4
+Tail current (uA)       245     226     238     254
+Folding source (uA)     273     252     267     281
+Source over tail        1.114   1.113   1.124   1.104
+Branch (uA)             151     139     148     153
+Input gm (mS)           2.66    2.75    2.27    3.06
+Folding source Vsd (V)  0.18    0.15    0.20    0.16
+PMOS cascode Vsd (V)    0.38    0.23    0.18    0.57
+NMOS cascode Vds (V)    0.30    0.31    0.25    0.33
+Sinks Vds (V)           0.25    0.24    0.29    0.21
+``cmc`` - ``vbn`` (mV)  -6.2    -6.3    -5.3    -7.1
 ======================= ======= ======= ======= =======
 
 The Vsd of the PMOS devices is given on the high output, and the Vds of the NMOS
-devices on the low output. The OTA core draws 392 uA at tt in this deck, against
-424 uA with the previous sizes, and the bias 35 uA.
+devices on the low output. The OTA core draws 546 uA at tt in this deck, against
+392 uA with the previous sizes, and the bias 35 uA.
 
 Bias
 ----
@@ -280,37 +301,40 @@ only, and no whole-circuit bench has it.
 Results
 -------
 
-All figures are from the schematic with junction areas and estimated wire
-loads, printed by ``signoff sim signoff/reeve.toml BENCH --corner CORNER -j 1``
-on the decks generated from the committed capacitor table with the CMFB clocks
-above. The specification's limits are 160 ns for ``settle_ns`` (80 ns
-stretch), 60 degrees for ``pm_deg`` and 45 degrees for ``cm_pm_deg``. The
-project's own limits are 20 mV on ``cm_shift_mv`` and 66 dB on ``dc_gain_db``,
-both at every corner.
+All figures are from the OTA's schematic with junction areas, with the bias and
+the CMFB extracted from their layouts, printed by
+``signoff sim signoff/reeve.toml BENCH --corner CORNER -j 1`` on the decks
+generated from the committed capacitor table with the CMFB clocks above. The
+specification's limits are 160 ns for ``settle_ns`` (80 ns stretch), 60 degrees
+for ``pm_deg`` and 45 degrees for ``cm_pm_deg``. The project's own limits are
+20 mV on ``cm_shift_mv`` and 66 dB on ``dc_gain_db``, both at every corner.
 
 =============== ============ ====== ======= ======= ======= ==========================
 Figure          Bench        tt     ss_cold ss_hot  ff_cold Worst margin
 =============== ============ ====== ======= ======= ======= ==========================
-settle_ns       ota_settle   57.1   66.3    72.0    47.8    88 ns, 8.0 ns on stretch
-settle_p8_ns    ota_settle   50.3   56.6    59.6    41.9
-settle_p9_ns    ota_settle   57.1   66.3    72.0    47.8
-cm_shift_mv     ota_settle   3.24   4.66    2.85    4.09    15.3 mV
-pm_deg          ota_loop     69.4   66.4    70.5    68.3    6.4 degrees
-cm_pm_deg       ota_loop     87.8   89.6    88.3    87.6    42.6 degrees
-dc_gain_db      ota_loop     72.8   69.9    67.3    74.1    1.3 dB
+settle_ns       ota_settle   56.1   56.2    69.7    46.0    90 ns, 10.3 ns on stretch
+settle_p8_ns    ota_settle   48.3   47.4    58.5    39.6
+settle_p9_ns    ota_settle   56.1   56.2    69.7    46.0
+cm_shift_mv     ota_settle   3.75   1.07    4.06    0.54    15.9 mV
+pm_deg          ota_loop     75.1   72.8    75.7    74.5    12.8 degrees
+cm_pm_deg       ota_loop     72.3   72.9    71.7    73.6    26.7 degrees
+dc_gain_db      ota_loop     72.25  69.77   67.22   73.67   1.2 dB
 =============== ============ ====== ======= ======= ======= ==========================
 
-Phase 9, with its 0.969 V step, is the slower case at every corner, because the
-falling output slews at the branch current. The ota_settle runs took 97.4, 92.1,
-93.7 and 98.1 s of CPU time at tt, ss_cold, ss_hot and ff_cold, and the
-ota_loop runs 8.1, 7.4, 8.1 and 8.6 s. The gain is lowest at ss_hot with the
-outputs at the swing limits, and highest at ``vcm``. ``ota_loop`` holds the CMFB
-switches in each state, so its deck and figures do not depend on the CMFB
-clocks.
+Phase 9, with its 0.969 V step, is the slower case at every corner, because it
+moves the most charge. Both outputs slew at half the tail, 120 uA. The
+ota_settle runs took 169, 172, 147 and 160 s of CPU time at tt, ss_cold, ss_hot
+and ff_cold, and the ota_loop runs 19, 18, 21 and 18 s, with other simulations
+sharing the machine. The gain is lowest at ss_hot with the outputs at the swing
+limits, and highest at ``vcm``. ``ota_loop`` holds the CMFB switches in each
+state, so its deck and figures do not depend on the CMFB clocks.
 
 The differential margin is set by the clear configuration at every corner, with
-its crossover between 82 and 127 MHz, and the lightest update phase keeps about
-100 degrees. The worst common-mode margin is in the non-overlap gap, near
-88 degrees between 14 and 18 MHz, and phase 11 keeps more than 95 degrees.
-The input capacitance of the wider pair has not been measured on its own, and
-it is included in every figure above.
+its crossover between 68 and 107 MHz, and the lightest update phase keeps 120
+to 133 degrees. The worst common-mode margin is in the non-overlap gap, 72 to
+76 degrees between 15 and 20 MHz, and phase 11 keeps more than 85 degrees. The
+common-mode margin was near 88 degrees with the previous sizes. It is lower now
+because the NMOS cascodes are L = 4, which puts more gate capacitance on the
+sink node under each of them, and the common-mode signal passes that node. With
+the same sizes and L = 2 cascodes the margin was 88 degrees at ss_hot, at 0.4 dB
+less gain.

@@ -635,11 +635,13 @@ def draw_ota(layout, library):
         sink_rows.append(Row("n", chain(interleave(groups)), {fix[0].nets[1]: "bottom", cmf[0].nets[1]: "top"},
                              fix[0].nets[3]))
 
-    # NMOS cascodes as A B A, since their sources differ
+    # NMOS cascodes as A B A in six rows, since their sources differ
     ncas = (d("xncasa"), d("xncasb"))
-    left, right = split(ncas[0].fingers, 2)
-    ncas_row = Row("n", chain(units(ncas[0], left) + units(ncas[1]) + units(ncas[0], right)),
-                   {ncas[0].nets[1]: "bottom"}, ncas[0].nets[3])
+    ncas_rows = []
+    for count_a, count_b in zip(split(ncas[0].fingers, 6), split(ncas[1].fingers, 6)):
+        left, right = split(count_a, 2)
+        ncas_rows.append(Row("n", chain(units(ncas[0], left) + units(ncas[1], count_b) + units(ncas[0], right)),
+                             {ncas[0].nets[1]: "bottom"}, ncas[0].nets[3]))
 
     # common-centroid input pair, ABBA in units of two fingers on a shared tail
     pair_row = Row("n", chain(abba(pairs(pair_a, pair_a.fingers), pairs(pair_b, pair_b.fingers))),
@@ -648,20 +650,20 @@ def draw_ota(layout, library):
     # folding sources, ABBA and BAAB rows on a shared vdd
     src = (d("xsrca"), d("xsrcb"))
     source_rows = []
-    for row, (count_a, count_b) in enumerate(zip(split(src[0].fingers, 6), split(src[1].fingers, 6))):
+    for row, (count_a, count_b) in enumerate(zip(split(src[0].fingers, 16), split(src[1].fingers, 16))):
         groups = (pairs(src[0], count_a), pairs(src[1], count_b))
         order = abba(*groups) if row % 2 == 0 else abba(*reversed(groups))
         source_rows.append(Row("p", chain(order), {src[0].nets[1]: "bottom"}, src[0].nets[3]))
 
-    # PMOS cascodes, AB over BA
+    # PMOS cascodes, AB over BA in four rows
     pcas = (d("xpcasa"), d("xpcasb"))
     cascode_rows = []
-    for row, (count_a, count_b) in enumerate(zip(split(pcas[0].fingers, 2), split(pcas[1].fingers, 2))):
+    for row, (count_a, count_b) in enumerate(zip(split(pcas[0].fingers, 4), split(pcas[1].fingers, 4))):
         halves = (units(pcas[0], count_a), units(pcas[1], count_b))
-        order = halves[0] + halves[1] if row == 0 else halves[1] + halves[0]
+        order = halves[0] + halves[1] if row % 2 == 0 else halves[1] + halves[0]
         cascode_rows.append(Row("p", chain(order), {pcas[0].nets[1]: "bottom"}, pcas[0].nets[3]))
 
-    rows = tail_rows + sink_rows + [ncas_row, pair_row] + source_rows + cascode_rows
+    rows = tail_rows + sink_rows + ncas_rows + [pair_row] + source_rows + cascode_rows
     check_counts(schematic, rows)
     spots = symmetric(["vss"], [("inp", "inn"), ("folda", "foldb"), ("sinka", "sinkb"), ("outn", "outp")],
                       ["tail", "vbn", "cmc", "vbcn", "vbp", "vbcp", "vdd"])
