@@ -33,63 +33,66 @@ CROSSING_CORNERS=ss_cold_1v98,ff_hot_1v62``).
 Results
 -------
 
-The block figures below are from the schematic of the OTA after its output-stage change, with the
-bias and CMFB as committed. The limits are those of the sign-off rows. tgate_ron is held to the
-1464 ohm a unit that the switch widths were sized from, and slicer_decide to no wrong decision. The
-loop, switch and slicer columns are from ``make crossings`` (``signoff sim
-benches/crossings/reeve_crossings.toml ota_loop ota_settle tgate_ron slicer_decide -j 2``), which
-took 1109 s of CPU (user and system) for the 32 runs. The settle and cm shift columns are from the
-ota_settle deck that runs each phase between the levels of its largest real jump (OTA, CMFB and
-bias, Benches), from ``signoff sim benches/crossings/reeve_crossings.toml ota_settle -j 2 --out
-build/signoff/crossings_settle``, which took 1156 s of CPU for its 8 runs.
+The block figures below are on the OTA whose folding sources carry more than the whole tail,
+with the OTA, CMFB and bias extracted from their layouts and merged (Layout, Merged fingers). The
+limits are those of the sign-off rows. tgate_ron is held to the 1464 ohm a unit that the switch
+widths were sized from, and slicer_decide to no wrong decision. The loop, switch and slicer
+columns are from ``make crossings`` (``signoff sim benches/crossings/reeve_crossings.toml ota_loop
+ota_settle tgate_ron slicer_decide -j 2``), which took 1342 s of CPU (user and system) for the 32
+runs. The ota_settle columns are from its rerun after the deck's reset was moved to the operating
+point (OTA, CMFB and bias, Benches), ``make crossings CROSSING_BENCHES=ota_settle``, which took
+1104 s of CPU for its 8 runs.
 
 ====================== ======== ======== ====== ====== ======= ====== ====== ========
 Crossing               settle   cm shift pm     cm pm  gain    Ron    errors delay
                        (ns)     (mV)     (deg)  (deg)  (dB)    (ohm)         (ns)
 ====================== ======== ======== ====== ====== ======= ====== ====== ========
 Limit                  160      20       60     45     66      1464   0
-ss_cold_1v98           47.38    1.36     68.60  89.67  73.06   486    0      5.57
-ff_hot_1v62            40.02    0.42     70.05  86.47  66.92   525    0      5.01
-ff_cold_passives_high  41.88    2.91     69.38  90.28  73.94   282    0      4.79
-ss_hot_passives_low    43.92    1.84     67.05  86.14  67.39   893    0      5.76
-tt_iref9               47.69    2.64     69.86  87.25  72.71   499    0      5.61
-tt_iref11              38.81    2.31     69.36  88.31  72.85   499    0      4.86
-ss_hot_iref9           56.60    0.87     71.11  87.69  67.87   893    0      6.19
-ff_cold_iref11         32.42    4.39     68.45  88.03  74.20   282    0      4.47
+ss_cold_1v98           44.69    2.46     70.37  72.64  72.68   486    0      5.37
+ff_hot_1v62            41.57    1.56     69.19  74.52  66.99   525    0      4.78
+ff_cold_passives_high  42.65    1.89     71.73  75.16  73.35   282    0      4.64
+ss_hot_passives_low    41.43    1.03     66.08  72.36  67.36   893    0      5.52
+tt_iref9               45.98    2.52     69.71  72.84  71.99   499    0      5.41
+tt_iref11              39.02    1.95     69.94  73.27  72.26   499    0      4.67
+ss_hot_iref9           55.87    0.50     70.23  71.53  67.64   893    0      5.94
+ff_cold_iref11         32.53    2.01     69.76  75.39  73.69   282    0      4.32
 ====================== ======== ======== ====== ====== ======= ====== ====== ========
 
-Every figure holds at every crossing. The earlier ota_settle deck stepped phase 9 from zero to
+Every figure holds at every crossing. An earlier ota_settle deck stepped phase 9 from zero to
 0.969 V, past the filter's range, and settled in 440.52 ns at ff_hot_1v62, because the bench's own
 off switches from the high output to the summing node leaked about 4 nA there (see the note on
 settling at ff, 85 C and 1.62 V). The OTA before its output-stage change also missed the gain at the
 three hot crossings (52.29, 53.28 and 56.46 dB at ff_hot_1v62, ss_hot_passives_low and
-ss_hot_iref9, in the first run of the same command). The new output stage gives 66.92, 67.39 and
-67.87 dB there.
+ss_hot_iref9). The gain is lowest at ff_hot_1v62, 1.0 dB above the row.
 
-The same ota_settle run gave the figures below, which have no rows. Phase 9 sets every worst case.
+The same ota_settle run gave the figures below. The cm2 and folding-drop columns are held by the
+rows ``ota_cm_cm2`` (20 mV) and ``ota_fold_drop`` (200 mV) of the crossings configuration, as in
+the sign-off (OTA, CMFB and bias, Common mode and folding nodes). Phase 9 sets every worst case.
 The cm2 column is the output common mode against ``vcm`` as ``cm2`` opens in the update phase,
-above ``vcm`` at every crossing. The held integrator is C5 at 0.661 V with every switch of the
-filter on its plates off.
+below ``vcm`` at every crossing. The held integrator is C5 at 0.661 V, the largest level of any
+state, with every switch of the filter on its plates off.
 
 ====================== ======== ======== ======== ======== ======== ============
 Crossing               settle   settle   cm2      fold     fold     hold drift
                        p8 (ns)  p9 (ns)  (mV)     low (V)  drop     (mV/us)
                                                            (mV)
 ====================== ======== ======== ======== ======== ======== ============
-ss_cold_1v98           37.54    47.38    30.6     0.945    868      0.0005
-ff_hot_1v62            32.20    40.02    16.9     0.507    890      0.0219
-ff_cold_passives_high  30.65    41.88    28.5     0.921    875      0.0005
-ss_hot_passives_low    34.89    43.92    19.6     0.645    767      0.0009
-tt_iref9               37.29    47.69    23.8     0.802    801      0.0006
-tt_iref11              28.29    38.81    29.9     0.809    785      0.0006
-ss_hot_iref9           38.75    56.60    16.8     0.525    892      0.0007
-ff_cold_iref11         24.95    32.42    36.5     1.098    694      0.0007
+Limit                                    20                200
+ss_cold_1v98           40.42    44.69    9.4      1.734    89       0.0004
+ff_hot_1v62            38.06    41.57    8.2      1.299    110      0.0217
+ff_cold_passives_high  38.85    42.65    8.3      1.726    86       0.0004
+ss_hot_passives_low    37.81    41.43    5.5      1.317    102      0.0008
+tt_iref9               41.98    45.98    6.8      1.527    93       0.0005
+tt_iref11              35.73    39.02    6.9      1.518    93       0.0005
+ss_hot_iref9           51.99    55.87    4.4      1.316    107      0.0006
+ff_cold_iref11         29.43    32.53    10.7     1.726    82       0.0006
 ====================== ======== ======== ======== ======== ======== ============
 
-The held integrator drifts by 0.022 mV a microsecond at ff_hot_1v62, where the filter's off LVT
-switches leak most, and by less than 0.001 mV a microsecond at every other crossing. The folding
-node falls by 0.7 to 0.9 V in phase 9 and the common mode stands up to 36.5 mV from ``vcm`` as
-``cm2`` opens, because the tail carries more than a folding source (240 against 195 uA).
+The integrator held at the largest real level drifts by 0.0217 mV a microsecond at ff_hot_1v62
+(ff, 85 C, 1.62 V), where the filter's off LVT switches leak most, about 0.04 mV over the 2 us of
+one sample, and by less than 0.001 mV a microsecond at every other crossing. The folding node
+falls by 82 to 110 mV. With the folding sources below the tail the same deck, before its reset
+change, read 694 to 892 mV there and the common mode up to 36.5 mV from ``vcm`` as ``cm2`` opened.
 
 seq_gap met its rows at both of its crossings with the loaded delay cells of
 the window, from ``make crossings CROSSING_BENCHES=seq_gap

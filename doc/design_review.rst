@@ -351,9 +351,10 @@ Corners, mismatch and the drawn core
      - medium
      - reeve.toml takes the bias and CMFB from their layouts and keeps the OTA's schematic, so that the
        startup and seq_gap runs still fit CI's hour; the extracted OTA is judged in
-       signoff/reeve_ota.toml and by runs recorded in signoff/pending (layout_ota_key).
-     - The runs of ota_loop and ota_settle on the extracted OTA, CMFB and bias met every row at every corner
-       (signoff/pending, layout_ota_key); startup on them at tt gave 4.327 mV and a least gap of 2.642 ns.
+       signoff/reeve_ota.toml and by runs then recorded in signoff/pending. Superseded by the merged
+       fingers (finding 28 of the next section), with which reeve.toml takes the OTA from its layout.
+     - The runs of ota_loop and ota_settle on the extracted OTA, CMFB and bias met every row at every corner;
+       startup on them at tt gave 4.327 mV and a least gap of 2.642 ns.
    * - 28
      - The offset budget of 50 mV at 3 sigma had never been measured.
      - medium
@@ -395,3 +396,106 @@ Corners, mismatch and the drawn core
        took 1,578 steps a microsecond over its first running sample instead of 2,742, and 840 s of one core
        instead of 1,488 s (doc/notes/whole_circuit_runtime.rst). Still over the aims of 30 and 45 minutes,
        so filter_step and filter_ook stay out of CI (whole_cpu_time in signoff/pending).
+
+Review of the landings that drew the core
+-----------------------------------------
+
+These rows are the findings of the review held after the core was drawn, with the review's own
+numbers, 25 to 31, which are not those of the section above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 25
+     - ota_settle preset each benched phase from zero to the whole jump, so phase 9 ended at 0.969 V
+       differential with outn at 1.377 V at a 1.62 V supply, 0.185 V a side past the filter's range.
+       At ff, 85 C and 1.62 V the bench's own off short and hold switches leaked about 4 nA, and the
+       crossing read 440.52 ns.
+     - high
+     - Each benched phase runs between the start and end levels of its largest real jump from the
+       synthesis (phase 8 from -0.361 to +0.347 V, phase 9 from -0.482 to +0.486 V), the generator
+       refuses a level past the filter's largest, and the deck holds C5 at the largest level to read
+       the drift of a held integrator. The note on settling at ff, 85 C and 1.62 V now puts the leak
+       on the bench's short and hold switches, not on a clear switch that the bench does not hold.
+     - ota_settle at every corner on the extracted OTA (``signoff sim signoff/reeve.toml ota_settle
+       -j 2``): 42.16, 41.05, 51.01 and 35.15 ns at tt, ss_cold, ss_hot and ff_cold. ``make
+       crossings``: 32.53 to 55.87 ns, 41.57 ns at ff_hot_1v62, where the held integrator drifts by
+       0.0217 mV a microsecond (doc/crossings.rst).
+   * - 26
+     - Each folding source carried about 0.81 of the tail at every corner (192 against 236 uA at
+       ss_hot), so a large jump cut the PMOS cascode off on the side that took the tail: its folding
+       node fell by 546 to 908 mV in ota_settle and the output common mode moved by up to 47 mV
+       before cm2 opened.
+     - high
+     - Each folding source carries 10 to 12% more than the whole tail at every corner: the branch
+       went from 75 to 150 uA, the folding sources to half their former finger current, the input
+       pair to 360/0.6 and the NMOS cascodes to 480/4 to hold the gain (note on the folding sources
+       below the tail). ota_settle prints the lowest folding-node voltage, its largest fall and the
+       output common mode as cm2 opens, held by the rows ota_fold_drop (200 mV) and ota_cm_cm2
+       (20 mV); filter_step and filter_ook print the largest deviation of the output common mode from
+       vcm at the strobes, held by step_cm_strobe and ook_cm_strobe (20 mV), each limit from the
+       OTA's swing plan (doc/ota.rst, Common mode and folding nodes). The first runs on the new
+       sizes showed the bench's own common mode 26 to 37 mV below vcm at the update edge; the deck's
+       reset now starts at the operating point (note on the settling bench's common mode).
+     - ota_settle and ota_loop at every corner, extracted (schematic in brackets): folding node
+       falling by 81.8 to 107.3 mV (80.1 to 113.9), common mode at cm2 4.30 to 10.37 mV from vcm
+       (0.63 to 3.74), ota_gain 67.30 dB at ss_hot (67.21), ota_pm 67.37 degrees at ss_cold (72.56),
+       ota_settle 51.01 ns at ss_hot (51.19). Power at tt from filter_step: POWER_TT.
+   * - 27
+     - offset_budget summed the magnitudes of the OTA and slicer offsets sample by sample and took
+       mean plus 3 sigma of that sum (30.73 mV), about 2.6 sigma of the real output offset, at tt
+       only.
+     - medium
+     - The offset deck prints the signed sum of each sample, the slicer offset less the OTA offset
+       times its gain to the output (the sign taken from the unity-feedback offset's effect on the
+       filter output), and the row judges mean plus and minus 3 sigma at tt, ss_cold and ff_cold.
+     - ``signoff sim signoff/reeve.toml offset -j 1`` on the extracted OTA: -31.40 to 33.43 mV at tt,
+       -37.13 to 40.37 mV at ss_cold and -34.05 to 36.46 mV at ff_cold, within 50 mV; OFFSET_SCH.
+   * - 28
+     - Magic extracted the OTA finger by finger (920 devices), which made ota_settle about 14 minutes
+       a corner, so signoff/reeve.toml kept the OTA's schematic and the binding OTA rows were judged
+       on its extraction only outside CI.
+     - high
+     - ``make layout`` extracts each drawn cell through signoff and merges exactly parallel fingers
+       into one kit device with w the sum, nf the count and the summed junction areas, never with m
+       (python/reeve/fingers.py, doc/layout.rst, Merged fingers). reeve_ota and reeve_bias take the
+       merged netlists as their ``extracted`` keys in signoff/reeve.toml and the crossings; the CMFB,
+       which has no parallel fingers, takes signoff's own extraction, so that its planted fault stays
+       simulated. layout_ota_key left signoff/pending. The schematics carried no estimated wire loads
+       of the OTA any more, so none was left to drop.
+     - ota_settle at tt on the previous sizes: 56.742 ns merged, 56.734 ns finger by finger and
+       56.934 ns on the schematic, in 99.8 s, 1,140.5 s and 92.1 s of CPU time. On the new sizes the
+       OTA's 2,202 fingers merge into 26 devices, and every bench of the configuration runs on the
+       extracted OTA, CMFB and bias (README, Results).
+   * - 29
+     - filter_step compared 24 strobed samples counted from the first strobe after the clear, and the
+       step reached the model only at the fourth, so 21 samples of response were judged.
+     - medium
+     - filter_step judges 24 samples from the first one that the step reaches, and prints the error
+       before the step apart.
+     - ``signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j 1``: STEP_TT.
+   * - 30
+     - filter_step and filter_ook stand outside CI (60 and 88 minutes of one core at tt), so
+       step_agreement, power and ook_transistor are pending while the specification asks the whole
+       circuit to do its job at every corner in CI.
+     - high
+     - Not fixed. The run-time levers that remain are a CMFB preset in reset that would let the clear
+       shrink from six samples, fewer switch and driver devices, and reading the startup figures from
+       filter_step; step_agreement, power, ook_transistor and whole_cpu_time stay in signoff/pending.
+     - The run times in the README (Run times).
+   * - 31
+     - The summing node carries about 0.72 pF a side against the plan's 0.33 pF, mostly the OTA's
+       input capacitance, and the folding sources and sinks outweigh the input pair's noise about 2.6
+       to 1 by their gm; neither figure enters any row yet.
+     - medium
+     - Not fixed. The behavioural model is to take the summing-node capacitance and the OTA's noise
+       from block benches at its corner (model in signoff/pending). The input pair is now 360/0.6 and
+       the folding sources carry twice the current at half the density, so both figures have moved
+       and neither has been measured again.
+     - None yet; noise and step_agreement are pending.

@@ -124,16 +124,17 @@ hold no estimated wire loads any more, so every cell is matched in full.
 Cell        DRC        LVS        Area (um2) Transistors Dummies  MIM   Resistors Wiring (fF)
 =========== ========== ========== ========== =========== ======== ===== ========= ===========
 reeve_tgate clean      match      184        2           0        0     0         23.4
-reeve_bias  clean      match      1344       46          18       0     0         199.5
+reeve_bias  clean      match      2335       75          18       0     0         302.2
 reeve_cmfb  clean      match      1644       16          0        4     0         214.1
-reeve_ota   clean      match      16962      870         50       2     2         2462.1
+reeve_ota   clean      match      34183      2098        104      2     2         6084.9
 =========== ========== ========== ========== =========== ======== ===== ========= ===========
 
-``reeve_ota`` is 127.5 by 132.5 um, more than twice its previous 7493 um2,
-because the folding sources went from 132 to 244 fingers each, the PMOS
-cascodes from 135 to 405 um and the input pair from 40 to 200 um. The NMOS
-cascode row is the widest (126.5 um), followed by the
-folding source rows (112.5 um).
+``reeve_ota`` is 132.8 by 257.4 um, twice its previous 16962 um2, because each
+folding source went from 244 to 676 fingers, the PMOS cascodes from 405 to
+787.5 um, the NMOS cascodes from 160/2 to 480/4 and the input pair from 200/0.5
+to 360/0.6, so that each folding source carries more than the whole tail (OTA
+document, Operation). The folding sources fill 16 rows, the NMOS cascodes six
+and the PMOS cascodes four. The bias grew with the doubled mirrors on ``vbp``.
 
 The wiring that matters most for the loop sits on the folding nodes and the
 outputs. The table sums every extracted capacitor on each net, to ground and
@@ -142,16 +143,17 @@ to other nets.
 =========== ===================================================================
 Cell        Wiring on the nets that matter (fF)
 =========== ===================================================================
-reeve_ota   folda 394.8, foldb 395.1, outn 158.2, outp 157.7, tail 115.4,
-            compn 57.0, compp 57.0, cmc 50.3, inp 30.1, inn 27.7
+reeve_ota   folda 954.7, foldb 955.4, outn 401.1, outp 397.6, tail 178.6,
+            cmc 94.9, inp 59.3, compn 57.0, compp 57.0, inn 55.0
 reeve_cmfb  cmc 75.6, outn 38.5, outp 38.1
 reeve_tgate a 8.6, b 8.1
 =========== ===================================================================
 
-Each folding node has 135 fF to vdd, 68 fF to vbp, 61.5 fF to the other
-folding node and 60 fF to its output.
-The 20 fF estimate that the schematic used to carry on each folding node was
-therefore low by a factor of 20.
+Each folding node has 361 fF to vdd, 187 fF to vbp, 158 fF to the other
+folding node and 118 fF to its output. The 20 fF estimate that the schematic
+carried on each folding node before the cells were drawn was therefore low by a
+factor of about 50. The figures are the sums of the capacitors in the merged
+netlists of ``make layout``, which copy Magic's unchanged.
 
 Loop of the drawn core
 ----------------------
@@ -174,25 +176,27 @@ extracted figures equal those of the signoff run.
 =============== ========= ========= ========= =========
 Figure          tt        ss_cold   ss_hot    ff_cold
 =============== ========= ========= ========= =========
-pm_deg          66.5      63.1      67.2      65.4
- on schematics  69.5      66.6      70.7      68.4
-pm_clear_deg    66.5      63.1      67.2      65.4
-pm_update_deg   96.7      93.4      95.1      98.9
- on schematics  101.0     100.3     100.3     103.2
-ugf_clear_mhz   81.4      74.4      64.4      99.0
- on schematics  104.3     93.3      81.2      128.5
-ugf_update_mhz  38.6      33.6      29.3      48.6
- on schematics  49.5      41.8      36.5      64.3
+pm_deg          69.7      66.5      69.8      69.4
+ on schematics  74.9      72.4      75.4      74.7
+pm_clear_deg    69.7      66.5      69.8      69.4
+pm_update_deg   116.8     111.9     111.9     123.7
+ on schematics  124.6     122.6     119.9     133.4
+ugf_clear_mhz   68.2      60.7      53.1      84.1
+ on schematics  87.9      76.1      67.2      109.7
+ugf_update_mhz  38.3      30.7      27.5      51.6
+ on schematics  51.4      38.9      35.1      74.1
 =============== ========= ========= ========= =========
 
 The clear configuration sets the margin at every corner, and the worst is
-63.1 degrees at ss_cold, 3.1 degrees above the row. The crossover falls by
-about a fifth on the extracted netlists and the margin by 3 to 3.5 degrees.
+66.5 degrees at ss_cold, 6.5 degrees above the row. The crossover falls by
+about a fifth on the extracted netlists and the margin by 4.9 to 5.9 degrees.
 Both the switches' own wiring on the outputs (8 to 9 fF on each terminal of
-each of the 44 unit switches on an output) and the folding nodes' 395 fF add
-load, and we have not separated the two. One extracted ``ota_core`` run takes
-17 to 19 s of CPU time and one on the schematics about 5 s. The whole
-``signoff run`` took 82 s of CPU time (43 s of wall time) with ``-j 2``.
+each of the 44 unit switches on an output) and the folding nodes' 955 fF add
+load, and we have not separated the two. With the folding sources below the
+tail the extracted margin was 63.1 to 67.2 degrees. The four extracted
+``ota_core`` runs took 249 s of CPU time (user, ``/usr/bin/time``) and the four
+on the schematics 21 s. The whole ``signoff run`` took 288 s of CPU time (171 s
+of wall time) with ``-j 2``.
 
 Block benches on the extracted core
 -----------------------------------
@@ -204,45 +208,15 @@ their extracted netlists, the OTA and the bias with their fingers merged
 the filter network instantiates it with ``units=N`` and the drawn cell is one
 unit with no such parameter. The slicer is not drawn yet.
 
-The table gives ``signoff sim signoff/reeve.toml BENCH --corner C -j 1`` on
-the extracted core, finger by finger, before the merge was added, beside the
-schematic figures of the OTA document (Results), which were taken with the
-estimated wire loads still in the schematics.
-
-=============== ============ ======= ======= ======= ======= =========
-Figure          Bench        tt      ss_cold ss_hot  ff_cold Limit
-=============== ============ ======= ======= ======= ======= =========
-settle_ns       ota_settle   56.7    64.8    72.3    47.5    160
- schematic                   57.1    66.3    72.0    47.8
-settle_p8_ns    ota_settle   50.6    55.6    60.1    42.1
- schematic                   50.3    56.6    59.6    41.9
-settle_p9_ns    ota_settle   56.7    64.8    72.3    47.5
- schematic                   57.1    66.3    72.0    47.8
-cm_shift_mv     ota_settle   9.83    9.13    6.50    5.69    20
- schematic                   3.24    4.66    2.85    4.09
-pm_deg          ota_loop     65.9    63.5    67.1    64.6    60
- schematic                   69.4    66.4    70.5    68.3
-cm_pm_deg       ota_loop     89.1    90.6    89.3    89.3    45
- schematic                   87.8    89.6    88.3    87.6
-dc_gain_db      ota_loop     72.75   69.76   67.35   74.12   66
- schematic                   72.8    69.9    67.3    74.1
-=============== ============ ======= ======= ======= ======= =========
-
-Every row holds at every corner on the extracted core. The differential
-margin drops by 2.9 to 3.7 degrees, as in ``ota_core``, and the worst is 63.5
-degrees at ss_cold. Settling and gain barely move. The common-mode shift
-grows 1.4 to 3 times, to 9.8 mV at tt, which leaves 10 mV to its limit.
-The output common mode before the step sits lower on the extracted core, at
-882.7 mV against 888.6 mV on the schematic at tt and 870.6 mV against
-875.8 mV at ss_hot (``cm_before_p9``, schematic from the same command with
-``--schematic``).
-
-Finger by finger, each extracted ``ota_loop`` run took 303 to 350 s of CPU
-time and each ``ota_settle`` run 771 to 891 s, against 7.4 to 8.6 s and 92 to
-98 s on the schematics (OTA document). The extracted OTA then had one
-transistor for each of its 920 drawn fingers, dummies included, where the
-schematic has 13 transistors with their finger counts, and ``ota_loop`` holds
-nine copies of it.
+The OTA document (Results) gives every OTA row on the merged extracted core
+beside its schematic figure, and the offset document the offset rows. Before
+the merge, with the folding sources below the tail, the extracted core met
+every row at every corner finger by finger, but each extracted ``ota_loop``
+run took 303 to 350 s of CPU time and each ``ota_settle`` run 771 to 891 s,
+against 7.4 to 8.6 s and 92 to 98 s on the schematics. The extracted OTA then
+had one transistor for each of its 920 drawn fingers, dummies included, where
+the schematic has 13 transistors with their finger counts, and ``ota_loop``
+holds nine copies of it.
 
 Merged fingers
 --------------
@@ -291,15 +265,15 @@ Cell        Transistors from      Devices after merging
             Magic
 =========== ==================== ==========================
 reeve_tgate 2                    2
-reeve_bias  64 (18 dummies)      29
+reeve_bias  93 (18 dummies)      28
 reeve_cmfb  16                   16
-reeve_ota   920 (50 dummies)     24
+reeve_ota   2202 (104 dummies)   26
 =========== ==================== ==========================
 
-The OTA's 13 schematic transistors come back as 13 merged devices, beside 11
+The OTA's 13 schematic transistors come back as 13 merged devices, beside 13
 groups of dummies that differ in width, length or net. Its MIM capacitors and
 zero resistors are four more devices. The bias likewise gives its 13
-schematic transistors and 16 groups of dummies, because its dummies sit on
+schematic transistors and 15 groups of dummies, because its dummies sit on
 many nets and come in several sizes.
 
 The CMFB has no parallel fingers, so it keeps its ``layout`` key alone in
@@ -308,10 +282,13 @@ its own extraction, which is the same netlist. An ``extracted`` key would hide
 the planted CMFB fault (``cmfb_sense_wrong_output``). The faulty CMFB does not
 match its schematic, so its merged netlist is never written, every
 ``ota_settle`` run of the fault gives no value, and signoff does not count
-that as a catch. On signoff's own extraction the fault is caught as before,
-with a common-mode shift of 266 to 418 mV over the four corners.
+that as a catch. On signoff's own extraction the fault is caught as before. A
+copy of the tree with the patch applied gave a common-mode shift of 435 mV at
+tt (``signoff sim signoff/reeve.toml ota_settle --corner tt -j 1``), and the
+earlier sizes 266 to 418 mV over the four corners.
 
-The table compares the three netlists at tt, each from one whole
+The table compares the three netlists at tt on the sizes before each folding
+source carried more than the tail, each from one whole
 ``signoff sim signoff/reeve.toml BENCH --corner tt -j 1`` (merged),
 the same with ``--schematic``, and the same with the ``extracted`` keys
 removed (finger by finger). CPU time is user and system time of the whole
@@ -335,7 +312,7 @@ CPU time (s)    ota_loop     13.5      456.0            12.6
 The merged netlist agrees with the finger-by-finger one within 0.01 ns,
 0.003 mV and 0.003 degrees, and it takes ``ota_settle`` from 19 minutes of CPU
 time to under 2, close to the schematic. Most of an ``ota_loop`` run is now
-signoff's own work around ngspice. At the four corners the merged core gave
+signoff's own work around ngspice. At the four corners that merged core gave
 ``settle_ns`` of 56.7, 64.6, 72.1 and 47.7 ns and ``cm_shift_mv`` of 10.27,
 9.56, 6.79 and 5.99 mV at tt, ss_cold, ss_hot and ff_cold. These figures
 and the fault's come from ``signoff run --only spec,faults -j 1`` on a

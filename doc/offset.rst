@@ -12,28 +12,54 @@ other benches use, and a bisection over single decisions finds the input at
 which it flips, to 0.3 mV within +-150 mV. Each decision is a transient of its
 own from the operating point, and signoff keeps a sample's mismatch across the
 resets. The deck prints ``ota_offset_mv``, ``slicer_offset_mv`` and
-``offset_budget_mv``, the last being abs(OTA) x 0.013 + abs(slicer) of that sample.
+``offset_budget_mv``, the last being the signed sum of that sample at the
+filter output, the slicer offset less 0.013 times the OTA offset. The sign
+comes from the unity-feedback offset's effect on the filter output: the
+synthesis finds that an OTA offset moves the output by +0.013 times itself, and
+the slicer flips where the output less its threshold equals the slicer offset,
+so the two add as ``slicer - 0.013 * ota`` (tests/test_offset_deck.py).
 
 The specification budgets only the sum. Our split gives the slicer +-45 mV and
 the OTA +-10 mV at its input, which is 0.13 mV at the output. The rows judge the
-mean plus and minus 3 sigma of 30 samples at tt (seeds 1 to 30).
+mean plus and minus 3 sigma of 30 samples (seeds 1 to 30), ota_offset and
+slicer_offset at tt and offset_budget at tt, ss_cold and ff_cold. ss_hot is not
+run, because each corner costs 30 samples.
 
-============== ============== ======= ======= ============== =========
-Row            Limit          Mean    Sigma   3-sigma figure Status
-============== ============== ======= ======= ============== =========
-ota_offset     +-10 mV        0.10    1.23    -3.60 / 3.80   met
-slicer_offset  +-45 mV        0.71    11.79   -34.66 / 36.09 met
-offset_budget  at most 50 mV  9.25    7.16    30.73          met
-============== ============== ======= ======= ============== =========
+The table gives ``signoff sim signoff/reeve.toml offset -j 1`` with the OTA,
+CMFB and bias extracted from their layouts and merged, and in brackets the same
+command with ``--schematic``.
 
-All figures are from the schematic, from ``signoff sim signoff/reeve.toml
-offset --corner tt -j 1``, which took 233.5 s of one core for the 30 samples
-(about 7.8 s a sample). The largest single slicer offset was +26.5 mV and the
-largest OTA offset +2.2 mV. The slicer's sigma of 11.8 mV is more than three
-times the 3.5 mV that its input pairs alone would give, which agrees with the
-wrong decisions at +-10 mV seen earlier in ``slicer_decide`` under mismatch, so
-the latch devices carry most of it. The OTA adds at most 0.03 mV at the output,
-so the budget is the slicer's alone.
+============== ========== ========= ================== ==================
+Row            Limit      Corner    3-sigma range (mV) Sigma (mV)
+============== ========== ========= ================== ==================
+ota_offset     +-10 mV    tt        -1.49 / 1.44       0.49 (0.42)
+                                    (-1.29 / 1.24)
+slicer_offset  +-45 mV    tt        -31.40 / 33.44     10.8 (10.7)
+                                    (-33.54 / 30.74)
+offset_budget  +-50 mV    tt        -31.40 / 33.43     10.8 (10.7)
+                                    (-33.54 / 30.74)
+offset_budget  +-50 mV    ss_cold   -37.13 / 40.37     12.9 (15.7)
+                                    (-48.09 / 46.32)
+offset_budget  +-50 mV    ff_cold   -34.05 / 36.46     11.8 (11.1)
+                                    (-34.49 / 32.34)
+============== ========== ========= ================== ==================
+
+Every row is met. The extracted runs took 802 s of CPU for the 90 samples and
+the schematic runs 673 s (user and system, ``/usr/bin/time``, beside other
+simulations). The OTA adds at most 0.02 mV at the output (3 sigma of 1.5 mV at
+its input times 0.013), so the budget is the slicer's alone. The worst figure
+is on the schematic at ss_cold, where one sample's slicer offset reached
+57.6 mV, larger than any on the extracted bias (34.4 mV). The two runs draw
+different samples: the same seed gives the same slicer schematic other offsets
+in the two (-7.76 against -11.28 mV in the first sample at tt), so the netlist
+around it changes the draw. The slicer's sigma of 10.7 to 15.7 mV is three to four times the
+3.5 mV that its input pairs alone would give, which agrees with the wrong
+decisions at +-10 mV seen earlier in ``slicer_decide`` under mismatch, so the
+latch devices (2/0.15 um) carry most of it.
+
+With the folding sources below the tail, the schematic and the sum of
+magnitudes that the row then took gave 30.73 mV at tt, about 2.6 sigma of the
+real output offset.
 
 Start-up under mismatch
 -----------------------

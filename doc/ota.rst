@@ -18,9 +18,9 @@ each output branch carries 150 uA at balance. Each folding source carries 10 to
 12% more than the whole tail at every corner. Both come from the one reference,
 so the ratio moves by only 2% between corners. When a large step steers the
 whole tail into one input device, its folding source still covers that current
-and keeps about 25 uA in the PMOS cascode above it. The folding node then falls
-by only about 0.15 V, and both outputs slew at half the tail, 120 uA, one up
-and one down, so the output common mode stays where it was. The PMOS cascodes
+and keeps about 25 uA in the PMOS cascode above it. The folding node then
+falls by only 82 to 107 mV (Results), and both outputs slew at half the tail,
+120 uA, one up and one down, so the output common mode stays where it was. The PMOS cascodes
 are wide enough to stay at a low current density, which is what lets them work
 in the 0.37 V that is left above an output at 1.25 V at 1.62 V (see Headroom
 below).
@@ -209,6 +209,14 @@ over the four corners, because the bench's levels move outwards by 1 to 15 mV.
 At tt about half of that is charge that the preset switches inject as they
 open, and the rest comes as the capacitor joins the summing node.
 
+The reset stands from the operating point on, so that the operating point is
+solved with the reset's switches closed, and ``cm2`` first closes in the second
+clock period, after ``cm1`` has charged the refresh capacitors. An earlier deck
+started the reset in its first nanosecond and closed ``cm2`` before any ``cm1``,
+and its output common mode stood 26 to 37 mV below ``vcm`` at the update edge,
+because the CMFB had not recovered from that start in eight clock periods (see
+the note on the settling bench's common mode at the edge).
+
 The CMFB clocks run through the reset, the phase before and the phase's own
 clock period at the latest edges that the seq_gap bench measures on the sequencer
 over the four corners (Sequencer, Clocks and enable windows), rounded up. At
@@ -249,33 +257,33 @@ A correct CMFB holds ``cm_shift_mv`` to a few mV. A sense capacitor on the wrong
 output makes the CMFB follow half the differential output, which moves by
 nearly 1 V here, and the figure rises far above the 20 mV limit.
 
-The figures below are from ``signoff sim signoff/reeve.toml ota_settle --corner
-CORNER -j 1`` on the committed deck.
+The figures below are from ``signoff sim signoff/reeve.toml ota_settle -j 2``
+on the committed deck, with the OTA, CMFB and bias extracted from their layouts.
 
 ======================== ======= ======= ======= =======
 Figure                   tt      ss_cold ss_hot  ff_cold
 ======================== ======= ======= ======= =======
-settle_ns                43.44   48.42   50.65   37.04
-settle_p8_ns             34.25   37.24   32.25   30.38
-settle_p9_ns             43.44   48.42   50.65   37.04
-cm_shift_mv              1.00    0.22    2.43    1.18
-cm_cm2_p8_mv             +19.7   +21.0   +11.9   +18.0
-cm_cm2_p9_mv             +23.2   +24.3   +15.2   +23.8
-fold_low_p8_v            1.030   0.858   0.788   1.255
-fold_low_p9_v            0.754   0.587   0.505   0.984
-fold_drop_p8_mv          573     612     624     546
-fold_drop_p9_mv          845     883     908     812
-hold_drift_mv_per_us     0.0006  0.0005  0.0006  0.0007
-CPU time (s)             172.1   156.0   137.9   187.5
+settle_ns                42.16   41.05   51.01   35.15
+settle_p8_ns             38.55   38.03   47.56   31.76
+settle_p9_ns             42.16   41.05   51.01   35.15
+cm_shift_mv              2.31    0.52    0.63    2.08
+cm_cm2_p8_mv             -4.4    -3.5    -2.7    -8.5
+cm_cm2_p9_mv             -6.8    -4.5    -4.3    -10.4
+fold_low_p8_v            1.536   1.394   1.327   1.743
+fold_low_p9_v            1.522   1.382   1.312   1.731
+fold_drop_mv             92.5    91.2    107.3   81.8
+hold_drift_mv_per_us     0.0005  0.0005  0.0006  0.0006
 ======================== ======= ======= ======= =======
 
-Phase 9 is the slower case at every corner. Its jump is the larger, and its
-falling output slews at the branch current. The folding node on the side that
-takes the whole tail falls by 0.8 to 0.9 V in phase 9, because the tail carries
-more than a folding source (240 against 195 uA), and the output common mode
-stands 12 to 24 mV above ``vcm`` when ``cm2`` opens. The CPU times are user
-and system from ``/usr/bin/time`` for the whole run, on a machine shared with
-other runs, against 92 to 98 s for the earlier deck without the phase before.
+Phase 9 is the slower case at every corner, because its jump is the larger. Each
+folding source carries more than the whole tail, so the PMOS cascode above the
+side that takes the tail keeps conducting, its folding node falls by only 82 to
+107 mV, and both outputs slew at half the tail. The output common mode stands 4
+to 10 mV below ``vcm`` as ``cm2`` opens, about where the CMFB's own balance holds
+it. With the folding sources below the tail the same deck, on the schematic and
+before the reset change above, gave folding nodes falling by 546 to 908 mV and
+the common mode 12 to 24 mV above ``vcm``. The four runs took 571 s of CPU time
+(user and system, ``/usr/bin/time``) beside other simulations.
 
 ``ota_loop`` runs only AC analyses. The differential loop is broken by voltage
 injection at the OTA gates in the clear configuration (C1 shorted by its clear
@@ -298,43 +306,82 @@ These paths act only far below every frequency and time used. The source on
 ``cmc`` is a behavioural source, an operating-point aid of these block benches
 only, and no whole-circuit bench has it.
 
+Common mode and folding nodes
+-----------------------------
+
+Two rows of the project's own hold what a large step does to the OTA's
+operating point, both from ``ota_settle`` at every corner, and both come from
+the OTA's swing plan.
+
+``ota_cm_cm2`` holds ``cm_cm2_mv``, the output common mode against ``vcm`` as
+``cm2`` opens in the first clock period of the update phase, to 20 mV. At that
+instant the refresh capacitors leave the outputs with the common mode that they
+have sampled, so an error there is what the CMFB carries into the next phase.
+``ota_gain`` is held over ``vcm`` plus and minus 0.35 V a side, and the largest
+state reaches 0.33 V a side (x5 after the input step), so a common mode within
+20 mV of ``vcm`` keeps every output inside the range over which the gain is
+met. The slicer's threshold pins take a common mode from 0.75 to 1.05 V, 0.15 V
+either side of ``vcm``, so the slicer's input range is the wider and does not set
+the limit. The rows ``step_cm_strobe`` and ``ook_cm_strobe`` of
+``benches/whole/reeve_whole.toml`` hold the largest deviation of the output
+common mode from ``vcm`` at the strobes of ``filter_step`` and ``filter_ook`` to
+the same 20 mV, for the same reason.
+
+``ota_fold_drop`` holds ``fold_drop_mv``, the largest fall of either folding
+node from just before the update edge to the end of the first clock period, to
+200 mV. While the PMOS cascode above a folding node conducts, the node moves only
+by the change in the cascode's source-gate voltage as its current falls from the
+150 uA of balance towards the 25 uA that is left when the whole tail flows into
+that side, and the runs below read 80 to 115 mV. Once the cascode cuts off,
+nothing holds the node, and it falls until the input device leaves saturation:
+546 to 908 mV with the sizes before each folding source carried more than the
+tail (see the note on the folding sources below the tail). 200 mV lies between
+the two, and above it the high output's cascode, with 0.18 V of Vsd at the top
+of the swing at ss_hot (Headroom), would have left saturation.
+
 Results
 -------
 
-All figures are from the OTA's schematic with junction areas, with the bias and
-the CMFB extracted from their layouts, printed by
-``signoff sim signoff/reeve.toml BENCH --corner CORNER -j 1`` on the decks
+The figures are from ``signoff sim signoff/reeve.toml BENCH -j 2`` with the OTA,
+CMFB and bias extracted from their layouts and merged (Layout, Merged fingers),
+and in brackets from the same command with ``--schematic -j 1``, on the decks
 generated from the committed capacitor table with the CMFB clocks above. The
 specification's limits are 160 ns for ``settle_ns`` (80 ns stretch), 60 degrees
 for ``pm_deg`` and 45 degrees for ``cm_pm_deg``. The project's own limits are
-20 mV on ``cm_shift_mv`` and 66 dB on ``dc_gain_db``, both at every corner.
+20 mV on ``cm_shift_mv`` and ``cm_cm2_mv``, 200 mV on ``fold_drop_mv`` and 66 dB
+on ``dc_gain_db``, each at every corner.
 
-=============== ============ ====== ======= ======= ======= ==========================
-Figure          Bench        tt     ss_cold ss_hot  ff_cold Worst margin
-=============== ============ ====== ======= ======= ======= ==========================
-settle_ns       ota_settle   56.1   56.2    69.7    46.0    90 ns, 10.3 ns on stretch
-settle_p8_ns    ota_settle   48.3   47.4    58.5    39.6
-settle_p9_ns    ota_settle   56.1   56.2    69.7    46.0
-cm_shift_mv     ota_settle   3.75   1.07    4.06    0.54    15.9 mV
-pm_deg          ota_loop     75.1   72.8    75.7    74.5    12.8 degrees
-cm_pm_deg       ota_loop     72.3   72.9    71.7    73.6    26.7 degrees
-dc_gain_db      ota_loop     72.25  69.77   67.22   73.67   1.2 dB
-=============== ============ ====== ======= ======= ======= ==========================
+=============== ============ =============== =============== =============== =============== =========================
+Figure          Bench        tt              ss_cold         ss_hot          ff_cold         Worst margin, extracted
+=============== ============ =============== =============== =============== =============== =========================
+settle_ns       ota_settle   42.16 (42.49)   41.05 (42.59)   51.01 (51.19)   35.15 (35.31)   109 ns, 29 ns on stretch
+settle_p8_ns    ota_settle   38.55 (39.25)   38.03 (39.64)   47.56 (48.08)   31.76 (32.32)
+cm_shift_mv     ota_settle   2.31 (2.89)     0.52 (0.23)     0.63 (0.66)     2.08 (4.49)     17.7 mV
+cm_cm2_mv       ota_settle   6.76 (3.74)     4.46 (0.82)     4.30 (1.18)     10.37 (0.63)    9.6 mV
+fold_drop_mv    ota_settle   92.5 (93.8)     91.2 (94.2)     107.3 (113.9)   81.8 (80.1)     92.7 mV
+pm_deg          ota_loop     69.89 (75.04)   67.37 (72.56)   70.25 (75.48)   69.57 (74.72)   7.4 degrees
+cm_pm_deg       ota_loop     73.05 (73.37)   73.10 (73.98)   71.85 (72.69)   75.26 (74.80)   26.8 degrees
+dc_gain_db      ota_loop     72.15 (72.26)   69.84 (69.91)   67.30 (67.21)   73.48 (73.58)   1.3 dB
+=============== ============ =============== =============== =============== =============== =========================
 
-Phase 9, with its 0.969 V step, is the slower case at every corner, because it
-moves the most charge. Both outputs slew at half the tail, 120 uA. The
-ota_settle runs took 169, 172, 147 and 160 s of CPU time at tt, ss_cold, ss_hot
-and ff_cold, and the ota_loop runs 19, 18, 21 and 18 s, with other simulations
-sharing the machine. The gain is lowest at ss_hot with the outputs at the swing
+The drawn OTA settles within 0.3 to 1.5 ns of its schematic and keeps the same
+gain within 0.1 dB. Its differential margin is 5 degrees lower at every corner,
+because the drawn folding nodes carry about ten times the schematic's junction
+capacitance in wiring (Layout), and the extracted common mode stands 3 to 10 mV
+further below ``vcm`` as ``cm2`` opens. Phase 9 is the slower case at every
+corner. The ota_settle runs took 571 s of CPU time for the four corners
+extracted and 478 s on the schematic, and ota_loop and ota_settle together on
+the previous deck 590 and 466 s (user and system from ``/usr/bin/time``, beside
+other simulations). The gain is lowest at ss_hot with the outputs at the swing
 limits, and highest at ``vcm``. ``ota_loop`` holds the CMFB switches in each
 state, so its deck and figures do not depend on the CMFB clocks.
 
 The differential margin is set by the clear configuration at every corner, with
-its crossover between 68 and 107 MHz, and the lightest update phase keeps 120
-to 133 degrees. The worst common-mode margin is in the non-overlap gap, 72 to
-76 degrees between 15 and 20 MHz, and phase 11 keeps more than 85 degrees. The
-common-mode margin was near 88 degrees with the previous sizes. It is lower now
-because the NMOS cascodes are L = 4, which puts more gate capacitance on the
-sink node under each of them, and the common-mode signal passes that node. With
-the same sizes and L = 2 cascodes the margin was 88 degrees at ss_hot, at 0.4 dB
-less gain.
+its crossover between 59 and 92 MHz on the extracted OTA (68 and 109 MHz on the
+schematic), and the lightest update phase keeps 118 to 132 degrees. The worst
+common-mode margin is in the non-overlap gap, 72 to 75 degrees between 13 and
+17 MHz, and phase 11 keeps more than 88 degrees. The common-mode margin was near
+88 degrees with the folding sources below the tail. It is lower now because the
+NMOS cascodes are L = 4, which puts more gate capacitance on the sink node under
+each of them, and the common-mode signal passes that node. With the same sizes
+and L = 2 cascodes the margin was 88 degrees at ss_hot, at 0.4 dB less gain.

@@ -215,7 +215,8 @@ def test_settle_deck_takes_the_synthesis_levels(table, levels):
 
 def test_previous_phase_line_fills_the_period_before_the_update():
     lines = {line.split()[0]: line for line in otabench.clock_lines(["p8"]) if line}
-    assert "pulse(0 {vdd} 0 1n 1n {tedge-tperiod-4n} 20u)" in lines["vrst"]
+    # the reset is high from the operating point on and falls 3 to 4 ns ahead of the previous phase
+    assert "pulse({vdd} 0 {tedge-tperiod-3n} 1n 1n 20u 40u)" in lines["vrst"]
     assert "pulse(0 {vdd} {tedge-tperiod+1n} 1n 1n {tperiod-6n} 20u)" in lines["vprv"]
     assert "pulse(0 {vdd} {tedge+1n} 1n 1n" in lines["vupd"]
     assert "xiprv2_p8" in lines
@@ -277,7 +278,9 @@ def _midpoints(line):
 def test_cmfb_clocks_follow_the_sequencer(table):
     text = otabench.settle_deck(table, TABLE)
     sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("vck")}
-    cm2 = _midpoints(sources["vck2"].replace("{tperiod}", ""))
+    # cm2 first closes in the second clock period, after the first cm1
+    assert "pulse(0 {vdd} {tperiod+2n} 1n 1n" in sources["vck2"]
+    cm2 = _midpoints(sources["vck2"].replace("{tperiod}", "").replace("{tperiod+2n}", "2n"))
     cm1 = _midpoints(sources["vck1"].replace("{tperiod}", ""))
     assert cm2 == pytest.approx((2.5, 13.5))
     assert cm1 == pytest.approx((16.5, otabench.PERIOD_NS + 1.5))

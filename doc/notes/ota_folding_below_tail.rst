@@ -76,19 +76,21 @@ Branch (uA)                           151     139     148     153
 Source over tail, previous sizes      0.806   0.806   0.814   0.798
 ===================================== ======= ======= ======= =======
 
-The deck copy at the filter's levels gave the following, previous sizes first.
+The deck copy at the filter's levels gave the following at the two slow corners, previous sizes
+first. It was not run at tt and ff_cold.
 
-===================================== ============= ============= ============= =============
-Figure                                tt            ss_cold       ss_hot        ff_cold
-===================================== ============= ============= ============= =============
-Lowest folding node (V)               TT_FOLD       0.60, 1.38    0.49, 1.30    FF_FOLD
-Least PMOS cascode current (uA)       TT_CAS        0, 26         0, 28         FF_CAS
-Common-mode rise at cm2, p9 (mV)      TT_CM         37.5, 5.5     47.4, 17.0    FF_CM
-settle_p9_ns                          TT_SET        48.5, 42.7    51.2, 51.3    FF_SET
-===================================== ============= ============= ============= =============
+===================================== ============= =============
+Figure                                ss_cold       ss_hot
+===================================== ============= =============
+Lowest folding node (V)               0.60, 1.38    0.49, 1.30
+Least PMOS cascode current (uA)       0, 26         0, 28
+Common-mode rise at cm2, p9 (mV)      37.5, 5.5     47.4, 17.0
+settle_p9_ns                          48.5, 42.7    51.2, 51.3
+===================================== ============= =============
 
-``signoff sim signoff/reeve.toml BENCH --corner C -j 1`` on the new sizes gave
-the rows below, previous figures in brackets.
+``signoff sim signoff/reeve.toml BENCH --corner C -j 1`` on the new sizes, on the OTA's schematic
+and the bench before ``ota_settle`` ran between real levels, gave the rows below, previous figures
+in brackets.
 
 ============ ================ ================ ================ ================
 Row          tt               ss_cold          ss_hot           ff_cold
@@ -103,5 +105,9 @@ ota_gain     72.25 (72.78) dB 69.77 (69.78) dB 67.22 (67.37) dB 73.67 (74.15) dB
 ``signoff run signoff/reeve_ota.toml -j 2`` passes with core_pm 69.7, 66.5,
 69.8 and 69.4 degrees at tt, ss_cold, ss_hot and ff_cold (63.1 at ss_cold
 before). The OTA core draws 546 uA at tt instead of 392 uA. The drawn OTA
-grew from 16,962 to 34,448 um2, with the folding sources in 16 rows, the NMOS
+grew from 16,962 to 34,183 um2, with the folding sources in 16 rows, the NMOS
 cascodes in six and the PMOS cascodes in four.
+
+On the extracted and merged OTA, CMFB and bias, with ``ota_settle`` between the real levels and its
+reset at the operating point, every OTA row holds at every corner, and the folding node falls by
+82 to 107 mV (OTA, CMFB and bias, Results).

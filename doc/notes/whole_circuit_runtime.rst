@@ -126,4 +126,6 @@ Magic extracts the drawn OTA finger by finger, 870 transistors and 50 dummies ag
 the schematic. With the OTA, CMFB and bias extracted, startup at tt took 37.3 minutes of one core instead
 of 24.8 (``/usr/bin/time`` on ``signoff sim signoff/reeve.toml startup --corner tt -j 1``), and
 ota_settle about 14 minutes a corner instead of 1.6. Four such startup runs and four seq_gap runs do not
-fit CI's hour on eight cores, so reeve.toml keeps the OTA's schematic (signoff/pending, layout_ota_key).
+fit CI's hour on eight cores, so reeve.toml then kept the OTA's schematic. ``make layout`` now merges the
+exactly parallel fingers of each drawn cell (doc/layout.rst, Merged fingers), and every bench runs the drawn
+OTA, CMFB and bias.

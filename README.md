@@ -31,7 +31,7 @@ Yosys, Verilator, Icarus and the `signoff` command installed):
 |---|---|
 | `make` | installs the Python packages, builds the sequencer netlists from RTL, and runs the typical-corner OOK demonstration through the whole transistor circuit (filter_ook; more than three hours of one core, see Whole circuit) |
 | `make test` | the same build, then the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending |
-| `make layout` | draws the OTA core (reeve_tgate, reeve_bias, reeve_cmfb, reeve_ota) from the schematics into build/layout (part of the build) |
+| `make layout` | draws the OTA core (reeve_tgate, reeve_bias, reeve_cmfb, reeve_ota) from the schematics into build/layout, extracts each drawn cell with `signoff extract` and merges its exactly parallel fingers into build/layout/CELL.spice (part of the build) |
 | `make crossings` | the block benches at eight crossings outside CI (doc/crossings.rst) |
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
@@ -61,18 +61,22 @@ and every filter bench include the 0.1 pF per side allowed here.
 ## Results
 
 Every figure below is from the clean-clone run of `.ci/run` (`signoff run signoff/reeve.toml`) at the corners
-named, unless a row says otherwise. The bias and CMFB are simulated from their extracted layouts and the OTA,
-switches and slicer from their schematics (Drawn OTA core). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
+named, unless a row says otherwise. The OTA, CMFB and bias are simulated from their extracted layouts, the OTA
+and bias with their parallel fingers merged, and the switches and slicer from their schematics (Drawn OTA core).
+Each OTA and offset row gives in brackets the same bench on the OTA's, CMFB's and bias's schematics
+(`signoff sim signoff/reeve.toml BENCH --schematic`). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
 cap and res high), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C, cap and res low).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| ota_settle | at most 160 ns | 57.18 | 65.55 | 70.59 | 48.51 | ota_settle |
-| ota_settle_stretch | at most 80 ns | 57.18 | 65.55 | 70.59 | 48.51 | ota_settle |
-| ota_pm | at least 60 deg | 69.79 | 66.97 | 71.02 | 68.49 | ota_loop |
-| ota_cm_pm | at least 45 deg | 88.27 | 90.03 | 88.83 | 87.91 | ota_loop |
-| ota_cm_shift (own) | at most 20 mV | 8.32 | 6.30 | 4.39 | 4.67 | ota_settle |
-| ota_gain (own) | at least 66 dB over vcm +- 0.35 V per side | 72.78 | 69.78 | 67.37 | 74.15 | ota_loop |
+| ota_settle | at most 160 ns | 42.16 (42.49) | 41.05 (42.59) | 51.01 (51.19) | 35.15 (35.31) | ota_settle |
+| ota_settle_stretch | at most 80 ns | 42.16 (42.49) | 41.05 (42.59) | 51.01 (51.19) | 35.15 (35.31) | ota_settle |
+| ota_pm | at least 60 deg | 69.89 (75.04) | 67.37 (72.56) | 70.25 (75.48) | 69.57 (74.72) | ota_loop |
+| ota_cm_pm | at least 45 deg | 73.05 (73.37) | 73.10 (73.98) | 71.85 (72.69) | 75.26 (74.80) | ota_loop |
+| ota_cm_shift (own) | at most 20 mV | 2.31 (2.89) | 0.52 (0.23) | 0.63 (0.66) | 2.08 (4.49) | ota_settle |
+| ota_cm_cm2 (own) | at most 20 mV | 6.76 (3.74) | 4.46 (0.82) | 4.30 (1.18) | 10.37 (0.63) | ota_settle |
+| ota_fold_drop (own) | at most 200 mV | 92.5 (93.8) | 91.2 (94.2) | 107.3 (113.9) | 81.8 (80.1) | ota_settle |
+| ota_gain (own) | at least 66 dB over vcm +- 0.35 V per side | 72.15 (72.26) | 69.84 (69.91) | 67.30 (67.21) | 73.48 (73.58) | ota_loop |
 | step_agreement | at most 5 mV | 1.643 | 1.399 | 1.574 | 2.136 | filter_step, out of CI (pending; see Whole circuit) |
 | power | at most 1.2 mW at tt | 0.815 | 0.683 | 0.721 | 0.915 | filter_step, out of CI (pending) |
 | ook_transistor | 4 bits at tt | 4 | | | | filter_ook, out of CI (pending) |
@@ -86,14 +90,15 @@ cap and res high), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C, cap and res lo
 | seq_gap_max (own) | at most 8 ns | 4.313 | 7.792 | 7.184 | 2.913 | seq_gap |
 | seq_lead (own) | at least 0.5 ns | 1.412 | 3.291 | 2.711 | 0.771 | seq_gap |
 | seq_strobe_lead (own) | at least 0 ns | 0.270 | 0.315 | 0.428 | 0.178 | seq_gap |
-| ota_offset (own) | within +-10 mV, 3 sigma of 30 samples | -1.94 to 1.83 | | | | offset, at tt |
-| slicer_offset (own) | within +-45 mV, 3 sigma of 30 samples | -38.19 to 36.77 | | | | offset, at tt |
-| offset_budget (own) | at most 50 mV, 3 sigma of 30 samples | 30.58 | | | | offset, at tt |
+| ota_offset (own) | within +-10 mV, 3 sigma of 30 samples | -1.49 to 1.44 (-1.29 to 1.24) | | | | offset, at tt |
+| slicer_offset (own) | within +-45 mV, 3 sigma of 30 samples | -31.40 to 33.44 (-33.54 to 30.74) | | | | offset, at tt |
+| offset_budget (own) | within +-50 mV, signed sum of each sample, 3 sigma of 30 samples | -31.40 to 33.43 (-33.54 to 30.74) | -37.13 to 40.37 (-48.09 to 46.32) | | -34.05 to 36.46 (-34.49 to 32.34) | offset, not run at ss_hot |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | logic_bench |
 
 The offset bench measures the OTA and the slicer of one mismatch sample together (doc/offset.rst). The
 specification budgets only their sum at the output, 50 mV at 3 sigma, and the split of 10 mV at the OTA's input and
-45 mV at the slicer is ours. startup_cm under mismatch is the row startup_cm_mismatch, two fixed-seed samples of
+45 mV at the slicer is ours. offset_budget is the signed sum of each sample, the slicer offset less the OTA offset
+times its gain of 0.013 to the output, judged at 3 sigma about its mean. startup_cm under mismatch is the row startup_cm_mismatch, two fixed-seed samples of
 the startup bench at tt.
 
 The model rows (gain_20k, gain_90k, stopband_yield, thd, noise, ook_model, ook_model_mismatch) and the logic flow
@@ -117,35 +122,47 @@ Synthesis figures from `make synthesis`: root error 0.000979 against 0.001, kT/C
 width, length and finger count from the schematics (doc/layout.rst), with a common-centroid input pair,
 interdigitated folding sources and mirrors, dummies at the ends and mirrored halves. `signoff/reeve_ota.toml`
 judges them: `signoff run signoff/reeve_ota.toml -j 2` gave SIGNOFF PASS (drc, lvs, pex, the core_pm row and the
-misplaced-via fault, 82 s of CPU).
+misplaced-via fault, 288 s of CPU).
 
 | Cell | Area | Wiring capacitance | Transistors drawn |
 |---|---|---|---|
 | reeve_tgate | 184 um2 | 23.4 fF | 2 |
-| reeve_bias | 1,344 um2 | 199.5 fF | 46 and 18 dummies |
+| reeve_bias | 2,335 um2 | 302.2 fF | 75 and 18 dummies |
 | reeve_cmfb | 1,644 um2 | 214.1 fF | 16 |
-| reeve_ota | 16,962 um2 (127.5 x 132.5 um) | 2,462 fF | 870 and 50 dummies |
+| reeve_ota | 34,183 um2 (132.8 x 257.4 um) | 6,085 fF | 2,098 and 104 dummies |
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| core_pm, extracted (at least 60 deg) | 66.5 | 63.1 | 67.2 | 65.4 | `signoff sim signoff/reeve_ota.toml ota_core --corner C -j 1` |
-| core_pm, schematic | 69.5 | 66.6 | 70.7 | 68.4 | same, `--schematic` |
+| core_pm, extracted (at least 60 deg) | 69.7 | 66.5 | 69.8 | 69.4 | `signoff sim signoff/reeve_ota.toml ota_core -j 1` |
+| core_pm, schematic | 74.9 | 72.4 | 75.4 | 74.7 | same, `--schematic` |
 
-signoff/reeve.toml takes the bias and CMFB from their layouts. It keeps the OTA's schematic, because Magic
-extracts each of the OTA's 920 fingers as a device: with the extracted OTA the startup run at tt took 37.3 minutes
-of one core instead of 24.8 (with the window's former delay chains), and ota_settle about 14 minutes a corner,
-which CI runs eight times (four corners and the CMFB fault) beside six startup runs; by that estimate CI would
-pass its hour. The OTA rows on the extracted OTA, CMFB and bias (`signoff sim signoff/reeve.toml BENCH --corner C
--j 1` with the OTA's layout key) are kept in signoff/pending (layout_ota_key), all met: ota_settle 56.7, 64.8, 72.3
-and 47.5 ns, ota_pm 65.9, 63.5, 67.1 and 64.6 deg, ota_gain 72.75, 69.76, 67.35 and 74.12 dB at tt, ss_cold, ss_hot
-and ff_cold. reeve_tgate keeps its schematic because the network uses it in several widths (`units=N`).
+Magic extracts every drawn finger as a transistor. `make layout` extracts each drawn cell with `signoff extract`
+and merges the fingers that are exactly parallel (same model, gate, body, diffusion nets, finger width and length)
+into one kit device with w the sum, nf the count and the summed junction areas, as the schematics write them, never
+with m, which would sample each copy with one finger's mismatch (doc/layout.rst, Merged fingers). The OTA's 2,202
+fingers become 26 devices and the bias's 93 become 28, and signoff/reeve.toml and the crossings take both as their
+`extracted` netlists, so that every bench of the sign-off simulates the drawn OTA, CMFB and bias. The CMFB has no
+parallel fingers and is simulated from signoff's own extraction. reeve_tgate keeps its schematic because the network
+uses it in several widths (`units=N`).
 
 ## Run times
 
 The settling figures above come from `signoff sim signoff/reeve.toml ota_settle --corner C` with the CMFB
 clocks at the sequencer's latest edges (cm2 from 2.5 to 13.5 ns after the rising clk, as seq_gap measured them at
-ss_cold), with the step set to the largest jump into each benched phase (0.708 V into p8 and 0.969 V into the
-lighter p9, printed by `make synthesis`).
+ss_cold), with each benched phase run between the start and end levels of its largest real jump (phase 8 from
+-0.361 to +0.347 V and phase 9 from -0.482 to +0.486 V, printed by `make synthesis`).
+
+| Block bench | CPU time for the four corners | Run |
+|---|---|---|
+| ota_settle, extracted | 571 s | `/usr/bin/time signoff sim signoff/reeve.toml ota_settle -j 2` |
+| ota_settle, schematic | 478 s | same, `--schematic -j 1` |
+| ota_settle and ota_loop, extracted | 590 s | `signoff sim signoff/reeve.toml ota_settle ota_loop -j 2`, before the deck's reset change |
+| ota_settle and ota_loop, schematic | 466 s | same, `--schematic -j 1` |
+| offset, extracted (30 samples at each of tt, ss_cold and ff_cold) | 802 s | `signoff sim signoff/reeve.toml offset -j 1` |
+| ota_core, extracted | 249 s | `signoff sim signoff/reeve_ota.toml ota_core -j 1` |
+| make crossings (32 runs) | 1,342 s | `make crossings`, and 1,104 s for the 8 ota_settle runs after the reset change |
+
+Each is user and system time of the whole command from `/usr/bin/time`, beside other simulations.
 
 ### Whole circuit
 

@@ -34,8 +34,11 @@ phase from the start to the end level of its largest real jump, as the synthesis
 generator refuses a level past the filter's largest (OTA, CMFB and bias, Benches). Phase 9 now runs from
 -0.482 to +0.486 V, so each output stays within about 0.25 V of its common mode.
 
-At ff_hot_1v62 the new bench settles in 40.02 ns (phase 9, and 32.20 ns for phase 8), from
-`signoff sim benches/crossings/reeve_crossings.toml ota_settle -j 2 --out build/signoff/crossings_settle`.
-The same deck holds C5 at 0.661 V with every switch of the filter on its plates off, and it drifts by
-0.022 mV a microsecond there (hold_drift_mv_per_us), about 0.04 mV over the 2 us of one sample. That is
-the leak of the filter's own off switches at its largest state, and it is small against the 0.1% band.
+At ff_hot_1v62 the new bench settled in 40.02 ns (phase 9, and 32.20 ns for phase 8) on the OTA whose
+folding sources were still below the tail, from `signoff sim benches/crossings/reeve_crossings.toml
+ota_settle -j 2 --out build/signoff/crossings_settle`. On the OTA whose folding sources carry more than the
+tail, extracted and merged, with the deck's reset moved to the operating point, `make crossings
+CROSSING_BENCHES=ota_settle` gave 41.57 ns (38.06 ns for phase 8). The same deck holds C5 at 0.661 V with
+every switch of the filter on its plates off, and it drifts by 0.0217 mV a microsecond there
+(hold_drift_mv_per_us), about 0.04 mV over the 2 us of one sample. That is the leak of the filter's own off
+switches at its largest state, and it is small against the 0.1% band.
