@@ -446,7 +446,8 @@ numbers, 25 to 31, which are not those of the section above.
      - ota_settle and ota_loop at every corner, extracted (schematic in brackets): folding node
        falling by 81.8 to 107.3 mV (80.1 to 113.9), common mode at cm2 4.30 to 10.37 mV from vcm
        (0.63 to 3.74), ota_gain 67.30 dB at ss_hot (67.21), ota_pm 67.37 degrees at ss_cold (72.56),
-       ota_settle 51.01 ns at ss_hot (51.19). Power at tt from filter_step: POWER_TT.
+       ota_settle 51.01 ns at ss_hot (51.19). Power at tt from filter_step on the extracted OTA (``signoff sim benches/whole/reeve_whole.toml
+       filter_step --corner tt -j 1``): 1.092 mW against 1.2 mW, up from 0.815 mW.
    * - 27
      - offset_budget summed the magnitudes of the OTA and slicer offsets sample by sample and took
        mean plus 3 sigma of that sum (30.73 mV), about 2.6 sigma of the real output offset, at tt
@@ -456,7 +457,8 @@ numbers, 25 to 31, which are not those of the section above.
        times its gain to the output (the sign taken from the unity-feedback offset's effect on the
        filter output), and the row judges mean plus and minus 3 sigma at tt, ss_cold and ff_cold.
      - ``signoff sim signoff/reeve.toml offset -j 1`` on the extracted OTA: -31.40 to 33.43 mV at tt,
-       -37.13 to 40.37 mV at ss_cold and -34.05 to 36.46 mV at ff_cold, within 50 mV; OFFSET_SCH.
+       -37.13 to 40.37 mV at ss_cold and -34.05 to 36.46 mV at ff_cold, within 50 mV; on the schematics
+       -33.54 to 30.74, -48.09 to 46.32 and -34.49 to 32.34 mV (doc/offset.rst).
    * - 28
      - Magic extracted the OTA finger by finger (920 devices), which made ota_settle about 14 minutes
        a corner, so signoff/reeve.toml kept the OTA's schematic and the binding OTA rows were judged
@@ -479,7 +481,9 @@ numbers, 25 to 31, which are not those of the section above.
      - medium
      - filter_step judges 24 samples from the first one that the step reaches, and prints the error
        before the step apart.
-     - ``signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j 1``: STEP_TT.
+     - ``signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j 1`` on the extracted OTA and
+       the new sizes: step_error_mv 2.373 over the 24 samples from the first that the step reaches,
+       before_step_error_mv 0.087, in 57.2 minutes of one core. The other corners were not run.
    * - 30
      - filter_step and filter_ook stand outside CI (60 and 88 minutes of one core at tt), so
        step_agreement, power and ook_transistor are pending while the specification asks the whole

@@ -77,8 +77,8 @@ cap and res high), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C, cap and res lo
 | ota_cm_cm2 (own) | at most 20 mV | 6.76 (3.74) | 4.46 (0.82) | 4.30 (1.18) | 10.37 (0.63) | ota_settle |
 | ota_fold_drop (own) | at most 200 mV | 92.5 (93.8) | 91.2 (94.2) | 107.3 (113.9) | 81.8 (80.1) | ota_settle |
 | ota_gain (own) | at least 66 dB over vcm +- 0.35 V per side | 72.15 (72.26) | 69.84 (69.91) | 67.30 (67.21) | 73.48 (73.58) | ota_loop |
-| step_agreement | at most 5 mV | 1.643 | 1.399 | 1.574 | 2.136 | filter_step, out of CI (pending; see Whole circuit) |
-| power | at most 1.2 mW at tt | 0.815 | 0.683 | 0.721 | 0.915 | filter_step, out of CI (pending) |
+| step_agreement | at most 5 mV | 2.373 | 1.399 | 1.574 | 2.136 | filter_step, out of CI (pending; see Whole circuit); tt on the extracted OTA, the other corners on the OTA's schematic before the folding sources carried more than the tail |
+| power | at most 1.2 mW at tt | 1.092 | 0.683 | 0.721 | 0.915 | filter_step, out of CI (pending); tt as step_agreement, the other corners before the change |
 | ook_transistor | 4 bits at tt | 4 | | | | filter_ook, out of CI (pending) |
 | startup_cm (own) | at most 20 mV | 3.849 | 1.005 | 1.789 | 12.545 | startup |
 | startup_cm_mismatch (own) | at most 20 mV, each of 2 samples | 6.409, 5.356 | | | | startup, at tt |
@@ -188,18 +188,21 @@ where Sparse 1.3 took 241 s over the first 3 us of the startup deck at tt, so th
 
 | Bench | Simulated | CPU time, one core | Figures | Run |
 |---|---|---|---|---|
-| filter_step, tt | 62.7 us | 60.4 min | step_error_mv 1.643, power_mw 0.815; least gap 3.083 ns, largest 3.716 ns, early lead 2.322 ns, strobe lead 0.331 ns | `signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j 1` |
-| filter_step, ss_cold | 62.7 us | 61.2 min | step_error_mv 1.399, power_mw 0.683; least gap 5.663 ns, largest 6.744 ns, early lead 4.993 ns, strobe lead 0.401 ns | same, `--corner ss_cold` |
-| filter_step, ss_hot | 62.7 us | 57.4 min | step_error_mv 1.574, power_mw 0.721; least gap 5.466 ns, largest 6.360 ns, early lead 3.881 ns, strobe lead 0.493 ns | same, `--corner ss_hot` |
-| filter_step, ff_cold | 62.7 us | 65.4 min | step_error_mv 2.136, power_mw 0.915; least gap 1.884 ns, largest 2.429 ns, early lead 1.600 ns, strobe lead 0.240 ns | same, `--corner ff_cold` |
-| filter_ook, tt | 89.2 us | 88.1 min | bits_correct 4 of 4; least gap 3.078 ns, largest 3.718 ns, early lead 2.322 ns, strobe lead 0.331 ns | `signoff sim benches/whole/reeve_whole.toml filter_ook --corner tt -j 1` |
-| startup, tt | 16.75 us | 14.0 min | startup_cm_mv 3.849, gap_min_ns 3.083, gap_max_ns 3.715, lead_min_ns 2.326, strobe_lead_ns 0.331 | `signoff sim signoff/reeve.toml startup --corner tt -j 1` |
-| startup, ss_cold | 16.75 us | 15.5 min | startup_cm_mv 1.005, gap_min_ns 5.676, gap_max_ns 6.736, lead_min_ns 4.983, strobe_lead_ns 0.400 | same, `--corner ss_cold` |
-| startup, ss_hot | 16.75 us | 15.4 min | startup_cm_mv 1.789, gap_min_ns 5.471, gap_max_ns 6.366, lead_min_ns 3.896, strobe_lead_ns 0.498 | same, `--corner ss_hot` |
-| startup, ff_cold | 16.75 us | 15.9 min | startup_cm_mv 12.545, gap_min_ns 1.889, gap_max_ns 2.433, lead_min_ns 1.591, strobe_lead_ns 0.240 | same, `--corner ff_cold` |
-| startup, tt, two mismatch samples | 16.75 us each | 43.9 min for the three runs | startup_cm_mv 6.409 and 5.356, and 3.849 without mismatch | `signoff sim benches/whole/reeve_whole.toml startup --corner tt --samples 2 -j 3` |
+| filter_step, tt | 68.7 us | 57.2 min | step_error_mv 2.373 (24 samples from the first that the step reaches), power_mw 1.092, cm_strobe_mv 11.116; least gap 3.085 ns, largest 3.718 ns, early lead 2.323 ns, strobe lead 0.330 ns | `signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j 1` |
+| filter_step, ss_cold, before the change | 62.7 us | 61.2 min | step_error_mv 1.399, power_mw 0.683; least gap 5.663 ns, largest 6.744 ns, early lead 4.993 ns, strobe lead 0.401 ns | same, `--corner ss_cold` |
+| filter_step, ss_hot, before the change | 62.7 us | 57.4 min | step_error_mv 1.574, power_mw 0.721; least gap 5.466 ns, largest 6.360 ns, early lead 3.881 ns, strobe lead 0.493 ns | same, `--corner ss_hot` |
+| filter_step, ff_cold, before the change | 62.7 us | 65.4 min | step_error_mv 2.136, power_mw 0.915; least gap 1.884 ns, largest 2.429 ns, early lead 1.600 ns, strobe lead 0.240 ns | same, `--corner ff_cold` |
+| filter_ook, tt | 89.2 us | 73.4 min | bits_correct 4 of 4, cm_strobe_mv 11.116; least gap 3.074 ns, largest 3.719 ns, early lead 2.325 ns, strobe lead 0.330 ns | `signoff sim benches/whole/reeve_whole.toml filter_ook --corner tt -j 1` |
+| startup, tt, before the change | 16.75 us | 14.0 min | startup_cm_mv 3.849, gap_min_ns 3.083, gap_max_ns 3.715, lead_min_ns 2.326, strobe_lead_ns 0.331 | `signoff sim signoff/reeve.toml startup --corner tt -j 1` |
+| startup, ss_cold, before the change | 16.75 us | 15.5 min | startup_cm_mv 1.005, gap_min_ns 5.676, gap_max_ns 6.736, lead_min_ns 4.983, strobe_lead_ns 0.400 | same, `--corner ss_cold` |
+| startup, ss_hot, before the change | 16.75 us | 15.4 min | startup_cm_mv 1.789, gap_min_ns 5.471, gap_max_ns 6.366, lead_min_ns 3.896, strobe_lead_ns 0.498 | same, `--corner ss_hot` |
+| startup, ff_cold, before the change | 16.75 us | 15.9 min | startup_cm_mv 12.545, gap_min_ns 1.889, gap_max_ns 2.433, lead_min_ns 1.591, strobe_lead_ns 0.240 | same, `--corner ff_cold` |
+| startup, tt, two mismatch samples, before the change | 16.75 us each | 43.9 min for the three runs | startup_cm_mv 6.409 and 5.356, and 3.849 without mismatch | `signoff sim benches/whole/reeve_whole.toml startup --corner tt --samples 2 -j 3` |
 
-All these ran with the window's loaded delay cells, five to twelve simulations sharing the eight cores. Before
+The rows marked before the change ran on the OTA's schematic with the folding sources below the tail, and
+filter_step then judged 21 samples of response. The startup rows are from the same OTA; the CI run below gives
+startup on the extracted OTA at every corner. All these ran with the window's loaded delay cells, five to twelve
+simulations sharing the eight cores. Before
 them, with the delay chains, filter_step took 94.9 minutes of one core at tt (step_error_mv 1.739, power 0.806 mW)
 and 129.7 to 146.0 minutes at the four corners on the OTA before its output-stage change, filter_ook 133.8
 minutes, and startup 24.8 minutes at tt. filter_step is still over its aim of 30 minutes of one core by two
