@@ -360,15 +360,15 @@ cm_shift_mv     ota_settle   2.31 (2.89)     0.52 (0.23)     0.63 (0.66)     2.0
 cm_cm2_mv       ota_settle   6.76 (3.74)     4.46 (0.82)     4.30 (1.18)     10.37 (0.63)    9.6 mV
 fold_drop_mv    ota_settle   92.5 (93.8)     91.2 (94.2)     107.3 (113.9)   81.8 (80.1)     92.7 mV
 pm_deg          ota_loop     69.89 (75.04)   67.37 (72.56)   70.25 (75.48)   69.57 (74.72)   7.4 degrees
-cm_pm_deg       ota_loop     73.05 (73.37)   73.10 (73.98)   71.85 (72.69)   75.26 (74.80)   26.8 degrees
+cm_pm_deg       ota_loop     73.05 (73.37)   73.10 (73.98)   71.85 (72.69)   75.26 (74.80)   26.9 degrees
 dc_gain_db      ota_loop     72.15 (72.26)   69.84 (69.91)   67.30 (67.21)   73.48 (73.58)   1.3 dB
 =============== ============ =============== =============== =============== =============== =========================
 
-The drawn OTA settles within 0.3 to 1.5 ns of its schematic and keeps the same
-gain within 0.1 dB. Its differential margin is 5 degrees lower at every corner,
-because the drawn folding nodes carry about ten times the schematic's junction
-capacitance in wiring (Layout), and the extracted common mode stands 3 to 10 mV
-further below ``vcm`` as ``cm2`` opens. Phase 9 is the slower case at every
+The drawn OTA settles 0.2 to 1.5 ns faster than its schematic and keeps the same
+gain within 0.1 dB. Its differential margin is 5.2 degrees lower at every corner,
+with the drawn wiring on the folding nodes (955 fF each) and the outputs (about
+400 fF each) in the loop (Layout), and the extracted common mode stands 3 to
+10 mV further below ``vcm`` as ``cm2`` opens. Phase 9 is the slower case at every
 corner. The ota_settle runs took 571 s of CPU time for the four corners
 extracted and 478 s on the schematic, and ota_loop and ota_settle together on
 the previous deck 590 and 466 s (user and system from ``/usr/bin/time``, beside
