@@ -492,7 +492,9 @@ numbers, 25 to 31, which are not those of the section above.
      - Not fixed. The run-time levers that remain are a CMFB preset in reset that would let the clear
        shrink from six samples, fewer switch and driver devices, and reading the startup figures from
        filter_step; step_agreement, power, ook_transistor and whole_cpu_time stay in signoff/pending.
-     - The run times in the README (Run times).
+     - The run times in the README (Run times): on the extracted OTA filter_step took 57.2 and filter_ook
+       73.4 minutes of one core at tt, and the clean-clone CI run without them 28.2 minutes of wall time
+       on eight cores and 155.5 core-minutes.
    * - 31
      - The summing node carries about 0.72 pF a side against the plan's 0.33 pF, mostly the OTA's
        input capacitance, and the folding sources and sinks outweigh the input pair's noise about 2.6

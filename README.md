@@ -80,12 +80,12 @@ cap and res high), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C, cap and res lo
 | step_agreement | at most 5 mV | 2.373 | 1.399 | 1.574 | 2.136 | filter_step, out of CI (pending; see Whole circuit); tt on the extracted OTA, the other corners on the OTA's schematic before the folding sources carried more than the tail |
 | power | at most 1.2 mW at tt | 1.092 | 0.683 | 0.721 | 0.915 | filter_step, out of CI (pending); tt as step_agreement, the other corners before the change |
 | ook_transistor | 4 bits at tt | 4 | | | | filter_ook, out of CI (pending) |
-| startup_cm (own) | at most 20 mV | 3.849 | 1.005 | 1.789 | 12.545 | startup |
-| startup_cm_mismatch (own) | at most 20 mV, each of 2 samples | 6.409, 5.356 | | | | startup, at tt |
-| startup_gap_min (own) | at least 1 ns | 3.083 | 5.676 | 5.471 | 1.889 | startup, whole circuit |
-| startup_gap_max (own) | at most 8 ns | 3.715 | 6.736 | 6.366 | 2.433 | startup |
-| startup_lead (own) | at least 0.5 ns | 2.326 | 4.983 | 3.896 | 1.591 | startup |
-| startup_strobe_lead (own) | at least 0 ns | 0.331 | 0.400 | 0.498 | 0.240 | startup |
+| startup_cm (own) | at most 20 mV | 11.116 | 6.611 | 8.550 | 15.805 | startup |
+| startup_cm_mismatch (own) | at most 20 mV, each of 2 samples | 5.848, 3.377 | | | | startup, at tt |
+| startup_gap_min (own) | at least 1 ns | 3.085 | 5.685 | 5.480 | 1.888 | startup, whole circuit |
+| startup_gap_max (own) | at most 8 ns | 3.715 | 6.736 | 6.366 | 2.432 | startup |
+| startup_lead (own) | at least 0.5 ns | 2.326 | 4.997 | 3.880 | 1.595 | startup |
+| startup_strobe_lead (own) | at least 0 ns | 0.330 | 0.400 | 0.497 | 0.240 | startup |
 | seq_gap_min (own) | at least 1 ns | 2.380 | 4.361 | 4.552 | 1.241 | seq_gap |
 | seq_gap_max (own) | at most 8 ns | 4.313 | 7.792 | 7.184 | 2.913 | seq_gap |
 | seq_lead (own) | at least 0.5 ns | 1.412 | 3.291 | 2.711 | 0.771 | seq_gap |
@@ -209,27 +209,27 @@ minutes, and startup 24.8 minutes at tt. filter_step is still over its aim of 30
 times, and filter_ook over its aim of 45 minutes, so neither fits CI's hour of wall time; whole_cpu_time in
 signoff/pending keeps that open.
 
-The CI figures below are wall times from the run's own files. That run had four whole-circuit runs beside it
-(filter_ook at tt for its first 40 minutes, filter_step at ss_cold, ss_hot and ff_cold throughout), so up to
-twelve simulations shared eight cores and each figure is above its CPU time.
+The CI figures below are wall times from the run's own files (each run's deck to its last log), in the
+clean-clone run of the commit that put the extracted OTA into every bench, with the machine to itself, so up to
+eight simulations shared the eight cores.
 
 | Bench in CI | Time a corner |
 |---|---|
-| ota_settle (two phases) | 4.8 to 6.0 min |
-| ota_loop | 26 to 36 s |
-| offset (30 mismatch samples at tt) | 3 min for the 30 |
-| seq_gap (16.42 us, through the six-sample clear) | 25.4 to 28.7 min; 13.4 min of CPU at tt beside five other runs (`/usr/bin/time`) |
-| startup (16.75 us, to the first strobe after the six-sample clear) | 23.9 to 27.6 min, and 17.1 to 17.3 min for each of the two mismatch samples; 14.0 min of CPU at tt beside five other runs (`/usr/bin/time`) |
+| ota_settle (two phases, extracted OTA) | 2.1 to 2.4 min |
+| ota_loop | 0.2 min |
+| offset (30 mismatch samples at each of tt, ss_cold and ff_cold) | 3.6 min for the 90, 8 to 11 s each |
+| seq_gap (16.42 us, through the six-sample clear) | 11.1 to 12.2 min |
+| startup (16.75 us, to the first strobe after the six-sample clear) | 11.2 to 13.0 min, and 11.2 min for each of the two mismatch samples |
 | logic_bench | under 1 minute |
-| signoff/reeve_ota.toml (drc, lvs, pex, ota_core, the via fault) | under 1 minute |
+| signoff/reeve_ota.toml (drc, lvs, pex, core_pm, the via fault) | about 1.5 minutes |
 
 The clean-clone run of `.ci/run` (`env -i PATH="$PATH" PDK_ROOT=/opt/pdk PDK=sky130A HOME= CI=true bash .ci/run` on
-a fresh clone of the commit that put the loaded delay cells into the window and the startup mismatch row into CI)
-took 48.3 minutes of wall time on eight cores (2,895 s for `make test`) and 201 core-minutes of CPU (12,084 s, user
-and system, from `/usr/bin/time`), with the four whole-circuit runs above on the same machine. That is within the
-hour and one core-minute over the aim of 200. The earlier clean-clone runs with the window's delay chains took 52.2
-minutes and 361 core-minutes with the machine to themselves, and 56.0 minutes and 336 core-minutes beside one or
-two whole-circuit runs.
+a fresh clone of that commit) took 28.2 minutes of wall time on eight cores (1,694 s for `make test`) and 155.5
+core-minutes of CPU (9,331 s, user and system, from `/usr/bin/time`), with no other simulation on the machine.
+That is within the 100 minutes and below the aim of 200 core-minutes. The previous clean-clone run, with the OTA's
+schematic, took 48.3 minutes and 201 core-minutes beside four whole-circuit runs; the earlier ones with the
+window's delay chains 52.2 minutes and 361 core-minutes with the machine to themselves, and 56.0 minutes and 336
+core-minutes beside one or two whole-circuit runs.
 
 ## Alias bands
 
