@@ -192,3 +192,17 @@ def test_clock_average_settles_earlier_than_the_rippling_node():
 def test_clock_average_of_a_garbled_record_fails(time, signal):
     with pytest.raises(measure.MeasurementError):
         measure.clock_average(time, signal, measure.CLOCK_PERIOD)
+
+
+def test_common_mode_error_is_the_largest_deviation_from_vcm():
+    # unequal deviations in both orders, one above and one below vcm
+    assert measure.common_mode_error_mv([0.905, 0.888]) == pytest.approx(12.0)
+    assert measure.common_mode_error_mv([0.888, 0.905]) == pytest.approx(12.0)
+    assert measure.common_mode_error_mv([0.92], vcm=0.9) == pytest.approx(20.0)
+
+
+def test_common_mode_error_rejects_empty_or_garbled_samples():
+    with pytest.raises(measure.MeasurementError):
+        measure.common_mode_error_mv([])
+    with pytest.raises(measure.MeasurementError):
+        measure.common_mode_error_mv([0.9, float("nan")])

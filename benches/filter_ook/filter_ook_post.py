@@ -48,7 +48,7 @@ def main(run_dir, table_path):
     levels = measure.sample_before(time, signals["data"], instants, 0.0)
     print(f"bits_correct = {measure.bits_correct(list(levels), PATTERN, vdd)}")
     common = measure.sample_before(time, signals["common"], strobes, READ_LEAD)
-    print(f"cm_strobe_mv = {measure.worst_error_mv(common, np.full(len(common), measure.VCM)):.3f}")
+    print(f"cm_strobe_mv = {measure.common_mode_error_mv(common):.3f}")
     gaps.print_figures(gaps.judge_wrdata(run_dir / "lines.txt", vdd / 2, GAP_BOUNDARIES))
 
 

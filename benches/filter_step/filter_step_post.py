@@ -20,6 +20,15 @@ FIRST_JUDGED = STEP_SAMPLE + 1
 READ_LEAD = 2e-9
 
 
+def step_errors(measured, expected):
+    """Worst error over the samples that the step reaches, and over those before it, in mV."""
+    if len(measured) != FIRST_JUDGED + SAMPLES:
+        raise measure.MeasurementError(f"{len(measured)} samples, {FIRST_JUDGED + SAMPLES} expected")
+    after = measure.worst_error_mv(measured[FIRST_JUDGED:], expected[FIRST_JUDGED:])
+    before = measure.worst_error_mv(measured[:FIRST_JUDGED], expected[:FIRST_JUDGED])
+    return after, before
+
+
 def main(run_dir, table_path):
     time, signals = measure.read_wrdata(run_dir / "step.txt", ["out", "strobe", "input", "common"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -40,10 +49,11 @@ def main(run_dir, table_path):
     inputs = np.where(np.arange(count) >= FIRST_JUDGED, STEP_VOLTS, 0.0)
     expected = sampled.simulate(captable.load(table_path), inputs)
     np.savetxt(run_dir / "step_samples.txt", np.column_stack([measured, expected]), header="transistors model")
-    print(f"step_error_mv = {measure.worst_error_mv(measured[FIRST_JUDGED:], expected[FIRST_JUDGED:]):.3f}")
-    print(f"before_step_error_mv = {measure.worst_error_mv(measured[:FIRST_JUDGED], expected[:FIRST_JUDGED]):.3f}")
+    after, before = step_errors(measured, expected)
+    print(f"step_error_mv = {after:.3f}")
+    print(f"before_step_error_mv = {before:.3f}")
     common = measure.sample_before(time, signals["common"], strobes, READ_LEAD)
-    print(f"cm_strobe_mv = {measure.worst_error_mv(common, np.full(count, measure.VCM)):.3f}")
+    print(f"cm_strobe_mv = {measure.common_mode_error_mv(common):.3f}")
     gaps.print_figures(gaps.judge_wrdata(run_dir / "lines.txt", vdd / 2, GAP_BOUNDARIES))
 
 

@@ -96,6 +96,12 @@ def worst_error_mv(measured, expected):
     return float(np.max(np.abs(measured - expected)) * 1e3)
 
 
+def common_mode_error_mv(common, vcm=VCM):
+    """Largest deviation in mV of the output common mode from vcm over its samples."""
+    common = np.asarray(common, dtype=float)
+    return worst_error_mv(common, np.full(common.shape, vcm))
+
+
 def bits_correct(levels, pattern, high):
     """Count of decisions that equal the pattern, a level above high/2 being a one."""
     if len(levels) != len(pattern):
