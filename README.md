@@ -218,8 +218,8 @@ eight simulations shared the eight cores.
 | ota_settle (two phases, extracted OTA) | 2.1 to 2.4 min |
 | ota_loop | 0.2 min |
 | offset (30 mismatch samples at each of tt, ss_cold and ff_cold) | 3.6 min for the 90, 8 to 11 s each |
-| seq_gap (16.42 us, through the six-sample clear) | 11.1 to 12.2 min |
-| startup (16.75 us, to the first strobe after the six-sample clear) | 11.2 to 13.0 min, and 11.2 min for each of the two mismatch samples |
+| seq_gap (16.42 us, through the six-sample clear) | 11.1 to 12.2 min; 13.4 min of CPU at tt beside five other runs in an earlier CI run (`/usr/bin/time`), with the same sequencer and line loads |
+| startup (16.75 us, to the first strobe after the six-sample clear) | 11.2 to 13.0 min, and 11.2 min for each of the two mismatch samples; 14.0 min of CPU at tt on the OTA's schematic before the change (Whole circuit) |
 | logic_bench | under 1 minute |
 | signoff/reeve_ota.toml (drc, lvs, pex, core_pm, the via fault) | about 1.5 minutes |
 
