@@ -89,7 +89,7 @@ def test_load_rejects_missing_and_garbled(tmp_path):
 def test_table_and_model_load_without_the_synthesis():
     import subprocess
     import sys
-    code = ("import sys; import reeve.captable, reeve.sampled; "
+    code = ("import sys; import reeve.captable, reeve.model; "
             "sys.exit(1 if 'reeve.synthesis' in sys.modules else 0)")
     done = subprocess.run([sys.executable, "-c", code], env={"PYTHONPATH": "python"}, capture_output=True)
     assert done.returncode == 0, done.stderr.decode()

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from reeve import captable, sampled, synthesis
+from reeve import captable, model, synthesis
 from reeve.synthesis import Excursion
 
 TABLE = "design/reeve_captable.csv"
@@ -94,8 +94,8 @@ def test_sine_matches_a_direct_run(table):
     # a cosine and a sine of the same amplitude give the phasor of every sample
     k = np.arange(2000)
     turn = 2 * np.pi * frequency / synthesis.SAMPLE_RATE * k
-    cos = sampled.phase_outputs(table, 0.4 * np.cos(turn))
-    sin = sampled.phase_outputs(table, 0.4 * np.sin(turn))
+    cos = model.phase_outputs(table, 0.4 * np.cos(turn))
+    sin = model.phase_outputs(table, 0.4 * np.sin(turn))
     levels = np.abs(cos + 1j * sin)[1500:]
     jumps = np.abs(synthesis.phase_jumps(cos) + 1j * synthesis.phase_jumps(sin))[1500:]
     assert np.all(np.ptp(levels, axis=0) < 1e-9)

@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from reeve import captable, sampled, synthesis
+from reeve import captable, model, synthesis
 
 DECK = "benches/offset/offset.spice"
 
@@ -28,7 +28,7 @@ def test_measured_offset_moves_the_output_up():
     table = captable.load("design/reeve_captable.csv")
     gain = synthesis.offset_gain(synthesis.design().realization)
     measured = 2e-3
-    y = sampled.simulate(table, np.zeros(4000), offset=-measured)[-1]
+    y = model.simulate(table, np.zeros(4000), offset=-measured)[-1]
     # the table's rounded capacitors move the gain by under 1% from the realization's
     assert y == pytest.approx(gain * measured, rel=0.02)
-    assert sampled.simulate(table, np.zeros(4000), offset=measured)[-1] < 0
+    assert model.simulate(table, np.zeros(4000), offset=measured)[-1] < 0

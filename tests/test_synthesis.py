@@ -205,7 +205,7 @@ def test_largest_level_and_state():
 
 
 def test_sine_levels_match_a_direct_run():
-    from reeve import captable, sampled
+    from reeve import captable, model
 
     table = captable.load("design/reeve_captable.csv")
     frequency = 98e3
@@ -214,7 +214,7 @@ def test_sine_levels_match_a_direct_run():
     k = np.arange(2500)
     best = None
     for phase in np.linspace(0.0, 2 * np.pi, 180, endpoint=False):
-        outputs = sampled.phase_outputs(table, 0.4 * np.cos(2 * np.pi * frequency / synthesis.SAMPLE_RATE * k + phase))
+        outputs = model.phase_outputs(table, 0.4 * np.cos(2 * np.pi * frequency / synthesis.SAMPLE_RATE * k + phase))
         jumps = synthesis.phase_jumps(outputs)[2000:, 8]
         row = np.argmax(jumps)
         if best is None or jumps[row] > best[0]:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from reeve import captable, gaps, measure, ook, sampled
+from reeve import captable, gaps, measure, model, ook
 
 PATTERN = [1, 0, 1, 1]
 SAMPLES_PER_BIT = 10
@@ -24,7 +24,7 @@ READ_LEAD = 2e-9
 
 def decision_samples(strobes, table):
     """Decision sample of each bit: its first sample plus the model's settled step delay."""
-    response = sampled.simulate(table, np.ones(RESPONSE_SAMPLES))
+    response = model.simulate(table, np.ones(RESPONSE_SAMPLES))
     delay = ook.decision_delay(response, SAMPLES_PER_BIT)
     samples = []
     for bit in range(len(PATTERN)):

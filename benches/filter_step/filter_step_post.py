@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from reeve import captable, gaps, measure, sampled
+from reeve import captable, gaps, measure, model
 
 # 24 samples judged from the first that the step reaches, sample 3
 SAMPLES = 24
@@ -47,7 +47,7 @@ def main(run_dir, table_path):
 
     measured = measure.sample_before(time, signals["out"], strobes, READ_LEAD)
     inputs = np.where(np.arange(count) >= FIRST_JUDGED, STEP_VOLTS, 0.0)
-    expected = sampled.simulate(captable.load(table_path), inputs)
+    expected = model.simulate(captable.load(table_path), inputs)
     np.savetxt(run_dir / "step_samples.txt", np.column_stack([measured, expected]), header="transistors model")
     after, before = step_errors(measured, expected)
     print(f"step_error_mv = {after:.3f}")

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy import optimize, signal
 
-from reeve import captable, sampled
+from reeve import captable, model
 from reeve.common import (MIM_CA_HIGH, MIM_CA_LOW, MIM_DW_HIGH, MIM_DW_LOW, ORDER, SAMPLE_RATE,
                           UNIT_F, UNIT_SIDE_UM, delta_response, mim_capacitance)
 
@@ -485,7 +485,7 @@ def settling_chain(loads):
 
 # Levels and jumps at the OTA output
 
-PHASES = sampled.PHASES
+PHASES = model.PHASES
 STEP_V = 0.4
 STEP_SAMPLE = 2
 SINE_PEAK_V = 0.4
@@ -561,7 +561,7 @@ def jump_ends(outputs):
 
 
 def transient_excursion(table, name, u):
-    outputs = sampled.phase_outputs(table, u)
+    outputs = model.phase_outputs(table, u)
     starts, ends = jump_ends(outputs)
     return Excursion(name, np.max(np.abs(outputs), axis=0), np.max(np.abs(phase_jumps(outputs)), axis=0),
                      starts, ends)
@@ -574,7 +574,7 @@ def sine_excursion(table, frequencies_hz=SINE_GRID_HZ, peak_v=SINE_PEAK_V):
     """
     impulse = np.zeros(IMPULSE_SAMPLES)
     impulse[0] = 1.0
-    outputs = sampled.phase_outputs(table, impulse)
+    outputs = model.phase_outputs(table, impulse)
     jumps = phase_jumps(outputs)
     turns = np.exp(-2j * np.pi * np.outer(frequencies_hz, np.arange(IMPULSE_SAMPLES)) / SAMPLE_RATE)
     phasors = turns @ outputs
