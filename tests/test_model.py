@@ -369,3 +369,32 @@ def test_older_keywords_do_not_mix_with_a_transfer(table):
         model.simulate(table, np.zeros(3), linear_transfer(1e3), gain=1e3)
     with pytest.raises(ValueError):
         model.simulate(table, np.zeros(3), model.Parameters(summing_f=0.1e-12), parasitic_f=0.2e-12)
+
+
+def test_top_plate_charge_per_volt_acts_as_a_smaller_capacitor(table, widths):
+    # Ca12 sits alone on its top plate, so k n less of its charge per volt is k n / C less capacitor.
+    key = (1, 7)
+    cap = table.by_name["Ca12"]
+    assert [table.coefficients()[m].name for m in model._Network(table, model.Parameters()).plate_members[
+        model._Network(table, model.Parameters()).plates.index(key)]] == ["Ca12"]
+    units = {plate: 0 for plate in widths.top}
+    units[key] = 2
+    only = model.Switches(widths.feedback, units)
+    slope = 50e-15
+    u = np.sin(2 * np.pi * np.arange(200) * 20e3 / 500e3) * 0.4
+    charged = model.simulate(table, u, model.Parameters(switch_charge_per_v={"top": slope}), only)
+    smaller = model.simulate(table, u, model.Parameters(cap_errors={"Ca12": -2 * slope / cap.value()}))
+    assert np.max(np.abs(charged - smaller)) < 1e-12
+    assert np.max(np.abs(charged - model.simulate(table, u))) > 1e-3
+    linear = model.linear_map(table, model.Parameters(switch_charge_per_v={"top": slope}), switches=only)
+    reference = model.linear_map(table, model.Parameters(cap_errors={"Ca12": -2 * slope / cap.value()}))
+    assert np.allclose(linear.response([20e3, 90e3]), reference.response([20e3, 90e3]), atol=1e-12)
+
+
+def test_top_plate_charge_per_volt_needs_widths_and_the_top_class(table):
+    with pytest.raises(ValueError):
+        model.simulate(table, np.zeros(3), model.Parameters(switch_charge_per_v={"top": 1e-16}))
+    with pytest.raises(ValueError):
+        model.check(table, model.Parameters(switch_charge_per_v={"feedback": 1e-16}))
+    with pytest.raises(ValueError):
+        model.check(table, model.Parameters(switch_charge_per_v={"top": math.nan}))

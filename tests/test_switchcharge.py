@@ -82,6 +82,7 @@ def test_plates_carry_the_filter_capacitors(deck):
             assert count == units
     assert found["xcfep_c_u0"][1:3] == ["fep_t", "fep_b"]
     assert found["vtop_level"][3] == "1.2" and found["vton_level"][3] == "0.6"
+    assert found["vtrp_level"][3] == "0.6" and found["vtrn_level"][3] == "1.2"
     assert found["xstop_ca12_smp"][1:4] == ["top_ca12b", "top_level", "on"]
     assert found["xsfep_fbe"][1:3] == ["vcmsrc", "fep_t"]
     assert found["xsfep_fb"][3] == "on" and found["xsfep_sh"][3] == "off"
@@ -121,17 +122,21 @@ def test_charges_of_known_steps():
         switchcharge.floating_charge(30e-3, 0.1e-3, 30e-15, 3.03e-12)
 
 
-def bench_output(steps, across=(0.0, 0.0), before=4.5e-9, after=26e-9):
+def bench_output(steps, across=(0.0, 0.0), before=4.5e-9, after=26e-9, reversed_top=None):
+    """Printed figures of the deck; the reversed top plates take the top pair swapped unless given."""
+    if reversed_top is None:
+        reversed_top = steps[1][::-1]
     lines = [f"time_before = {before}", f"time_after = {after}"]
-    for kind, (p, n) in zip(("fe", "to", "sh"), steps):
+    for kind, (p, n) in zip(("fe", "to", "tr", "sh"), (steps[0], steps[1], reversed_top, steps[2])):
         lines += [f"step_{kind}p = {p}", f"step_{kind}n = {n}"]
     lines += [f"across_shp = {across[0]}", f"across_shn = {across[1]}"]
     lines += ["self_fepa = 2.4e-12", "self_fena = 2.4e-12", "self_topa = 1.2e-12", "self_tona = 1.2e-12",
+              "self_trpa = 1.2e-12", "self_trna = 1.2e-12",
               "self_shpa = 3.16e-12", "ground_shpa = 3e-14", "self_shna = 3.16e-12", "ground_shna = 3e-14"]
     return "\n".join(lines) + "\n"
 
 
-UNITS = {"feedback": 1, "top": 2, "short": 1}
+UNITS = {"feedback": 1, "top": 2, "top_reversed": 2, "short": 1}
 
 
 def test_parse_on_known_steps():
@@ -171,3 +176,16 @@ def test_bad_bench_output_raises():
 def test_missing_drive_file_raises(table, tmp_path):
     with pytest.raises(MeasurementError):
         switchcharge.switch_charges(None, table, drive_path=tmp_path / "none.sv")
+
+
+def test_top_split_separates_signal_from_constant():
+    # 2.4 and 1.8 fC on two units at +0.6 V, and 1.5 and 1.7 fC reversed
+    found = switchcharge.parse(bench_output([(1e-3, 1e-3), (2e-3, 1.5e-3), (30e-3, 30e-3)],
+                                            reversed_top=(1.25e-3, 1.4166666666666667e-3)), UNITS)
+    assert found["top"][1] == pytest.approx(0.3e-15)
+    assert found["top_reversed"][1] == pytest.approx(-0.1e-15)
+    constant, per_volt = switchcharge.top_split(found)
+    assert constant == pytest.approx(0.1e-15)
+    assert per_volt == pytest.approx(0.2e-15 / 0.6)
+    constant, per_volt = switchcharge.top_split(dict(found, top=found["top_reversed"], top_reversed=found["top"]))
+    assert constant == pytest.approx(0.1e-15) and per_volt == pytest.approx(-0.2e-15 / 0.6)

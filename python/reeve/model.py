@@ -35,6 +35,7 @@ class Parameters:
     transfer_out_v: np.ndarray = None  # differential output v(outp)-v(outn) at each input, non-decreasing, V (None: infinite gain, no offset)
     settle_residual: dict = field(default_factory=dict)  # update phase (6..10) -> signed fraction of that phase's jump still left at the phase end
     switch_charge_c: dict = field(default_factory=dict)  # switch class -> differential charge (p side less n side) that one switch unit leaves on the plate it isolates, C
+    switch_charge_per_v: dict = field(default_factory=dict)  # "top" -> its change per volt of the far plates' differential sample (p less n), C per unit
     summing_f: float = 0.0             # parasitic capacitance of each summing node to ground, F
     noise_input_v2: dict = field(default_factory=dict)   # phase 1..11 -> input-referred OTA noise variance frozen at the phase end, V^2 differential
     temperature_c: float = 27.0
@@ -82,6 +83,9 @@ def check(table, parameters):
     for name, charge in p.switch_charge_c.items():
         if name not in SWITCH_CLASSES or not _finite(charge):
             raise ValueError(f"switch charge {charge!r} of class {name!r} is not one of {SWITCH_CLASSES}")
+    for name, slope in p.switch_charge_per_v.items():
+        if name != "top" or not _finite(slope):
+            raise ValueError(f"signal-dependent switch charge {slope!r} of class {name!r} is not the top class's")
     if not _finite(p.summing_f) or p.summing_f < 0:
         raise ValueError(f"summing-node parasitic {p.summing_f!r} must be finite and not negative")
     for phase, variance in p.noise_input_v2.items():
@@ -303,14 +307,17 @@ class _Filter:
         self.feedback_q = np.zeros(ORDER)
         self.plate_q = np.zeros(len(self.net.plates))
         self.clear_q = 0.0
+        self.plate_k = np.zeros(len(self.net.plates))
+        slope = float(parameters.switch_charge_per_v.get("top", 0.0))
         if switches is None:
-            if any(charge.values()):
+            if any(charge.values()) or slope:
                 raise ValueError("switch charge needs the switch widths of the netlist")
             return
         if len(switches.feedback) != ORDER + 1 or set(switches.top) != set(self.net.plates):
             raise ValueError("switch widths do not match the table's capacitors and plates")
         self.feedback_q = charge["feedback"] * np.array(switches.feedback[:ORDER], dtype=float)
         self.plate_q = charge["top"] * np.array([switches.top[key] for key in self.net.plates], dtype=float)
+        self.plate_k = slope * np.array([switches.top[key] for key in self.net.plates], dtype=float)
         self.clear_q = charge["short"] * switches.short
 
     def start(self):
@@ -356,8 +363,11 @@ class _Filter:
             if j == 0:
                 picked = net.sampled[INPUT]
                 state.held[picked] = net.values[picked] * net.signs[picked] * u
+            # a top plate's charge follows its far plates' sample, -held / C on the model's signs
             plates = net.sample_plates[j]
-            state.plates[plates] = self.plate_q[plates] + d.plate[plates]
+            far_v = np.array([-state.held[net.plate_members[n]].sum() / net.values[net.plate_members[n]].sum()
+                              for n in plates])
+            state.plates[plates] = self.plate_q[plates] + self.plate_k[plates] * far_v + d.plate[plates]
 
         # phase 11: output into C6, which holds what its short left as the clear ended
         # C6's own feedback switch charge goes in the clear of phases 1 to 5 and never reaches y.
@@ -467,13 +477,14 @@ class LinearMap:
         return values[np.argsort(-np.abs(values))]
 
 
-def linear_map(table, parameters=None, disturbances=True):
+def linear_map(table, parameters=None, disturbances=True, switches=None):
     """Small-signal model around zero from unit states: the transfer's slope where it crosses
-    zero, the parasitic, settling and the corner's capacitors, without the constant switch charge."""
+    zero, the parasitic, settling, the corner's capacitors and the top plates' signal-dependent
+    charge, without the constant switch charge. switches is needed only for that charge."""
     parameters = Parameters() if parameters is None else parameters
     check(table, parameters)
     quiet = replace(parameters, switch_charge_c={})
-    circuit = _Filter(table, quiet, amplifier=_amplifier(parameters).small_signal())
+    circuit = _Filter(table, quiet, switches, amplifier=_amplifier(parameters).small_signal())
     net = circuit.net
     size = len(circuit.start().vector())
 
@@ -534,7 +545,7 @@ def draw_cap_errors(table, rng, ca=MIM_CA_NOM, dw=MIM_DW_NOM, sigma_scale=1.0):
 
 # Noise
 
-def noise_terms(table, parameters=None):
+def noise_terms(table, parameters=None, switches=None):
     """Variance of the output samples y[k] from each noise source, V^2 differential.
 
     kT/C of every switched capacitor enters twice a sample, as a charge of variance kT C on each
@@ -544,7 +555,7 @@ def noise_terms(table, parameters=None):
     comes from the small-signal impulse response of its source, over the whole band to 250 kHz.
     """
     parameters = Parameters() if parameters is None else parameters
-    linear = linear_map(table, parameters)
+    linear = linear_map(table, parameters, switches=switches)
     net = _Network(table, parameters)
     kt = constants.Boltzmann * (parameters.temperature_c + 273.15)
 
@@ -565,6 +576,6 @@ def noise_terms(table, parameters=None):
     return {name: variance * energy[linear.inputs.index(source)] for name, (source, variance) in sources.items()}
 
 
-def output_noise_v2(table, parameters=None):
+def output_noise_v2(table, parameters=None, switches=None):
     """Variance of the output samples y[k], kT/C and OTA noise together, V^2 differential."""
-    return float(sum(noise_terms(table, parameters).values()))
+    return float(sum(noise_terms(table, parameters, switches).values()))

@@ -40,7 +40,8 @@ def switches(table):
 def gain_deviation_db(table, parameters, frequency_hz, design):
     """Small-signal gain of the model less the synthesized response, dB, at each frequency."""
     frequencies = np.atleast_1d(np.asarray(frequency_hz, dtype=float))
-    modelled = model.linear_map(table, parameters, disturbances=False).response(frequencies)[:, model.PHASES - 1]
+    linear = model.linear_map(table, parameters, disturbances=False, switches=switches(table))
+    modelled = linear.response(frequencies)[:, model.PHASES - 1]
     reference = design.realization.response(frequencies)
     deviation = 20 * np.log10(np.abs(modelled)) - 20 * np.log10(np.abs(reference))
     return float(deviation[0]) if np.ndim(frequency_hz) == 0 else deviation
@@ -59,10 +60,11 @@ def stopband_yield_pct(table, parameters, draws=YIELD_DRAWS, seed=YIELD_SEED, si
     if draws < 1:
         raise ValueError("the yield needs at least one draw")
     rng = np.random.default_rng(seed)
+    widths = switches(table)
     attenuations = []
     for _ in range(draws):
         errors = model.draw_cap_errors(table, rng, parameters.ca, parameters.dw, sigma_scale)
-        linear = model.linear_map(table, replace(parameters, cap_errors=errors), disturbances=False)
+        linear = model.linear_map(table, replace(parameters, cap_errors=errors), disturbances=False, switches=widths)
         attenuations.append(least_attenuation_db(linear))
     attenuations = np.array(attenuations)
     return 100.0 * np.mean(attenuations >= ATTENUATION_MIN_DB), float(np.min(attenuations))
@@ -89,7 +91,7 @@ def thd_dbc(table, parameters, frequency_hz=THD_FREQUENCY_HZ, peak_v=THD_PEAK_V)
 
 
 def noise_uvrms(table, parameters):
-    return float(np.sqrt(model.output_noise_v2(table, parameters)) * 1e6)
+    return float(np.sqrt(model.output_noise_v2(table, parameters, switches(table))) * 1e6)
 
 
 def ook_decisions(table, parameters):

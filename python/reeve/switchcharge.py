@@ -12,7 +12,9 @@ from reeve.measure import MeasurementError
 NAME = "switch_charge"
 TITLE = "switch_charge: charge left on a plate as its switch opens"
 DRIVE_PATH = "rtl/reeve_sequencer_drive.sv"
-CLASSES = ("feedback", "top", "short")
+CLASSES = ("feedback", "top", "top_reversed", "short")
+# node prefixes of each class's copies
+PREFIXES = {"feedback": "fe", "top": "to", "top_reversed": "tr", "short": "sh"}
 HALVES = ("p", "n")
 # signal plate of the sampled capacitors, a full-scale sample on each half
 LEVEL_V = 0.3
@@ -103,11 +105,12 @@ def cases(table):
     dump, sample, units, alike = median(tops, key=lambda top: sum(c.value() for c in top[3]))
     top = Case("top", f"vcm{sample}e", alike, units, units,
                [netlist.switch_counts(c.value()).signal for c in alike])
+    reversed_top = top._replace(kind="top_reversed")
 
     output = table.integrating(ORDER + 1)
     counts = netlist.switch_counts(output.value())
     short = Case("short", "sh6", [output], 1, counts.summing, [counts.signal])
-    return {case.kind: case for case in (feedback, top, short)}
+    return {case.kind: case for case in (feedback, top, reversed_top, short)}
 
 
 def half_copy(table, case, half, line, probe=False):
@@ -115,7 +118,7 @@ def half_copy(table, case, half, line, probe=False):
     the filter on both. A probe copy holds the opened state and drives the plate for an AC
     measurement of its capacitance."""
     suffix = "a" if probe else ""
-    copy = otabench.Copy(f"{case.kind[:2]}{half}{suffix}", table, ("on", "off"))
+    copy = otabench.Copy(f"{PREFIXES[case.kind]}{half}{suffix}", table, ("on", "off"))
     p = copy.prefix
     if case.kind == "feedback":
         cap, = case.caps
@@ -125,8 +128,9 @@ def half_copy(table, case, half, line, probe=False):
         copy.switch("fbe", "vcmsrc", "t", line, case.units)
         copy.switch("sh", "t", "b", "off", case.other_units)
         copy.switch("fb", "b", "vcmsrc", "on", case.signal_units[0])
-    elif case.kind == "top":
-        level = otabench.VCM_V + (LEVEL_V if half == "p" else -LEVEL_V)
+    elif case.kind in ("top", "top_reversed"):
+        polarity = 1 if (half == "p") == (case.kind == "top") else -1
+        level = otabench.VCM_V + polarity * LEVEL_V
         names = ", ".join(cap.name for cap in case.caps)
         copy.add(f"* {p}: shared top plate of {names}, their signal plates at {level:g} V behind the late switches")
         copy.add(f"v{p}_level {copy.net('level')} 0 {level:g}")
@@ -214,7 +218,7 @@ def deck_body(table, drivers):
     ]
     for kind in CLASSES:
         for half in HALVES:
-            p = f"{kind[:2]}{half}"
+            p = f"{PREFIXES[kind]}{half}"
             lines += [f"let step_{p} = v({p}_t)[{after}] - v({p}_t)[{before}]", f"print step_{p}"]
             if kind == "short":
                 lines += [f"let across_{p} = (v({p}_t)[{after}] - v({p}_b)[{after}])"
@@ -222,7 +226,7 @@ def deck_body(table, drivers):
     lines += ["", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}", "let omega = 2 * pi * real(frequency)"]
     for kind in CLASSES:
         for half in HALVES:
-            p = f"{kind[:2]}{half}a"
+            p = f"{PREFIXES[kind]}{half}a"
             lines += [f"let self_{p} = -imag(i(v{p}_drive)) / omega", f"print self_{p}"]
             if kind == "short":
                 # the far plate's current, less the near one's, leaves the plate's own to ground
@@ -235,7 +239,7 @@ def figure_names():
     names = ["time_before", "time_after"]
     for kind in CLASSES:
         for half in HALVES:
-            p = f"{kind[:2]}{half}"
+            p = f"{PREFIXES[kind]}{half}"
             names += [f"step_{p}", f"self_{p}a"]
             if kind == "short":
                 names += [f"across_{p}", f"ground_{p}a"]
@@ -277,7 +281,7 @@ def parse(output, units):
             raise ValueError(f"{kind} has {units[kind]} switch units")
         charges = {}
         for half in HALVES:
-            p = f"{kind[:2]}{half}"
+            p = f"{PREFIXES[kind]}{half}"
             if kind == "short":
                 charges[half] = floating_charge(values[f"step_{p}"], values[f"across_{p}"],
                                                 values[f"self_{p}a"], values[f"ground_{p}a"])
@@ -292,8 +296,9 @@ def switch_charges(corner, table, drive_path=DRIVE_PATH):
 
     side_c is the charge that the opening switch leaves on the p half's plate node (positive
     when the plate ends above where it was), differential_c the p half's less the n half's.
-    The top class samples vcm + 0.3 V on the p half and vcm - 0.3 V on the n half, so its
-    differential holds the charge's dependence on the signal as well as any mismatch.
+    The top class samples vcm + 0.3 V on the p half and vcm - 0.3 V on the n half, and
+    top_reversed the opposite, so each differential holds the charge's dependence on the signal
+    as well as any mismatch (top_split separates them).
     """
     try:
         with open(drive_path) as handle:
@@ -303,6 +308,14 @@ def switch_charges(corner, table, drive_path=DRIVE_PATH):
     chosen = cases(table)
     output = blockbench.run(corner, NAME, TITLE, deck_body(table, drivers))
     return parse(output, {kind: case.units for kind, case in chosen.items()})
+
+
+def top_split(found):
+    """The top-plate class as (constant_c, per_volt_c) per unit: its differential charge at no
+    signal, and its change per volt of the far plates' differential sample (p less n)."""
+    forward, backward = found["top"][1], found["top_reversed"][1]
+    sample_v = 2 * LEVEL_V
+    return (forward + backward) / 2, (forward - backward) / (2 * sample_v)
 
 
 def main(argv=None):
