@@ -1,4 +1,4 @@
-"""Step agreement: strobed transistor samples against the eleven-phase model of the capacitor table."""
+"""Step agreement: strobed transistor samples against the behavioural model at the same corner."""
 
 import os
 import sys
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from reeve import captable, gaps, measure, model
+from reeve import captable, gaps, measure, model, modelbench, modelrows
 
 # 24 samples judged from the first that the step reaches, sample 3
 SAMPLES = 24
@@ -47,8 +47,13 @@ def main(run_dir, table_path):
 
     measured = measure.sample_before(time, signals["out"], strobes, READ_LEAD)
     inputs = np.where(np.arange(count) >= FIRST_JUDGED, STEP_VOLTS, 0.0)
-    expected = model.simulate(captable.load(table_path), inputs)
-    np.savetxt(run_dir / "step_samples.txt", np.column_stack([measured, expected]), header="transistors model")
+    table = captable.load(table_path)
+    parameters = modelbench.parameters(modelbench.corner_of_deck_run(), table)
+    expected = model.simulate(table, inputs, parameters, modelrows.switches(table))
+    ideal = model.simulate(table, inputs)
+    np.savetxt(run_dir / "step_samples.txt", np.column_stack([measured, expected, ideal]),
+               header="transistors model ideal")
+    print(f"ideal_step_error_mv = {step_errors(measured, ideal)[0]:.3f}")
     after, before = step_errors(measured, expected)
     print(f"step_error_mv = {after:.3f}")
     print(f"before_step_error_mv = {before:.3f}")
@@ -60,6 +65,6 @@ def main(run_dir, table_path):
 if __name__ == "__main__":
     try:
         main(Path(os.environ["SIGNOFF_DIR"]), Path("design/reeve_captable.csv"))
-    except (KeyError, measure.MeasurementError) as error:
+    except (KeyError, ValueError, measure.MeasurementError) as error:
         print(f"filter_step: {error}", file=sys.stderr)
         sys.exit(1)
