@@ -342,3 +342,25 @@ def missing_corner(tmp_path):
 def test_a_corner_without_its_files_fails(measure, table, tmp_path):
     with pytest.raises(MeasurementError):
         measure(missing_corner(tmp_path), table)
+
+
+def test_chord_error_bounds_the_interpolation_of_a_bend():
+    # a parabola a x^2 on a grid of h lies a h^2 / 4 from its chord at a midpoint
+    a, h = 3.0, 0.01
+    x = np.arange(-10, 11) * h
+    y = a * x ** 2
+    at = np.array([0.5 * h, 4.5 * h, -3.5 * h])
+    found = otaparams.chord_error(x, y, at)
+    missed = np.abs(np.interp(at, x, y) - a * at ** 2)
+    assert np.allclose(missed, a * h ** 2 / 4)
+    assert np.all(found >= missed) and np.all(found <= 8 * missed)
+    assert np.allclose(otaparams.chord_error(x, 2 * x + 1, at), 0.0)
+
+
+def test_dc_point_off_a_bend_by_more_than_its_chord_fails():
+    x = np.linspace(-1e-3, 1e-3, 201)
+    y = np.tanh(x * 2000.0)
+    points = (np.array([0.25e-3]), np.array([np.tanh(0.5)]))
+    otaparams.check_dc_points((x, y), points)
+    with pytest.raises(MeasurementError):
+        otaparams.check_dc_points((x, y), (points[0], points[1] + 2e-3))

@@ -160,8 +160,21 @@ def merge_sweeps(coarse, fine):
     return check_monotonic(input_v[order], output_v[order])
 
 
+def chord_error(input_v, output_v, at_v):
+    """Largest error of linear interpolation inside the segment that holds each point, from the
+    change of slope between its neighbours: a curve whose slope changes by ds over a segment of
+    length h lies within ds h / 8 of its chord, doubled here for the estimate of ds."""
+    segment = np.clip(np.searchsorted(input_v, at_v) - 1, 0, len(input_v) - 2)
+    slopes = np.diff(output_v) / np.diff(input_v)
+    before = slopes[np.clip(segment - 1, 0, len(slopes) - 1)]
+    after = slopes[np.clip(segment + 1, 0, len(slopes) - 1)]
+    length = input_v[segment + 1] - input_v[segment]
+    return np.abs(after - before) * length / 4
+
+
 def check_dc_points(sweep, points, input_v=DC_CHECK_INPUT_V, output_v=DC_CHECK_OUTPUT_V):
-    """Each .dc point must lie on the swept transfer, within input_v at the input plus output_v."""
+    """Each .dc point must lie on the swept transfer, within input_v at the input plus output_v
+    plus the interpolation error of the sweep's segment where it bends (chord_error)."""
     sweep_in, sweep_out = check_monotonic(*sweep)
     check_in, check_out = np.asarray(points[0], dtype=float), np.asarray(points[1], dtype=float)
     if check_in.size == 0 or check_in.shape != check_out.shape:
@@ -170,7 +183,7 @@ def check_dc_points(sweep, points, input_v=DC_CHECK_INPUT_V, output_v=DC_CHECK_O
         raise MeasurementError("a .dc check point lies outside the sweep")
     slope = np.interp(check_in, sweep_in, np.gradient(sweep_out, sweep_in))
     error = np.abs(np.interp(check_in, sweep_in, sweep_out) - check_out)
-    allowed = input_v * slope + output_v
+    allowed = input_v * slope + output_v + chord_error(sweep_in, sweep_out, check_in)
     if np.any(error > allowed):
         at = int(np.argmax(error / allowed))
         raise MeasurementError(f"the sweep misses the .dc point at {check_in[at] * 1e3:.4f} mV by"
