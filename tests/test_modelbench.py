@@ -46,3 +46,27 @@ def test_deck_run_without_header_or_cells(tmp_path):
     del partial["SIGNOFF_TEMP"]
     with pytest.raises(MeasurementError):
         modelbench.corner_of_deck_run(partial)
+
+
+def test_figures_of_the_ideal_model_and_the_ook_margin():
+    import numpy as np
+
+    from reeve import captable, model, modelrows, synthesis
+
+    table = captable.load("design/reeve_captable.csv")
+    design = synthesis.design()
+    found = modelbench.figures(table, model.Parameters(), design)
+    assert abs(found["gain_dev_20k_db"]) < 0.05 and abs(found["gain_dev_90k_db"]) < 0.05
+    assert found["stopband_yield_pct"] == 100 and found["ook_bits_correct"] == 32
+    assert found["thd_20k_dbc"] < -150
+    assert found["noise_ota_uvrms"] == 0 and found["noise_ktc_uvrms"] == pytest.approx(found["noise_uvrms"])
+
+    # ones sit near 0.2 V and zeros near 0, so a positive slicer offset narrows the margin of the ones
+    levels, pattern, _ = modelrows.ook_decisions(table, model.Parameters())
+    ones = levels[[bit == "1" for bit in pattern]]
+    zeros = levels[[bit == "0" for bit in pattern]]
+    for offset in (0.03, -0.03):
+        margins = modelbench.figures(table, model.Parameters(slicer_offset_v=offset), design)["ook_margin_mv"]
+        expected = min(np.min(ones) - 0.1 - offset, 0.1 + offset - np.max(zeros)) * 1e3
+        assert margins == pytest.approx(expected, abs=1e-9)
+    assert modelbench.figures(table, model.Parameters(slicer_offset_v=0.03), design)["ook_margin_mv"] < 75

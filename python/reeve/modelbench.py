@@ -147,4 +147,7 @@ def figures(table, parameters, design):
     found["noise_ktc_uvrms"] = float(np.sqrt(sum(terms.values()) - ota) * 1e6)
     found["noise_ota_uvrms"] = float(np.sqrt(ota) * 1e6)
     found["ook_bits_correct"] = modelrows.ook_bits_correct(table, parameters)
+    levels, _, _ = modelrows.ook_decisions(table, parameters)
+    threshold = modelrows.SLICER_THRESHOLD_V + parameters.slicer_offset_v
+    found["ook_margin_mv"] = float(np.min(np.abs(levels - threshold)) * 1e3)
     return found
