@@ -31,8 +31,7 @@ First review
      - high
      - States scaled to 1.5 of the input and capacitors sized from the full differential kT/C sum at
        85 C, on a budget of 260 uVrms for kT/C and 260 uVrms for the OTA.
-     - The synthesis prints the noise budget (make synthesis: 258.1 uVrms of kT/C against the 260 uVrms budget, C1 to C6 from 1.17 to 3.13 pF, 37.8 pF of MIM per side). The model row noise is not built yet and is
-       pending.
+     - The synthesis prints the noise budget (make synthesis: 258.1 uVrms of kT/C against the 260 uVrms budget, C1 to C6 from 1.17 to 3.13 pF, 37.8 pF of MIM per side). The model bench estimates 471.1 to 521.5 uVrms at the four corners (``signoff sim signoff/reeve.toml model --samples 0 -j 4``), of which kT/C is 200.8 to 238.9 uVrms and the OTA's sampled noise 425.1 to 463.6 uVrms, so the noise row is missed and stands in signoff/pending (doc/model.rst, Noise).
    * - 3
      - A folded cascode slews each side with half its tail, so 330 uA in the core slews the heaviest
        phase for 58 to 71 ns and settles in 155 to 186 ns.
@@ -79,7 +78,7 @@ First review
        ranges from 0.3 to 13.5 over the choice of state signs.
      - medium
      - State signs chosen to minimize that gain, which the synthesis prints.
-     - Synthesis report (make synthesis: 0.013 for the signs chosen, against 0.013 to 9.3 over all 32 sign patterns). Row ook_model_mismatch is pending with the model.
+     - Synthesis report (make synthesis: 0.013 for the signs chosen, against 0.013 to 9.3 over all 32 sign patterns). The model gives -0.0126 for a known OTA offset (tests/test_model.py), and ook_model_mismatch holds 32 of 32 bits in each of 10 mismatch samples at tt (``signoff sim signoff/reeve.toml model --corner tt -j 6``), the OTA offsets of the samples from -0.77 to +0.86 mV.
    * - 10
      - An input edge close to the end of phase 6 gives up to 69 mV of error, and a one-sample shift
        138 mV, against the 5 mV row.
@@ -500,8 +499,12 @@ numbers, 25 to 31, which are not those of the section above.
        input capacitance, and the folding sources and sinks outweigh the input pair's noise about 2.6
        to 1 by their gm; neither figure enters any row yet.
      - medium
-     - Not fixed. The behavioural model is to take the summing-node capacitance and the OTA's noise
-       from block benches at its corner (model in signoff/pending). The input pair is now 360/0.6 and
-       the folding sources carry twice the current at half the density, so both figures have moved
-       and neither has been measured again.
-     - None yet; noise and step_agreement are pending.
+     - The behavioural model takes the summing-node capacitance and the OTA's noise in each phase
+       from block benches at its corner (doc/model.rst). Both figures moved with the 360/0.6 input
+       pair and the doubled folding branch: the summing node carries 1.62 to 1.82 pF a side, 1.23 to
+       1.30 pF of it the OTA's input, and the sinks and sources give 1.7 to 1.8 times the input
+       pair's noise power at 10 MHz (11.5 nV per root hertz at tt, 13.9 at ss_hot, phase 8). The
+       noise row is missed at every corner and stays pending with its figures.
+     - The model bench (``signoff sim signoff/reeve.toml model --samples 0 -j 4``): noise 471.1 to
+       521.5 uVrms against 400; filter_step at tt against the model at tt, 1.297 mV (2.373 mV against
+       the ideal model of the capacitor table).

@@ -158,3 +158,79 @@ the signal side are taken to leave no charge on an island, which holds for
 bottom-plate sampling. The switches' own thermal noise is in both the kT/C
 terms and the phase configurations' .noise, so the noise estimate counts it
 twice in the dump phases.
+
+Results
+-------
+
+The rows at the four corners, from ``signoff sim signoff/reeve.toml model
+--samples 0 -j 4`` on the extracted OTA, CMFB and bias:
+
+================== ============== ========= ========= ========= =========
+Row                Limit          tt        ss_cold   ss_hot    ff_cold
+================== ============== ========= ========= ========= =========
+gain_20k (dB)      +-0.6          -0.017    -0.018    -0.017    -0.022
+gain_90k (dB)      +-0.6          -0.015    -0.043    -0.039    -0.015
+stopband_yield (%) at least 95    100       100       100       100
+worst draw (dB)                   63.68     64.96     65.04     62.82
+thd (dBc)          at most -60    -105.9    -101.0    -95.9     -111.0
+noise (uVrms)      at most 400    490.3     471.1     521.5     485.2
+of it kT/C                        235.8     200.8     238.9     233.9
+of it the OTA                     429.9     426.1     463.6     425.1
+ook_model (bits)   32             32        32        32        32
+OOK margin (mV)                   97.4      97.6      97.4      97.5
+================== ============== ========= ========= ========= =========
+
+``signoff sim signoff/reeve.toml model --corner tt -j 6`` ran the ten
+mismatch samples of ook_model_mismatch: 32 of 32 bits in each. Their OTA
+offsets, read where the transfer crosses zero, run from -0.77 to +0.86 mV,
+and the offset bench's deck in the same run gives the same figures with the
+opposite sign (it reads the output in unity feedback) to within 0.04 mV. The
+largest capacitor error of a draw is 0.13%.
+
+The block figures behind the rows:
+
+===================================== ========= ========= ========= =========
+Figure                                tt        ss_cold   ss_hot    ff_cold
+===================================== ========= ========= ========= =========
+OTA gain at 0 V (dB)                  73.92     72.01     72.31     74.65
+OTA gain at +-0.66 V (dB)             72.99     70.58     68.90     74.11
+OTA output saturation (V)             +-1.72    +-1.56    +-1.51    +-1.85
+settling residual, phase 8            1.6e-6    4.0e-6    1.5e-6    1.9e-6
+summing-node parasitic (fF a side)    1806      1802      1796      1815
+top-plate charge (aC per unit per V)  -604      -45       -106      -599
+OTA noise at the input, phase 8 (uV)  71.7      80.6      84.9      65.6
+===================================== ========= ========= ========= =========
+
+The transfer's slope agrees with ota_loop's gain at 100 Hz within 0.05 dB; it
+is 0.4 to 0.9 dB above ota_loop's ``dc_gain_db``, which is read at 10 kHz,
+above the OTA's open-loop pole near 25 kHz, so the ota_gain row is the more
+conservative of the two.
+
+The noise row is missed at every corner. kT/C alone is close to its budget
+(258.1 uVrms at 85 C in the synthesis, 238.9 uVrms here at ss_hot, where the
+MIM corner is high), but the OTA's sampled noise is 425 to 464 uVrms against
+the plan's 260. Two things raise it. The summing node carries 1.80 pF a side
+instead of the plan's 0.33 pF, 1.27 pF of it the input pair's gates
+(360/0.6), so every phase's noise gain ``(C_f + C_n) / C_f`` is larger than
+planned, and the folding sinks and sources add 1.7 to 1.8 times the input
+pair's noise power at 10 MHz. With kT/C as it is, the OTA's part must fall to
+321 uVrms at ss_hot, 52% less noise power, within the settling and power rows.
+
+Agreement with the transistors
+------------------------------
+
+filter_step compares its strobed samples with this model at its own corner:
+its post script runs the same block benches on the netlists of its run. At
+tt, on the extracted OTA, CMFB and bias, the 24 samples from the first that
+the step reaches lie within 1.297 mV of the model (2.373 mV of the ideal
+model of the capacitor table). The transistor run took 56.2 minutes of one
+core (``signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j
+1``), and its post script, rerun on the run's records after the block benches
+were in place, 76 s. The transistor output sits about 1.1 mV below the model
+once the step has settled, a quarter of a percent of the 0.4 V step.
+
+The planted fault cascode_bias_starved draws the PMOS cascode gate's diode at
+six times its length, so vbcp falls by 0.3 to 0.4 V and the PMOS cascodes
+leave saturation near the top of each output's swing. The OTA's gain at
++-0.66 V falls to 43.4 dB at ss_hot (53.2 dB at +-0.33 V) while it stays at 72.6 dB at 0 V, and the thd
+row reads -53.2 dBc there, a miss that signoff counts as the catch.

@@ -203,11 +203,11 @@ That run is a connectivity check only, and no figure here depends on it.
 Sampled-data model
 ------------------
 
-``reeve.sampled.simulate(table, u, gain, parasitic_f, offset)`` solves the
-charge on the summing-node island in each of the eleven phases, with the
-ports and indexing of the phase schedule. With an ideal OTA it reproduces the
-table's state space exactly and the summing-node parasitic has no effect.
-Finite gain and parasitic enter by first-order charge sharing.
+``reeve.model.simulate(table, u)`` solves the charge on the summing-node
+island in each of the eleven phases, with the ports and indexing of the phase
+schedule. With an ideal OTA it reproduces the table's state space exactly and
+the summing-node parasitic has no effect. The same model carries the block
+figures of a corner for the model's rows (doc/model.rst).
 
 Levels and jumps at the OTA output
 ----------------------------------
@@ -218,7 +218,7 @@ of the eleven phases. The output of each phase follows the phase schedule: in
 phase i (1 to 5) it is the new x_i, phases 6 to 10 hold x_1 to x_5, and phase
 11 is y. A jump is the change from the settled output of the phase before, and
 the first phase after clear starts from zero. The phase outputs come from
-``reeve.sampled.phase_outputs`` with an ideal OTA. The stimuli are the 0.4 V
+``reeve.model.phase_outputs`` with an ideal OTA. The stimuli are the 0.4 V
 differential step, the full-scale sine of 0.4 V peak on 0.25 to 100 kHz in
 0.25 kHz steps, and the OOK input of 0.2 V steps with 10 samples a bit (20 us
 at 50 kb/s), once with the pattern 1011 and once with 32 bits drawn with seed
@@ -261,7 +261,7 @@ that none of them imports another in a cycle.
 Tests
 -----
 
-``tests/test_synthesis.py``, ``test_captable.py``, ``test_sampled.py``,
+``tests/test_synthesis.py``, ``test_captable.py``, ``test_model.py``,
 ``test_levels.py`` and ``test_netlist.py`` hold every root to 0.001, every
 ratio to 0.1%, the table's response to 64 dB and 0.05 dB, the model to the
 table, the levels and jumps to the figures above within 1.5 mV, and the

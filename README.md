@@ -77,7 +77,7 @@ cap and res high), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C, cap and res lo
 | ota_cm_cm2 (own) | at most 20 mV | 6.76 (3.74) | 4.46 (0.82) | 4.30 (1.18) | 10.37 (0.63) | ota_settle |
 | ota_fold_drop (own) | at most 200 mV | 92.5 (93.8) | 91.2 (94.2) | 107.3 (113.9) | 81.8 (80.1) | ota_settle |
 | ota_gain (own) | at least 66 dB over vcm +- 0.35 V per side | 72.15 (72.26) | 69.84 (69.91) | 67.30 (67.21) | 73.48 (73.58) | ota_loop |
-| step_agreement | at most 5 mV | 2.373 | 1.399 | 1.574 | 2.136 | filter_step, out of CI (pending; see Whole circuit); tt on the extracted OTA, the other corners on the OTA's schematic before the folding sources carried more than the tail |
+| step_agreement | at most 5 mV | 1.297 | 1.399 | 1.574 | 2.136 | filter_step, out of CI (pending; see Whole circuit); tt on the extracted OTA against the model with the block parameters of tt (2.373 against the ideal model of the capacitor table), the other corners on the OTA's schematic before the folding sources carried more than the tail and against the ideal model |
 | power | at most 1.2 mW at tt | 1.092 | 0.683 | 0.721 | 0.915 | filter_step, out of CI (pending); tt as step_agreement, the other corners before the change |
 | ook_transistor | 4 bits at tt | 4 | | | | filter_ook, out of CI (pending) |
 | startup_cm (own) | at most 20 mV | 11.116 | 6.611 | 8.550 | 15.805 | startup |
@@ -93,6 +93,13 @@ cap and res high), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C, cap and res lo
 | ota_offset (own) | within +-10 mV, 3 sigma of 30 samples | -1.49 to 1.44 (-1.29 to 1.24) | | | | offset, at tt |
 | slicer_offset (own) | within +-45 mV, 3 sigma of 30 samples | -31.40 to 33.44 (-33.54 to 30.74) | | | | offset, at tt |
 | offset_budget (own) | within +-50 mV, signed sum of each sample, 3 sigma of 30 samples | -31.40 to 33.43 (-33.54 to 30.74) | -37.13 to 40.37 (-48.09 to 46.32) | | -34.05 to 36.46 (-34.49 to 32.34) | offset, not run at ss_hot |
+| gain_20k | within +-0.6 dB of the synthesized response | -0.017 | -0.018 | -0.017 | -0.022 | model: the behavioural model with the corner's block parameters |
+| gain_90k | within +-0.6 dB of the synthesized response | -0.015 | -0.043 | -0.039 | -0.015 | model |
+| stopband_yield | at least 95% of 200 draws with 56 dB from 150 to 250 kHz | 100 (worst draw 63.68 dB) | 100 (64.96) | 100 (65.04) | 100 (62.82) | model |
+| thd | at most -60 dBc, 0.8 Vpp differential at 20 kHz | -105.9 | -101.0 | -95.9 | -111.0 | model |
+| noise | at most 400 uVrms, 0 to 250 kHz | 490.3 | 471.1 | 521.5 | 485.2 | model, an estimate from .noise and kT/C; missed at every corner (pending) |
+| ook_model | 32 bits | 32 | 32 | 32 | 32 | model |
+| ook_model_mismatch | 32 bits in each of 10 samples | 32 in each | | | | model, at tt |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | logic_bench |
 
 The offset bench measures the OTA and the slicer of one mismatch sample together (doc/offset.rst). The
@@ -101,8 +108,18 @@ specification budgets only their sum at the output, 50 mV at 3 sigma, and the sp
 times its gain of 0.013 to the output, judged at 3 sigma about its mean. startup_cm under mismatch is the row startup_cm_mismatch, two fixed-seed samples of
 the startup bench at tt.
 
-The model rows (gain_20k, gain_90k, stopband_yield, thd, noise, ook_model, ook_model_mismatch) and the logic flow
-rows (logic_setup, logic_hold, logic_route) are not built yet and stand in signoff/pending.
+The seven model rows come from the behavioural model (doc/model.rst), which the model bench feeds at each corner
+with the block benches it runs there on the extracted OTA, CMFB and bias: the OTA's static transfer, the settling
+residual of the heaviest and lightest update phases, the summing-node capacitance, the switch charge of three
+classes, the OTA's noise in each phase and the OTA and slicer offsets. The figures above are from
+`signoff sim signoff/reeve.toml model --samples 0 -j 4` and, for ook_model_mismatch, `signoff sim
+signoff/reeve.toml model --corner tt -j 6` (10 mismatch samples, each with its own capacitor draw). The noise row is
+missed at every corner: kT/C is 200.8 to 238.9 uVrms and the OTA's sampled noise 425.1 to 463.6 uVrms, because
+the OTA's input pair puts 1.27 pF on each summing node (1.62 to 1.82 pF with the switch units and wires, against
+the 0.33 pF of the plan) and so raises every phase's noise gain; it stands in signoff/pending with its figures.
+The planted fault cascode_bias_starved (the PMOS cascode gate's diode drawn at six times its length) takes the
+thd row to -53.2 dBc at ss_hot. The logic flow rows (logic_setup, logic_hold, logic_route) are not built yet and
+stand in signoff/pending.
 
 Block figures from `signoff sim signoff/reeve.toml BENCH --corner C`, schematic:
 
@@ -159,6 +176,8 @@ ss_cold), with each benched phase run between the start and end levels of its la
 | ota_settle and ota_loop, extracted | 590 s | `signoff sim signoff/reeve.toml ota_settle ota_loop -j 2`, before the deck's reset change |
 | ota_settle and ota_loop, schematic | 466 s | same, `--schematic -j 1` |
 | offset, extracted (30 samples at each of tt, ss_cold and ff_cold) | 802 s | `signoff sim signoff/reeve.toml offset -j 1` |
+| model, extracted (four corners) | 336 s, 77 to 96 s a corner: settling 36 to 46 s, noise 13 to 14 s, offsets 8 to 10 s, transfer, summing node and switch charge 3 to 5 s each, the model's rows about 10 s | `/usr/bin/time signoff sim signoff/reeve.toml model --samples 0 -j 4`, 98 s of wall time |
+| model, 10 mismatch samples and the nominal run at tt | 948 s | `/usr/bin/time signoff sim signoff/reeve.toml model --corner tt -j 6`, 177 s of wall time |
 | ota_core, extracted | 249 s | `signoff sim signoff/reeve_ota.toml ota_core -j 1` |
 | make crossings (32 runs) | 1,342 s | `make crossings`, and 1,104 s for the 8 ota_settle runs after the reset change |
 
