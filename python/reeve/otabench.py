@@ -301,6 +301,15 @@ class Copy:
         self.add(f"* The shorted input plates of {cap.name} hold charge only, so 1 Gohm sets their DC.")
         self.add(f"r{self.prefix}_{name}dc {self.net(name + 'bp')} {self.net('vcm')} 1e9")
 
+    def dumped(self, caps):
+        """Capacitors dumping into the summing node, their far plates at vcm or, for an input
+        capacitor, shorted together."""
+        for cap in caps:
+            if cap.source == "u":
+                self.dumped_input(cap)
+            else:
+                self.sampled(cap, "off", "off", "on", "on")
+
     def cmc_aid(self, node="cmfb"):
         p = self.prefix
         self.add("* The SC control node has no DC path, so a 1 Gohm path from a bench source sets the")
@@ -715,13 +724,7 @@ def loop_copies(table):
         copy.core(cm1, cm2)
         if phase11:
             copy.feedback(ORDER + 1, "on", "off")
-            for cap in table.coefficients():
-                if cap.target != "y":
-                    continue
-                if cap.source == "u":
-                    copy.dumped_input(cap)
-                else:
-                    copy.sampled(cap, "off", "off", "on", "on")
+            copy.dumped([cap for cap in table.coefficients() if cap.target == "y"])
         copy.summing_aid()
         copy.cmc_aid()
         copy.add(f"v{prefix}_probe {copy.net('cmc')} {copy.net('cmfb')} dc 0 ac 1")

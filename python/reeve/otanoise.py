@@ -97,11 +97,7 @@ def phase_copy(table, phase):
         for cap in otabench.update_phase_caps(table, phase):
             copy.sampled(cap, "on", "on", "off", "off")
     else:
-        for cap in dumped_caps(table, phase):
-            if cap.source == "u":
-                copy.dumped_input(cap)
-            else:
-                copy.sampled(cap, "off", "off", "on", "on")
+        copy.dumped(dumped_caps(table, phase))
     copy.summing_aid()
     copy.cmc_aid()
     copy.add(f"v{p}_cmlink {copy.net('cmfb')} {copy.net('cmc')} 0")
