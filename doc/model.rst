@@ -100,10 +100,13 @@ nothing is carried over from another bench's run or from a file.
 ===================== =================================== ==========================================
 Parameter             Block bench                          Deck
 ===================== =================================== ==========================================
-OTA transfer          ``otaparams.transfer``               .dc of the OTA with its CMFB and bias,
-                                                          open loop, the differential input swept
-                                                          finely about the zero crossing and coarsely
-                                                          out to both saturations
+OTA transfer          ``otaparams.transfer``               the OTA with its CMFB and bias open loop,
+                                                          the differential input swept finely about
+                                                          the zero crossing and coarsely out to both
+                                                          saturations, as backward-Euler steps of 1 s
+                                                          checked against .dc points (a plain .dc
+                                                          point of the extracted OTA fails its first
+                                                          Newton solve)
 settling residual     ``otaparams.settling``               ota_settle's transient of the heaviest and
                                                           lightest update phase, read at the end of
                                                           the phase's settling window
