@@ -23,6 +23,9 @@ def test_figures_missing_twice_or_garbled():
         blockbench.figures("gain_db = 67\ngain_db = 68\n", ["gain_db"])
     with pytest.raises(MeasurementError):
         blockbench.figures("gain_db = sixty\n", ["gain_db"])
+    for garbled in ("e", "1e", "+-3", "."):
+        with pytest.raises(MeasurementError):
+            blockbench.figures(f"gain_db = {garbled}\n", ["gain_db"])
 
 
 def test_mismatch_follows_the_seed(tmp_path):

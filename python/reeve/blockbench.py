@@ -109,7 +109,10 @@ def figures(output, names):
         if match and match.group(1) in names:
             if match.group(1) in found:
                 raise MeasurementError(f"{match.group(1)} printed twice")
-            found[match.group(1)] = float(match.group(2))
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{match.group(1)} reads {match.group(2)!r}, not a number") from None
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasurementError(f"not printed: {', '.join(missing)}")
