@@ -243,9 +243,11 @@ eight simulations shared the eight cores.
 | signoff/reeve_ota.toml (drc, lvs, pex, core_pm, the via fault) | about 1.5 minutes |
 
 The clean-clone run of `.ci/run` (`env -i PATH="$PATH" PDK_ROOT=/opt/pdk PDK=sky130A HOME= CI=true bash .ci/run` on
-a fresh clone of that commit) took 28.2 minutes of wall time on eight cores (1,694 s for `make test`) and 155.5
-core-minutes of CPU (9,331 s, user and system, from `/usr/bin/time`), with no other simulation on the machine.
-That is within the 100 minutes and below the aim of 200 core-minutes. The previous clean-clone run, with the OTA's
+a fresh clone of that commit) took 34.9 minutes of wall time on eight cores (2,095 s as `.ci/run` prints it) and
+183.3 core-minutes of CPU (10,997 s, user and system, from `/usr/bin/time`), with no other simulation on the
+machine, in which the spec check took 1,566 s and the three planted faults 276 s. That is within the 100 minutes
+and below the aim of 200 core-minutes. Before the model bench, with its four corners, ten mismatch samples and
+the thd fault's four corners, the same run took 28.2 minutes and 155.5 core-minutes. The previous clean-clone run, with the OTA's
 schematic, took 48.3 minutes and 201 core-minutes beside four whole-circuit runs; the earlier ones with the
 window's delay chains 52.2 minutes and 361 core-minutes with the machine to themselves, and 56.0 minutes and 336
 core-minutes beside one or two whole-circuit runs.
