@@ -229,8 +229,9 @@ times, and filter_ook over its aim of 45 minutes, so neither fits CI's hour of w
 signoff/pending keeps that open.
 
 The CI figures below are wall times from the run's own files (each run's deck to its last log), in the
-clean-clone run of the commit that put the extracted OTA into every bench, with the machine to itself, so up to
-eight simulations shared the eight cores.
+clean-clone run of the commit that put the extracted OTA into every bench, and for the model bench in the
+clean-clone run of the commit that added it, each with the machine to itself, so up to eight simulations shared
+the eight cores.
 
 | Bench in CI | Time a corner |
 |---|---|
@@ -239,11 +240,12 @@ eight simulations shared the eight cores.
 | offset (30 mismatch samples at each of tt, ss_cold and ff_cold) | 3.6 min for the 90, 8 to 11 s each |
 | seq_gap (16.42 us, through the six-sample clear) | 11.1 to 12.2 min; 13.4 min of CPU at tt beside five other runs in an earlier CI run (`/usr/bin/time`), with the same sequencer and line loads |
 | startup (16.75 us, to the first strobe after the six-sample clear) | 11.2 to 13.0 min, and 11.2 min for each of the two mismatch samples; 14.0 min of CPU at tt on the OTA's schematic before the change (Whole circuit) |
+| model (four corners and ten mismatch samples at tt) | 74 to 84 s |
 | logic_bench | under 1 minute |
 | signoff/reeve_ota.toml (drc, lvs, pex, core_pm, the via fault) | about 1.5 minutes |
 
 The clean-clone run of `.ci/run` (`env -i PATH="$PATH" PDK_ROOT=/opt/pdk PDK=sky130A HOME= CI=true bash .ci/run` on
-a fresh clone of that commit) took 34.9 minutes of wall time on eight cores (2,095 s as `.ci/run` prints it) and
+a fresh clone of the commit that added the model bench) took 34.9 minutes of wall time on eight cores (2,095 s as `.ci/run` prints it) and
 183.3 core-minutes of CPU (10,997 s, user and system, from `/usr/bin/time`), with no other simulation on the
 machine, in which the spec check took 1,566 s and the three planted faults 276 s. That is within the 100 minutes
 and below the aim of 200 core-minutes. Before the model bench, with its four corners, ten mismatch samples and
