@@ -13,15 +13,14 @@ setup:
 build: setup rtl
 
 # Whole circuit on transistors, one bench at one corner (CORNER=tt by default)
-WHOLE := benches/whole/reeve_whole.toml
 demo: build
-	$(SIGNOFF) sim $(WHOLE) filter_ook --corner tt
+	$(SIGNOFF) sim signoff/reeve.toml filter_ook --corner tt
 
 startup: build
-	$(SIGNOFF) sim signoff/reeve.toml startup --corner $(or $(CORNER),tt)
+	$(SIGNOFF) sim signoff/reeve.toml startup --corner $(or $(CORNER),tt) --samples 0
 
 filter-step: build
-	$(SIGNOFF) sim $(WHOLE) filter_step --corner $(or $(CORNER),tt)
+	$(SIGNOFF) sim signoff/reeve.toml filter_step --corner $(or $(CORNER),tt)
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

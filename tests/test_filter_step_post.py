@@ -36,3 +36,9 @@ def test_step_error_rejects_a_short_record():
     measured, expected = _samples(0.0, 0.0)
     with pytest.raises(measure.MeasurementError):
         post.step_errors(measured[:-1], expected[:-1])
+
+
+def test_first_strobe_is_the_one_after_the_six_sample_clear():
+    # supply ramp to 1 us, then the 87th clk edge of a 5.5 MHz clock
+    assert post.FIRST_STROBE == pytest.approx(1e-6 + 86 / 5.5e6 + 1e-9)
+    assert post.FIRST_GAP_BOUNDARIES == 11 and post.GAP_BOUNDARIES == 12

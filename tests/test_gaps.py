@@ -205,3 +205,17 @@ def test_judge_wrdata_wrong_edge_count_fails(tmp_path):
 def test_judge_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         gaps.judge_wrdata(tmp_path / "none.txt", VDD / 2, 12)
+
+
+def test_printed_figures_carry_the_prefix(capsys):
+    result = gaps.Gaps(boundaries=[], gap_min=3.1e-9, gap_max=3.7e-9, lead_min=2.3e-9, strobe_lead=0.33e-9)
+    gaps.print_figures(result, "first_")
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == [
+        "first_gap_min_ns = 3.100",
+        "first_gap_max_ns = 3.700",
+        "first_lead_min_ns = 2.300",
+        "first_strobe_lead_ns = 0.330",
+    ]
+    gaps.print_figures(result)
+    assert capsys.readouterr().out.splitlines()[0] == "gap_min_ns = 3.100"

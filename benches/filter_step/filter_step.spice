@@ -12,6 +12,13 @@ REEVE filter_step: 0.4 V differential step through the whole circuit
 .csparam tstrobe0 = {tstrobe0}
 .csparam twindow = {twindow}
 
+* first gap window: the eleven rising clk edges that end the phases of the first running sample,
+* from its p1 to the strobe, as the startup bench judges them
+.param tfirst0 = {tstrobe0 - 10.5*tclk}
+.param tfirst1 = {tstrobe0 + 0.5*tclk}
+.csparam tfirst0 = {tfirst0}
+.csparam tfirst1 = {tfirst1}
+
 * gap window: the twelve rising clk edges of sample 4, from its p1 to the next p1
 .param tgap0 = {tstrobe0 + 3*11*tclk - 0.5*tclk}
 .param tgap1 = {tstrobe0 + 4*11*tclk + 0.5*tclk}
@@ -34,8 +41,24 @@ let input = v(inp_source) - v(inn_source)
 let common = (v(outp) + v(outn)) / 2
 wrdata step.txt out strobe input common
 
-* switch lines over the gap window, for the gap rows
+* switch lines over the first running sample, for the start-up gap rows
 set tranplot = $curplot
+let after_start = time ge $&tfirst0
+let after_stop = time gt $&tfirst1
+let first = length(time) - mean(after_start) * length(time)
+let last = length(time) - mean(after_stop) * length(time)
+setplot new
+let time_window = {$tranplot}.time[{$tranplot}.first, {$tranplot}.last]
+let clk = {$tranplot}.v(clk)[{$tranplot}.first, {$tranplot}.last]
+let strobe = {$tranplot}.v(strobe)[{$tranplot}.first, {$tranplot}.last]
+foreach line $lines
+  let {$line} = {$tranplot}.xtop.{$line}[{$tranplot}.first, {$tranplot}.last]
+end
+setscale time_window
+wrdata first_lines.txt clk strobe $lines
+
+* switch lines over the gap window, for the gap rows
+setplot $tranplot
 let after_start = time ge $&tgap0
 let after_stop = time gt $&tgap1
 let first = length(time) - mean(after_start) * length(time)

@@ -10,8 +10,13 @@ from reeve import captable, gaps, measure, model, modelbench, modelrows
 
 # 24 samples judged from the first that the step reaches, sample 3
 SAMPLES = 24
-# the deck's gap window holds the rising clk edges of one whole sample and the next p1
+# the deck's gap window holds the rising clk edges of one whole sample and the next p1, and its first
+# window the eleven that end the phases of the first running sample
 GAP_BOUNDARIES = 12
+FIRST_GAP_BOUNDARIES = 11
+# First strobe by the phase count: the 87th clk edge, clk rising from the end of the 1 us supply
+# ramp (benches/common/reeve_fixture.spice), about 1 ns after the edge
+FIRST_STROBE = 1e-6 + 86 * measure.CLOCK_PERIOD + 1e-9
 STEP_VOLTS = 0.4
 STEP_SAMPLE = 2
 STEP_PHASE = 8
@@ -33,6 +38,7 @@ def main(run_dir, table_path):
     time, signals = measure.read_wrdata(run_dir / "step.txt", ["out", "strobe", "input", "common"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     strobes = measure.rising_edges(time, signals["strobe"], vdd / 2)
+    measure.check_first_strobe(strobes, FIRST_STROBE)
     count = FIRST_JUDGED + SAMPLES
     measure.check_strobe_period(strobes, count)
     strobes = strobes[:count]
@@ -58,7 +64,9 @@ def main(run_dir, table_path):
     print(f"step_error_mv = {after:.3f}")
     print(f"before_step_error_mv = {before:.3f}")
     common = measure.sample_before(time, signals["common"], strobes, READ_LEAD)
+    print(f"startup_cm_mv = {abs(common[0] - measure.VCM) * 1e3:.3f}")
     print(f"cm_strobe_mv = {measure.common_mode_error_mv(common):.3f}")
+    gaps.print_figures(gaps.judge_wrdata(run_dir / "first_lines.txt", vdd / 2, FIRST_GAP_BOUNDARIES), "first_")
     gaps.print_figures(gaps.judge_wrdata(run_dir / "lines.txt", vdd / 2, GAP_BOUNDARIES))
 
 

@@ -135,8 +135,8 @@ def judge_wrdata(path, threshold, boundaries):
     return judge(time, waves, threshold, edges)
 
 
-def print_figures(result):
-    print(f"gap_min_ns = {result.gap_min * 1e9:.3f}")
-    print(f"gap_max_ns = {result.gap_max * 1e9:.3f}")
-    print(f"lead_min_ns = {result.lead_min * 1e9:.3f}")
-    print(f"strobe_lead_ns = {result.strobe_lead * 1e9:.3f}")
+def print_figures(result, prefix=""):
+    print(f"{prefix}gap_min_ns = {result.gap_min * 1e9:.3f}")
+    print(f"{prefix}gap_max_ns = {result.gap_max * 1e9:.3f}")
+    print(f"{prefix}lead_min_ns = {result.lead_min * 1e9:.3f}")
+    print(f"{prefix}strobe_lead_ns = {result.strobe_lead * 1e9:.3f}")
