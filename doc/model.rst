@@ -227,8 +227,8 @@ its post script runs the same block benches on the netlists of its run. At
 tt, on the extracted OTA, CMFB and bias, the 24 samples from the first that
 the step reaches lie within 1.297 mV of the model (2.373 mV of the ideal
 model of the capacitor table). The transistor run took 56.2 minutes of one
-core (``signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j
-1``), and its post script, rerun on the run's records after the block benches
+core (``signoff sim`` of filter_step at tt with ``-j 1``, from the whole-circuit
+configuration that held the bench then), and its post script, rerun on the run's records after the block benches
 were in place, 76 s. The transistor output sits about 1.1 mV below the model
 once the step has settled, a quarter of a percent of the 0.4 V step.
 

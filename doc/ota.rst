@@ -322,8 +322,8 @@ state reaches 0.33 V a side (x5 after the input step), so a common mode within
 20 mV of ``vcm`` keeps every output inside the range over which the gain is
 met. The slicer's threshold pins take a common mode from 0.75 to 1.05 V, 0.15 V
 either side of ``vcm``, so the slicer's input range is the wider and does not set
-the limit. The rows ``step_cm_strobe`` and ``ook_cm_strobe`` of
-``benches/whole/reeve_whole.toml`` hold the largest deviation of the output
+the limit. The rows ``step_cm_strobe`` and ``ook_cm_strobe`` of the signoff
+run hold the largest deviation of the output
 common mode from ``vcm`` at the strobes of ``filter_step`` and ``filter_ook`` to
 the same 20 mV, for the same reason.
 
