@@ -26,8 +26,10 @@ build/rtl/reeve_sequencer.v build/rtl/reeve_sequencer_drive.v &: $(SEQUENCER_RTL
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -c rtl/synth.tcl
 
-build/rtl/%.spice: build/rtl/%.v python/reeve/gatenet.py design/reeve_delay.spice
-	$(PYTHON) -m reeve.gatenet $< -o $@ --top $* --macros design/reeve_delay.spice
+# Kit cells as copies with their parallel fingers merged, for simulation only
+build/rtl/%.spice: build/rtl/%.v python/reeve/gatenet.py python/reeve/kitcells.py python/reeve/fingers.py \
+  design/reeve_delay.spice
+	$(PYTHON) -m reeve.gatenet $< -o $@ --top $* --macros design/reeve_delay.spice --merge-fingers
 
 # Phase state for d_cosim in the whole-circuit benches
 build/rtl/reeve_phase_cosim.vvp: rtl/reeve_phase_state.sv rtl/reeve_phase_cosim.sv
