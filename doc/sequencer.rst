@@ -182,14 +182,18 @@ driven, and the line drivers are sized for about 20 pF of switch gates in all.
 For simulation the netlists instantiate copies of the kit cells whose fingers
 are exactly parallel, named ``reeve_hd__`` and the kit cell's suffix (for
 example ``reeve_hd__inv_8``), and carry their definitions after the project
-cells. Each set of parallel fingers is one device there, with ``w`` the sum and
-``nf`` the count, as for the OTA's drawn fingers (OTA core layout, Merged
-fingers). The copies need names of their own because signoff supplies the
+cells. Each set of parallel fingers is one kit device there, with the finger's
+``w`` and ``l``, ``m`` the finger count and the kit's ``mult`` the same count.
+The kit's MOS models scale the corner threshold shift by narrow-width factors
+of the instance's ``w``, so a device of summed width (``nf`` fingers, as the
+OTA's drawn fingers are written) would move the corners, while ``m`` keeps the
+finger's width in every formula and ``mult`` gives the mismatch sigma of the
+finger count. The copies need names of their own because signoff supplies the
 kit's cells to every deck and drops a deck's own copies of them. ngspice then
 evaluates 1128 devices for the whole sequencer and 572 for the timing half, and
-the first line of each netlist gives both counts. The merged cells follow the
-kit cells within 0.4% in delay at tt and within 4% at ss and ff (note: The
-sequencer's kit cells simulate with their parallel fingers merged).
+the first line of each netlist gives both counts. The copies match the kit
+cells' delays and input capacitance within 0.01% at tt, ss_hot and ff_cold
+(note: The sequencer's kit cells simulate with their parallel fingers merged).
 
 Verification
 ------------

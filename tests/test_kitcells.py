@@ -47,8 +47,8 @@ def test_parallel_fingers_become_one_device_each():
     assert renames == {"sky130_fd_sc_hd__inv_4": "reeve_hd__inv_4"}
     assert lines == [
         ".subckt reeve_hd__inv_4 A VGND VNB VPB VPWR Y",
-        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=4",
-        "X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=4",
+        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 mult=4 m=4",
+        "X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 mult=4 m=4",
         ".ends reeve_hd__inv_4",
     ]
 
@@ -161,34 +161,38 @@ def test_comparison_deck_needs_one_input():
         kitcells.comparison_deck("sky130_fd_sc_hd__nand2_1", pins, "", 1.8)
 
 
-TT_MODELS = [
-    ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1", ".param process_mc_factor=1",
-    ".param mismatch_factor=1",
-    *(f".include {{root}}/sky130A/libs.tech/combined/{name}" for name in (
-        "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
-        "continuous/parameters_cap_nom.spice", "continuous/models_global.spice", "continuous/models_fet.spice",
-        "corners/tt.spice", "rescap/res_typical__cap_typical.spice")),
-    ".temp 27", ".param vdd=1.8",
-]
+def corner_models(process, temp, vdd):
+    return [
+        ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1", ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        *(f".include {{root}}/sky130A/libs.tech/combined/{name}" for name in (
+            f"continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
+            "continuous/parameters_cap_nom.spice", "continuous/models_global.spice", "continuous/models_fet.spice",
+            f"corners/{process}.spice", "rescap/res_typical__cap_typical.spice")),
+        f".temp {temp}", f".param vdd={vdd}",
+    ]
 
 
-def test_merged_inv_8_matches_the_kit_at_tt(tmp_path):
+# At ss and ff the kit scales the corner's threshold shift by narrow-width factors of the instance's w,
+# which a copy of summed w and nf fingers would miss by 2 to 4% of delay.
+@pytest.mark.parametrize("process, temp, vdd", [("tt", 27, 1.8), ("ss", 85, 1.62)])
+def test_merged_inv_8_matches_the_kit(tmp_path, process, temp, vdd):
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set"
     header = tmp_path / "header.spice"
-    header.write_text("\n".join(line.replace("{root}", root) for line in TT_MODELS) + "\n")
+    header.write_text("\n".join(line.replace("{root}", root) for line in corner_models(process, temp, vdd)) + "\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no project cells\n")
-    corner = blockbench.Corner("tt", "tt", 1.8, 27.0, "typ", "", header, netlist, tmp_path / "bench")
+    corner = blockbench.Corner(process, process, vdd, float(temp), "typ", "", header, netlist, tmp_path / "bench")
 
     kit = kitcells.read_cells(Path(root, kitcells.KIT_SPICE).read_text())
     cell = "sky130_fd_sc_hd__inv_8"
     _, copies = kitcells.merge(kit, [cell])
     found = kitcells.compare(corner, cell, kit[cell].pins, copies)
 
-    # A fan-out of 4 inv_8 at tt: about 49 ps rising input, 97 ps falling, 16.5 fF in
-    assert 40 < found["kit_in_rise_ps"] < 60
-    assert 80 < found["kit_in_fall_ps"] < 115
+    # A fan-out of 4 inv_8: about 49 ps rising input, 97 ps falling, 16.5 fF in at tt, 63 and 119 ps at ss, 85 C
+    assert 40 < found["kit_in_rise_ps"] < 70
+    assert 80 < found["kit_in_fall_ps"] < 130
     assert 14 < found["kit_cin_ff"] < 19
     for figure in ("in_rise_ps", "in_fall_ps", "cin_ff"):
-        assert found[f"merged_{figure}"] == pytest.approx(found[f"kit_{figure}"], rel=0.01)
+        assert found[f"merged_{figure}"] == pytest.approx(found[f"kit_{figure}"], rel=1e-3)

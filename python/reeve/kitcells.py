@@ -111,9 +111,13 @@ def merged_lines(cell):
         if len(group) == 1:
             lines.append(first_line)
             continue
-        width = sum(finger.params["w"] for finger, _ in group)
+        # The kit's MOS wrappers scale the corner threshold shift by narrow-width factors of the
+        # instance's w, so a device of summed w and nf fingers moves the corners. m keeps the finger's w
+        # in every formula, and mult scales the wrapper's mismatch sigma by the root of the finger count.
+        count = len(group)
         lines.append(f"{first.name} {first.drain} {first.gate} {first.source} {first.bulk} {first.model}"
-                     f" w={spice_number(width)} l={spice_number(first.params['l'])} nf={len(group)}")
+                     f" w={spice_number(first.params['w'])} l={spice_number(first.params['l'])}"
+                     f" mult={count} m={count}")
     return lines
 
 
