@@ -43,9 +43,13 @@ and is released through its two flops. The counter leaves reset at p11, so the
 first edge after the release starts a whole sample. ``cleared`` counts the
 sample starts while ``clear`` is asserted, and ``clear`` falls at sample start
 ``CLEAR_SAMPLES + 1``, so the clear lasts ``CLEAR_SAMPLES`` whole samples and
-the first normal phase is a p1. Six samples (12 us) is more than twice the
+the first normal phase is a p1. Six samples (12 us) were set as twice the
 5.29 us that the output common mode took to come within 5 mV of its final value
-from power-up at ss_hot, the slowest corner (``doc/notes/clear_length.md``). While ``clear`` is asserted, p1 to p11 are
+from power-up at ss_hot, on an earlier bias (``doc/notes/clear_length.md``).
+On the present bias the output common mode takes 10.4 to 11.1 us, because vbn
+reaches the supply while vbcn starts, so the bias start-up and not the CMFB now
+sets the clear, and six samples are less than twice that (note: A CMFB preset,
+and the bias start-up that sets the clear). While ``clear`` is asserted, p1 to p11 are
 held low and fb1, fb1e, sh6, clr, every vcm*e line and every dmp line are
 selected. ``hold`` keeps both enable windows open through the clear, so those
 lines stay steady, and falls one clock before the clear ends, so that the clear
