@@ -129,3 +129,33 @@ ota_settle about 14 minutes a corner instead of 1.6. Four such startup runs and 
 fit CI's hour on eight cores, so reeve.toml then kept the OTA's schematic. ``make layout`` now merges the
 exactly parallel fingers of each drawn cell (doc/layout.rst, Merged fingers), and every bench runs the drawn
 OTA, CMFB and bias.
+
+Merged kit cells
+----------------
+
+The sequencer's kit cells are simulated with their exactly parallel fingers as one kit device each (note: The
+sequencer's kit cells simulate with their parallel fingers merged), which takes the timing half from 928 to 572
+devices and the whole sequencer from 1,489 to 1,128, with the kit cells' delays and input capacitance kept
+within 0.01% at tt, ss_hot and ff_cold. startup at tt took 582.7 s of one core instead of 892.0 s with the same
+gap figures, and seq_gap 570.3 s instead of 795.5 s side by side (``/usr/bin/time`` on ``signoff sim
+signoff/reeve.toml BENCH --corner tt -j 1 --samples 0``). ngspice took 2 to 4% more time points, so the saving
+comes from the cost of a point.
+
+In the clean-clone CI run that first held both whole-circuit benches (``.ci/run`` on a fresh clone, the machine
+to itself but for three start-up runs on idle cores in its last 25 minutes), filter_step took 44.2 to 50.7
+minutes a corner from its deck to its last log, the model comparison of its post script included (75 to 80 s),
+and filter_ook 54.7 minutes, each on a core of its own beside up to seven other simulations. Before the merge
+filter_step had taken 57.2 minutes of one core at tt and filter_ook 73.4 minutes, beside up to seven others.
+
+Two other levers were tried. A preset of the CMFB in reset did not shorten the start-up, because the bias took
+8.6 to 9.7 us to start (note: A CMFB preset, and the bias start-up that sets the clear). With start-up devices
+in the bias the output common mode settles within 4.7 to 5.2 us of the supply at the four corners, which the
+six-sample clear covers twice but five samples would not (note: Clear length from the start-up of the CMFB), so
+the clear keeps its 12 us. startup no longer runs at every corner: filter_step prints the common mode at its
+first strobe and the gaps over its first running sample, which held the startup rows, and startup keeps its two
+mismatch samples at tt. seq_gap stays at every corner, because it judges the sequencer's own transistor decode,
+which the whole-circuit benches take from Icarus.
+
+What is left per point is about 1,300 devices (572 in the timing half, 588 in the switches, the rest in the
+OTA, CMFB, bias and slicer), so the switches are now the largest group, and sharing them across phases
+(Roberts, Snelgrove and Sedra, Section IV) is the next lever.
