@@ -480,20 +480,26 @@ numbers, 25 to 31, which are not those of the section above.
      - medium
      - filter_step judges 24 samples from the first one that the step reaches, and prints the error
        before the step apart.
-     - ``signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j 1`` on the extracted OTA and
-       the new sizes: step_error_mv 2.373 over the 24 samples from the first that the step reaches,
-       before_step_error_mv 0.087, in 57.2 minutes of one core. The other corners were not run.
+     - filter_step in the signoff run at every corner (clean-clone CI run): step_error_mv 1.296, 0.876,
+       1.203 and 1.577 mV at tt, ss_cold, ss_hot and ff_cold over the 24 samples from the first that the
+       step reaches, against the model at the same corner, and before_step_error_mv 0.060 to 0.142 mV.
    * - 30
      - filter_step and filter_ook stand outside CI (60 and 88 minutes of one core at tt), so
        step_agreement, power and ook_transistor are pending while the specification asks the whole
        circuit to do its job at every corner in CI.
      - high
-     - Not fixed. The run-time levers that remain are a CMFB preset in reset that would let the clear
-       shrink from six samples, fewer switch and driver devices, and reading the startup figures from
-       filter_step; step_agreement, power, ook_transistor and whole_cpu_time stay in signoff/pending.
-     - The run times in the README (Run times): on the extracted OTA filter_step took 57.2 and filter_ook
-       73.4 minutes of one core at tt, and the clean-clone CI run without them 28.2 minutes of wall time
-       on eight cores and 155.5 core-minutes.
+     - Both benches are in signoff/reeve.toml, filter_step at every corner and filter_ook at tt, with the
+       in-run gap and common-mode rows; benches/whole/reeve_whole.toml is gone and ``make demo`` runs
+       filter_ook from the signoff configuration. The sequencer's kit cells are simulated with their
+       parallel fingers merged as kit devices with ``m`` and the kit's ``mult`` (928 transistors of the
+       timing half as 572 devices, delays within 0.01%). startup_cm and the start-up gap rows read
+       filter_step's first strobe and first running sample at every corner, and startup keeps its two
+       mismatch samples at tt. A CMFB preset in reset was built and not kept, as the bias, not the CMFB,
+       set the start-up; the bias got start-up devices, and the clear stays at six samples, twice the
+       slowest start-up (note: Clear length from the start-up of the CMFB).
+     - README, Run times: filter_step 44.2 to 50.7 and filter_ook 54.7 minutes a run in the clean-clone
+       CI run, over the aims of 30 and 45 (whole_cpu_time stays in signoff/pending); CI within 100
+       minutes on eight cores.
    * - 31
      - The summing node carries about 0.72 pF a side against the plan's 0.33 pF, mostly the OTA's
        input capacitance, and the folding sources and sinks outweigh the input pair's noise about 2.6
