@@ -66,23 +66,3 @@ gave, by the same measures:
 The output common mode at the first strobe moved by less than 0.03 mV against the five-sample runs, so what
 is left of startup_cm is the balance of the CMFB (doc/notes/cmfb_balance.md), not the clear. ss_hot at
 18.95 mV is the closest corner to the 20 mV row.
-
-## Fourth measurement, with the bias start-up devices
-
-On the design before the bias's start-up devices the output common mode took 10.4 to 11.1 us to settle, so
-the six-sample clear had fallen short of this rule (A CMFB preset, and the bias start-up that sets the clear).
-With the two start-up devices in reeve_bias (Start-up of the bias), `signoff sim signoff/reeve.toml startup
---corner C -j 1 --samples 0` at every corner (the tt run beside one other simulation, the other three beside
-the last five runs of a CI run) gave, by the same measures:
-
-| Corner | output common mode, 5 mV | mean over a clock | vbn, 2 mV | vbn, mean | vbp, 2 mV | startup_cm_mv | First strobe | CPU time |
-|---|---|---|---|---|---|---|---|---|
-| tt | 4.783 us | 4.557 us | 3.293 us | 1.670 us | 1.292 us | 11.128 | 16.637 us | 8.2 min |
-| ss_cold | 5.145 us | 5.227 us | 3.489 us | 2.574 us | 1.893 us | 6.654 | 16.638 us | 9.3 min |
-| ss_hot | 4.983 us | 4.545 us | 3.484 us | 1.288 us | 1.481 us | 8.545 | 16.638 us | 9.9 min |
-| ff_cold | 4.743 us | 4.599 us | 3.289 us | 1.691 us | 1.210 us | 15.794 | 16.637 us | 11.2 min |
-
-The slowest is the output common mode at ss_cold, and twice 5.227 us is 10.45 us, within the six samples
-(12 us) and more than five (10 us), so the clear stays at six samples and meets the rule again. The
-instantaneous figure of vbn is the last ripple of the CMFB's clock that leaves its 2 mV band. startup_cm
-moved by less than 0.05 mV at every corner: it is set by the CMFB's balance, not by the start-up.
