@@ -39,13 +39,4 @@ xncsink vbcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 * 2.5 uA, a quarter unit of 8/2
 xpcdiode vbcp vbcp vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.41 as=0.41 pd=3.38 ps=3.38
 * sized so the folding sources get 0.2 V and the PMOS cascodes 0.17 V at 1.25 V out at ss_hot
-* start-up, both cut off with the gate 0.15 V or more below the source at every corner
-xnshare vbp vbcp vbcn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* While vbcp sits near the supply, moves the charge that vbp must lose into vbcn, which needs about as
-* much. LVT and 8/1, so that it carries vbcn to about 0.8 V by the end of the ramp at tt, where a
-* standard 8/1 stopped near 0.7 V and 4/1 left vbcn short when vbn rose.
-xnlift vdd vbn vbcn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Lifts vbcn while vbn runs above it by a threshold, as vbn does whenever vbcn starves the diode's
-* cascode. LVT and 8/1, so that vbcn overshoots a little and falls back through its diode, which
-* is faster than the climb from below on 2.5 uA.
 .ends reeve_bias

@@ -155,16 +155,8 @@ current sinks into an NMOS diode of W/L = 4/1. The PMOS diode of ``vbp`` and the
 NMOS diode of ``vbn`` are cascoded by devices at the density of the OTA's
 cascodes, so they sit at the drain voltages of the sources that they mirror.
 The cascode gates come from narrow, long diodes at 2.5 uA. Every branch is
-driven from ``iref``, so the cell has no self-biased loop and no second operating
-point.
-
-Its start-up still needs help, because 5 uA pulls ``vbp`` down across the gates
-of the folding sources and 2.5 uA lifts ``vbcn`` across the gates of the NMOS
-cascodes. Two LVT NMOS devices of W/L = 8/1 in a row of their own do it:
-``xnshare`` moves charge from ``vbp`` into ``vbcn`` while ``vbcp`` sits near the
-supply, and ``xnlift`` lifts ``vbcn`` from vdd while ``vbn`` runs above it by a
-threshold. In steady state the gate of each lies 0.15 V or more below its source
-at every corner, so both are off.
+driven from ``iref``, so the cell has no self-biased loop and needs no start-up
+circuit.
 
 ``vbs`` is the gate of a W/L = 2/1 diode at 5 uA, the same 2.5 uA/um as the
 reference diode. A slicer source of W/L = 4/1 on ``vbs`` carries 10 uA.

@@ -560,8 +560,6 @@ def draw_bias(layout, library):
             {gate("xnref"): "bottom", gate("xnsdiode"): "top"}, d("xnref").nets[3]),
         Row("n", chain(units(d("xndiode")) + units(d("xncsink")) + units(d("xndcas")) + units(d("xncdiode"))),
             {gate("xndiode"): "bottom", gate("xndcas"): "top"}, d("xnref").nets[3]),
-        Row("n", chain(units(d("xnshare")) + units(d("xnlift"))),
-            {gate("xnshare"): "bottom", gate("xnlift"): "top"}, d("xnref").nets[3], lvt=d("xnshare").lvt),
         Row("p", chain(source_order), {gate("xpdiode"): "bottom"}, d("xpdiode").nets[3]),
         Row("p", chain(units(d("xpdcas")) + units(d("xpcdiode"))), {gate("xpdcas"): "bottom"}, d("xpdiode").nets[3]),
     ]
