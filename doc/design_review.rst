@@ -495,8 +495,9 @@ numbers, 25 to 31, which are not those of the section above.
        timing half as 572 devices, delays within 0.01%). startup_cm and the start-up gap rows read
        filter_step's first strobe and first running sample at every corner, and startup keeps its two
        mismatch samples at tt. A CMFB preset in reset was built and not kept, as the bias, not the CMFB,
-       set the start-up; the bias got start-up devices, and the clear stays at six samples, twice the
-       slowest start-up (note: Clear length from the start-up of the CMFB).
+       set the start-up. Start-up devices in the bias were built and would let six samples, not five,
+       cover the start-up twice; they are not in the design yet (note: Start-up of the bias), and the
+       clear stays at six samples (clear_length in signoff/pending).
      - README, Run times: filter_step 44.2 to 50.7 and filter_ook 54.7 minutes a run in the clean-clone
        CI run, over the aims of 30 and 45 (whole_cpu_time stays in signoff/pending); CI within 100
        minutes on eight cores.

@@ -148,10 +148,11 @@ and filter_ook 54.7 minutes, each on a core of its own beside up to seven other 
 filter_step had taken 57.2 minutes of one core at tt and filter_ook 73.4 minutes, beside up to seven others.
 
 Two other levers were tried. A preset of the CMFB in reset did not shorten the start-up, because the bias took
-8.6 to 9.7 us to start (note: A CMFB preset, and the bias start-up that sets the clear). With start-up devices
-in the bias the output common mode settles within 4.7 to 5.2 us of the supply at the four corners, which the
-six-sample clear covers twice but five samples would not (note: Clear length from the start-up of the CMFB), so
-the clear keeps its 12 us. startup no longer runs at every corner: filter_step prints the common mode at its
+8.6 to 9.7 us to start (note: A CMFB preset, and the bias start-up that sets the clear). Start-up devices
+in the bias brought the output common mode within 5 mV after 4.7 to 5.2 us at the four corners, which the
+six-sample clear covers twice but five samples would not, so they would not shorten the clear either; they are
+not in the design yet, as their two extra devices moved the mismatch draws of the startup samples onto one beyond
+20 mV (note: Start-up of the bias). The clear keeps its 12 us. startup no longer runs at every corner: filter_step prints the common mode at its
 first strobe and the gaps over its first running sample, which held the startup rows, and startup keeps its two
 mismatch samples at tt. seq_gap stays at every corner, because it judges the sequencer's own transistor decode,
 which the whole-circuit benches take from Icarus.

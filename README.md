@@ -29,7 +29,7 @@ Yosys, Verilator, Icarus and the `signoff` command installed):
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, builds the sequencer netlists from RTL, and runs the typical-corner OOK demonstration through the whole transistor circuit (filter_ook; more than three hours of one core, see Whole circuit) |
+| `make` | installs the Python packages, builds the sequencer netlists from RTL, and runs the typical-corner OOK demonstration through the whole transistor circuit (filter_ook; about 55 minutes of one core, see Whole circuit) |
 | `make test` | the same build, then the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws the OTA core (reeve_tgate, reeve_bias, reeve_cmfb, reeve_ota) from the schematics into build/layout, extracts each drawn cell with `signoff extract` and merges its exactly parallel fingers into build/layout/CELL.spice (part of the build) |
 | `make crossings` | the block benches at eight crossings outside CI (doc/crossings.rst) |
@@ -77,19 +77,27 @@ cap and res high), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C, cap and res lo
 | ota_cm_cm2 (own) | at most 20 mV | 6.76 (3.74) | 4.46 (0.82) | 4.30 (1.18) | 10.37 (0.63) | ota_settle |
 | ota_fold_drop (own) | at most 200 mV | 92.5 (93.8) | 91.2 (94.2) | 107.3 (113.9) | 81.8 (80.1) | ota_settle |
 | ota_gain (own) | at least 66 dB over vcm +- 0.35 V per side | 72.15 (72.26) | 69.84 (69.91) | 67.30 (67.21) | 73.48 (73.58) | ota_loop |
-| step_agreement | at most 5 mV | 1.297 | 1.399 | 1.574 | 2.136 | filter_step, out of CI (pending; see Whole circuit); tt on the extracted OTA against the model with the block parameters of tt (2.373 against the ideal model of the capacitor table), the other corners on the OTA's schematic before the folding sources carried more than the tail and against the ideal model |
-| power | at most 1.2 mW at tt | 1.092 | 0.683 | 0.721 | 0.915 | filter_step, out of CI (pending); tt as step_agreement, the other corners before the change |
-| ook_transistor | 4 bits at tt | 4 | | | | filter_ook, out of CI (pending) |
-| startup_cm (own) | at most 20 mV | 11.116 | 6.611 | 8.550 | 15.805 | startup |
-| startup_cm_mismatch (own) | at most 20 mV, each of 2 samples | 5.848, 3.377 | | | | startup, at tt |
-| startup_gap_min (own) | at least 1 ns | 3.085 | 5.685 | 5.480 | 1.888 | startup, whole circuit |
-| startup_gap_max (own) | at most 8 ns | 3.715 | 6.736 | 6.366 | 2.432 | startup |
-| startup_lead (own) | at least 0.5 ns | 2.326 | 4.997 | 3.880 | 1.595 | startup |
-| startup_strobe_lead (own) | at least 0 ns | 0.330 | 0.400 | 0.497 | 0.240 | startup |
-| seq_gap_min (own) | at least 1 ns | 2.380 | 4.361 | 4.552 | 1.241 | seq_gap |
-| seq_gap_max (own) | at most 8 ns | 4.313 | 7.792 | 7.184 | 2.913 | seq_gap |
-| seq_lead (own) | at least 0.5 ns | 1.412 | 3.291 | 2.711 | 0.771 | seq_gap |
-| seq_strobe_lead (own) | at least 0 ns | 0.270 | 0.315 | 0.428 | 0.178 | seq_gap |
+| step_agreement | at most 5 mV | 1.296 | 0.876 | 1.203 | 1.577 | filter_step, against the model with the block parameters of the same corner (2.383, 2.024, 2.291 and 2.877 against the ideal model of the capacitor table) |
+| power | at most 1.2 mW at tt | 1.092 | (0.906) | (0.959) | (1.236) | filter_step, judged at tt; the other corners printed, without the Icarus part of the sequencer |
+| ook_transistor | 4 bits at tt | 4 | | | | filter_ook |
+| startup_cm (own) | at most 20 mV | 11.137 | 6.627 | 8.570 | 15.810 | filter_step, at its first strobe after clear |
+| startup_cm_mismatch (own) | at most 20 mV, each of 2 samples | 5.264, 1.606 | | | | startup, at tt |
+| startup_gap_min (own) | at least 1 ns | 3.085 | 5.684 | 5.475 | 1.887 | filter_step, first running sample |
+| startup_gap_max (own) | at most 8 ns | 3.715 | 6.740 | 6.359 | 2.432 | filter_step |
+| startup_lead (own) | at least 0.5 ns | 2.326 | 4.990 | 3.880 | 1.595 | filter_step |
+| startup_strobe_lead (own) | at least 0 ns | 0.330 | 0.400 | 0.497 | 0.240 | filter_step |
+| step_gap_min (own) | at least 1 ns | 3.085 | 5.650 | 5.449 | 1.885 | filter_step, sample 4 |
+| step_gap_max (own) | at most 8 ns | 3.718 | 6.766 | 6.376 | 2.428 | filter_step |
+| step_lead (own) | at least 0.5 ns | 2.323 | 5.007 | 3.881 | 1.597 | filter_step |
+| step_strobe_lead (own) | at least 0 ns | 0.330 | 0.399 | 0.497 | 0.240 | filter_step |
+| step_cm_strobe (own) | at most 20 mV | 11.137 | 6.751 | 8.570 | 15.810 | filter_step, every strobe |
+| ook_gap_min, ook_gap_max (own) | at least 1 ns, at most 8 ns | 3.085, 3.721 | | | | filter_ook, sample 4 |
+| ook_lead, ook_strobe_lead (own) | at least 0.5 ns, at least 0 ns | 2.325, 0.330 | | | | filter_ook |
+| ook_cm_strobe (own) | at most 20 mV | 11.137 | | | | filter_ook, every strobe |
+| seq_gap_min (own) | at least 1 ns | 2.381 | 4.368 | 4.546 | 1.240 | seq_gap |
+| seq_gap_max (own) | at most 8 ns | 4.312 | 7.791 | 7.204 | 2.912 | seq_gap |
+| seq_lead (own) | at least 0.5 ns | 1.417 | 3.277 | 2.711 | 0.772 | seq_gap |
+| seq_strobe_lead (own) | at least 0 ns | 0.270 | 0.319 | 0.425 | 0.176 | seq_gap |
 | ota_offset (own) | within +-10 mV, 3 sigma of 30 samples | -1.49 to 1.44 (-1.29 to 1.24) | | | | offset, at tt |
 | slicer_offset (own) | within +-45 mV, 3 sigma of 30 samples | -31.40 to 33.44 (-33.54 to 30.74) | | | | offset, at tt |
 | offset_budget (own) | within +-50 mV, signed sum of each sample, 3 sigma of 30 samples | -31.40 to 33.43 (-33.54 to 30.74) | -37.13 to 40.37 (-48.09 to 46.32) | | -34.05 to 36.46 (-34.49 to 32.34) | offset, not run at ss_hot |
@@ -192,67 +200,69 @@ switches: the clock input, the enable windows with their two loaded delay cells,
 the CMFB clock lines and the strobe and data flops. Only its phase state and decode (`rtl/reeve_phase_state.sv`)
 run event-driven, in Icarus through d_cosim, clocked from the transistor state clock
 (`benches/common/reeve_sequencer_cosim.spice`). Each whole run starts from the supply ramp, with the real
-switched-capacitor CMFB and no bench source on cmc. startup runs in CI at every corner, and with two mismatch
-samples at tt, and prints the least gap, largest gap, early lead and strobe lead at the switch gates over the
-eleven boundaries of the first running sample, held by its own rows. filter_step and filter_ook take longer
-than CI's hour of wall time, so they run from `benches/whole/reeve_whole.toml` (`make filter-step`,
-`make demo`), with their rows and the in-run gap rows there, and step_agreement, power and ook_transistor
-stand in signoff/pending.
+switched-capacitor CMFB and no bench source on cmc.
+
+filter_step runs in CI at every corner and filter_ook at tt. filter_step prints the output common mode at its
+first strobe after clear (startup_cm) and the least gap, largest gap, early lead and strobe lead at the switch
+gates over the eleven boundaries of the first running sample (the startup rows) and over sample 4 (the step
+rows), and filter_ook the same over its sample 4. startup runs the two mismatch samples at tt. seq_gap runs the
+sequencer's whole transistor netlist, its decode included, at every corner.
 
 These runs are slow. The XSPICE bridges make ngspice lower its truncation-error tolerance from 7 to 1 for the
-whole circuit, which the transistor flops need anyway, and every one of the 928 timing transistors and about
-710 analog ones is evaluated at each of some 290 time points a clock. The window's delay chains drew 58% of
-those points until each became one loaded delay cell (doc/notes/whole_circuit_runtime.rst). KLU took 180 s
-where Sparse 1.3 took 241 s over the first 3 us of the startup deck at tt, so the fixture uses KLU.
+whole circuit, which the transistor flops need anyway, and each of some 290 time points a clock evaluates every
+device. The sequencer's kit cells are simulated with their exactly parallel fingers as one kit device each, with
+the finger's width, `m` the finger count and the kit's `mult` the same count (note: The sequencer's kit cells
+simulate with their parallel fingers merged), so the timing half is 572 devices, and the analog part about 720.
+The window's delay chains drew 58% of the time points until each became one loaded delay cell
+(note: Whole-circuit simulation time). KLU took 180 s where Sparse 1.3 took 241 s over the first 3 us of the
+startup deck at tt, so the fixture uses KLU.
 
-| Bench | Simulated | CPU time, one core | Figures | Run |
-|---|---|---|---|---|
-| filter_step, tt | 68.7 us | 57.2 min | step_error_mv 2.373 (24 samples from the first that the step reaches), power_mw 1.092, cm_strobe_mv 11.116; least gap 3.085 ns, largest 3.718 ns, early lead 2.323 ns, strobe lead 0.330 ns | `signoff sim benches/whole/reeve_whole.toml filter_step --corner tt -j 1` |
-| filter_step, ss_cold, before the change | 62.7 us | 61.2 min | step_error_mv 1.399, power_mw 0.683; least gap 5.663 ns, largest 6.744 ns, early lead 4.993 ns, strobe lead 0.401 ns | same, `--corner ss_cold` |
-| filter_step, ss_hot, before the change | 62.7 us | 57.4 min | step_error_mv 1.574, power_mw 0.721; least gap 5.466 ns, largest 6.360 ns, early lead 3.881 ns, strobe lead 0.493 ns | same, `--corner ss_hot` |
-| filter_step, ff_cold, before the change | 62.7 us | 65.4 min | step_error_mv 2.136, power_mw 0.915; least gap 1.884 ns, largest 2.429 ns, early lead 1.600 ns, strobe lead 0.240 ns | same, `--corner ff_cold` |
-| filter_ook, tt | 89.2 us | 73.4 min | bits_correct 4 of 4, cm_strobe_mv 11.116; least gap 3.074 ns, largest 3.719 ns, early lead 2.325 ns, strobe lead 0.330 ns | `signoff sim benches/whole/reeve_whole.toml filter_ook --corner tt -j 1` |
-| startup, tt, before the change | 16.75 us | 14.0 min | startup_cm_mv 3.849, gap_min_ns 3.083, gap_max_ns 3.715, lead_min_ns 2.326, strobe_lead_ns 0.331 | `signoff sim signoff/reeve.toml startup --corner tt -j 1` |
-| startup, ss_cold, before the change | 16.75 us | 15.5 min | startup_cm_mv 1.005, gap_min_ns 5.676, gap_max_ns 6.736, lead_min_ns 4.983, strobe_lead_ns 0.400 | same, `--corner ss_cold` |
-| startup, ss_hot, before the change | 16.75 us | 15.4 min | startup_cm_mv 1.789, gap_min_ns 5.471, gap_max_ns 6.366, lead_min_ns 3.896, strobe_lead_ns 0.498 | same, `--corner ss_hot` |
-| startup, ff_cold, before the change | 16.75 us | 15.9 min | startup_cm_mv 12.545, gap_min_ns 1.889, gap_max_ns 2.433, lead_min_ns 1.591, strobe_lead_ns 0.240 | same, `--corner ff_cold` |
-| startup, tt, two mismatch samples, before the change | 16.75 us each | 43.9 min for the three runs | startup_cm_mv 6.409 and 5.356, and 3.849 without mismatch | `signoff sim benches/whole/reeve_whole.toml startup --corner tt --samples 2 -j 3` |
+| Bench | Simulated | Time of one core | Run |
+|---|---|---|---|
+| filter_step, tt | 68.7 us | 48.5 min | CI run below, from the run's deck to its last log, the post script's block benches (77 s) included |
+| filter_step, ss_cold | 68.7 us | 48.3 min | same |
+| filter_step, ss_hot | 68.7 us | 44.2 min | same |
+| filter_step, ff_cold | 68.7 us | 50.7 min | same |
+| filter_ook, tt | 89.2 us | 54.7 min | same |
+| startup, tt, each of two mismatch samples | 16.75 us | 10.6 and 11.0 min | same |
+| seq_gap, each corner | 16.42 us | 9.4 to 10.8 min | same |
+| startup, tt | 16.75 us | 9.7 min (582.7 s), against 14.9 min (892.0 s) before the merged kit cells | `/usr/bin/time signoff sim signoff/reeve.toml startup --corner tt -j 1 --samples 0`, beside one other simulation |
+| seq_gap, tt | 16.42 us | 9.5 min (570.3 s), against 13.3 min (795.5 s) before the merged kit cells | `/usr/bin/time signoff sim signoff/reeve.toml seq_gap --corner tt -j 1`, the two side by side |
 
-The rows marked before the change ran on the OTA's schematic with the folding sources below the tail, and
-filter_step then judged 21 samples of response. The startup rows are from the same OTA; the CI run below gives
-startup on the extracted OTA at every corner. All these ran with the window's loaded delay cells, five to twelve
-simulations sharing the eight cores. Before
-them, with the delay chains, filter_step took 94.9 minutes of one core at tt (step_error_mv 1.739, power 0.806 mW)
-and 129.7 to 146.0 minutes at the four corners on the OTA before its output-stage change, filter_ook 133.8
-minutes, and startup 24.8 minutes at tt. filter_step is still over its aim of 30 minutes of one core by two
-times, and filter_ook over its aim of 45 minutes, so neither fits CI's hour of wall time; whole_cpu_time in
-signoff/pending keeps that open.
+In CI each whole run has a core of its own beside up to seven other simulations, so its wall time is its CPU
+time. Before the merged kit cells, filter_step took 57.2 minutes of one core at tt and filter_ook 73.4 minutes
+(beside up to seven other simulations), and with the window's delay chains 94.9 and 133.8 minutes. filter_step
+is still over its aim of 30 minutes of one core and filter_ook over its aim of 45, which whole_cpu_time in
+signoff/pending keeps open. The clear is not shorter: a preset of the CMFB in reset was tried and not kept
+(note: A CMFB preset, and the bias start-up that sets the clear), and start-up devices in the bias, which bring
+the output common mode within 5 mV after at most 5.2 us, would still need six samples to cover it twice; they
+are not in the design yet (note: Start-up of the bias). The six-sample clear is shorter than twice the present
+start-up of 10.4 to 11.1 us, which clear_length in signoff/pending keeps open.
 
-The CI figures below are wall times from the run's own files (each run's deck to its last log), in the
-clean-clone run of the commit that put the extracted OTA into every bench, and for the model bench in the
-clean-clone run of the commit that added it, each with the machine to itself, so up to eight simulations shared
-the eight cores.
+The CI figures below are wall times from the run's own files (each run's deck to its last log) in the clean-clone
+run of `.ci/run` below, with the machine to itself but for three startup runs on idle cores in its last
+25 minutes, so up to eight simulations shared the eight cores.
 
 | Bench in CI | Time a corner |
 |---|---|
-| ota_settle (two phases, extracted OTA) | 2.1 to 2.4 min |
+| filter_step | 44.2 to 50.7 min |
+| filter_ook (tt) | 54.7 min |
+| ota_settle (two phases, extracted OTA) | 3.8 to 4.0 min |
 | ota_loop | 0.2 min |
-| offset (30 mismatch samples at each of tt, ss_cold and ff_cold) | 3.6 min for the 90, 8 to 11 s each |
-| seq_gap (16.42 us, through the six-sample clear) | 11.1 to 12.2 min; 13.4 min of CPU at tt beside five other runs in an earlier CI run (`/usr/bin/time`), with the same sequencer and line loads |
-| startup (16.75 us, to the first strobe after the six-sample clear) | 11.2 to 13.0 min, and 11.2 min for each of the two mismatch samples; 14.0 min of CPU at tt on the OTA's schematic before the change (Whole circuit) |
-| model (four corners and ten mismatch samples at tt) | 74 to 84 s |
+| offset (30 mismatch samples at each of tt, ss_cold and ff_cold) | 8 to 11 s each |
+| seq_gap (16.42 us, through the six-sample clear) | 9.4 to 10.8 min |
+| startup (two mismatch samples at tt) | 10.6 and 11.0 min |
+| model (four corners and ten mismatch samples at tt) | 1.4 to 1.9 min |
 | logic_bench | under 1 minute |
 | signoff/reeve_ota.toml (drc, lvs, pex, core_pm, the via fault) | about 1.5 minutes |
 
 The clean-clone run of `.ci/run` (`env -i PATH="$PATH" PDK_ROOT=/opt/pdk PDK=sky130A HOME= CI=true bash .ci/run` on
-a fresh clone of the commit that added the model bench) took 34.9 minutes of wall time on eight cores (2,095 s as `.ci/run` prints it) and
-183.3 core-minutes of CPU (10,997 s, user and system, from `/usr/bin/time`), with no other simulation on the
-machine, in which the spec check took 1,566 s and the three planted faults 276 s. That is within the 100 minutes
-and below the aim of 200 core-minutes. Before the model bench, with its four corners, ten mismatch samples and
-the thd fault's four corners, the same run took 28.2 minutes and 155.5 core-minutes. The previous clean-clone run, with the OTA's
-schematic, took 48.3 minutes and 201 core-minutes beside four whole-circuit runs; the earlier ones with the
-window's delay chains 52.2 minutes and 361 core-minutes with the machine to themselves, and 56.0 minutes and 336
-core-minutes beside one or two whole-circuit runs.
+a fresh clone of the commit that brought filter_step and filter_ook into the signoff run) took 67.8 minutes of
+wall time on eight cores (4,067 s as `.ci/run` prints it) and 374.5 core-minutes of CPU (22,468 s, user and
+system, from `/usr/bin/time`), in which the spec check took 3,521 s and the three planted faults 265 s. filter_ook
+sets the wall time: it starts about 3.5 minutes into the spec check, once a slot is free, and ends last. That is
+within the 100 minutes, and over the aim of 60. Without the two whole-circuit benches, before the merged kit
+cells, the same run took 34.9 minutes and 183.3 core-minutes with the machine to itself.
 
 ## Alias bands
 
