@@ -498,9 +498,9 @@ numbers, 25 to 31, which are not those of the section above.
        set the start-up. Start-up devices in the bias were built and would let six samples, not five,
        cover the start-up twice; they are not in the design yet (note: Start-up of the bias), and the
        clear stays at six samples (clear_length in signoff/pending).
-     - README, Run times: filter_step 44.2 to 50.7 and filter_ook 54.7 minutes a run in the clean-clone
-       CI run, over the aims of 30 and 45 (whole_cpu_time stays in signoff/pending); CI within 100
-       minutes on eight cores.
+     - README, Run times: filter_step 42.5 to 47.9 and filter_ook 54.0 minutes a run in the clean-clone
+       CI run, over the aims of 30 and 45 (whole_cpu_time stays in signoff/pending); the CI run took
+       65.9 minutes on eight cores and 361.6 core-minutes.
    * - 31
      - The summing node carries about 0.72 pF a side against the plan's 0.33 pF, mostly the OTA's
        input capacitance, and the folding sources and sinks outweigh the input pair's noise about 2.6

@@ -141,10 +141,10 @@ gap figures, and seq_gap 570.3 s instead of 795.5 s side by side (``/usr/bin/tim
 signoff/reeve.toml BENCH --corner tt -j 1 --samples 0``). ngspice took 2 to 4% more time points, so the saving
 comes from the cost of a point.
 
-In the clean-clone CI run that first held both whole-circuit benches (``.ci/run`` on a fresh clone, the machine
-to itself but for three start-up runs on idle cores in its last 25 minutes), filter_step took 44.2 to 50.7
-minutes a corner from its deck to its last log, the model comparison of its post script included (75 to 80 s),
-and filter_ook 54.7 minutes, each on a core of its own beside up to seven other simulations. Before the merge
+In a clean-clone CI run with both whole-circuit benches (``.ci/run`` on a fresh clone, the machine to itself),
+filter_step took 42.5 to 47.9 minutes a corner from its deck to its last log, the model comparison of its post
+script included (75 to 80 s), and filter_ook 54.0 minutes, each on a core of its own beside up to seven other
+simulations. The whole run took 65.9 minutes and 361.6 core-minutes. Before the merge
 filter_step had taken 57.2 minutes of one core at tt and filter_ook 73.4 minutes, beside up to seven others.
 
 Two other levers were tried. A preset of the CMFB in reset did not shorten the start-up, because the bias took

@@ -219,13 +219,13 @@ startup deck at tt, so the fixture uses KLU.
 
 | Bench | Simulated | Time of one core | Run |
 |---|---|---|---|
-| filter_step, tt | 68.7 us | 48.5 min | CI run below, from the run's deck to its last log, the post script's block benches (77 s) included |
-| filter_step, ss_cold | 68.7 us | 48.3 min | same |
-| filter_step, ss_hot | 68.7 us | 44.2 min | same |
-| filter_step, ff_cold | 68.7 us | 50.7 min | same |
-| filter_ook, tt | 89.2 us | 54.7 min | same |
-| startup, tt, each of two mismatch samples | 16.75 us | 10.6 and 11.0 min | same |
-| seq_gap, each corner | 16.42 us | 9.4 to 10.8 min | same |
+| filter_step, tt | 68.7 us | 46.2 min | CI run below, from the run's deck to its last log, the post script's block benches (75 to 80 s) included |
+| filter_step, ss_cold | 68.7 us | 42.8 min | same |
+| filter_step, ss_hot | 68.7 us | 42.5 min | same |
+| filter_step, ff_cold | 68.7 us | 47.9 min | same |
+| filter_ook, tt | 89.2 us | 54.0 min | same |
+| startup, tt, each of two mismatch samples | 16.75 us | 10.2 and 9.8 min | same |
+| seq_gap, each corner | 16.42 us | 9.1 to 10.1 min | same |
 | startup, tt | 16.75 us | 9.7 min (582.7 s), against 14.9 min (892.0 s) before the merged kit cells | `/usr/bin/time signoff sim signoff/reeve.toml startup --corner tt -j 1 --samples 0`, beside one other simulation |
 | seq_gap, tt | 16.42 us | 9.5 min (570.3 s), against 13.3 min (795.5 s) before the merged kit cells | `/usr/bin/time signoff sim signoff/reeve.toml seq_gap --corner tt -j 1`, the two side by side |
 
@@ -240,28 +240,29 @@ are not in the design yet (note: Start-up of the bias). The six-sample clear is 
 start-up of 10.4 to 11.1 us, which clear_length in signoff/pending keeps open.
 
 The CI figures below are wall times from the run's own files (each run's deck to its last log) in the clean-clone
-run of `.ci/run` below, with the machine to itself but for three startup runs on idle cores in its last
-25 minutes, so up to eight simulations shared the eight cores.
+run of `.ci/run` below, with the machine to itself, so up to eight simulations shared the eight cores.
 
 | Bench in CI | Time a corner |
 |---|---|
-| filter_step | 44.2 to 50.7 min |
-| filter_ook (tt) | 54.7 min |
-| ota_settle (two phases, extracted OTA) | 3.8 to 4.0 min |
-| ota_loop | 0.2 min |
-| offset (30 mismatch samples at each of tt, ss_cold and ff_cold) | 8 to 11 s each |
-| seq_gap (16.42 us, through the six-sample clear) | 9.4 to 10.8 min |
-| startup (two mismatch samples at tt) | 10.6 and 11.0 min |
-| model (four corners and ten mismatch samples at tt) | 1.4 to 1.9 min |
+| filter_step | 42.5 to 47.9 min |
+| filter_ook (tt) | 54.0 min |
+| ota_settle (two phases, extracted OTA) | 2.2 to 2.5 min |
+| ota_loop | 0.1 to 0.2 min |
+| offset (30 mismatch samples at each of tt, ss_cold and ff_cold) | 8 to 10 s each |
+| seq_gap (16.42 us, through the six-sample clear) | 9.1 to 10.1 min |
+| startup (two mismatch samples at tt) | 10.2 and 9.8 min |
+| model (four corners and ten mismatch samples at tt) | 82 to 106 s |
 | logic_bench | under 1 minute |
 | signoff/reeve_ota.toml (drc, lvs, pex, core_pm, the via fault) | about 1.5 minutes |
 
 The clean-clone run of `.ci/run` (`env -i PATH="$PATH" PDK_ROOT=/opt/pdk PDK=sky130A HOME= CI=true bash .ci/run` on
-a fresh clone of the commit that brought filter_step and filter_ook into the signoff run) took 67.8 minutes of
-wall time on eight cores (4,067 s as `.ci/run` prints it) and 374.5 core-minutes of CPU (22,468 s, user and
-system, from `/usr/bin/time`), in which the spec check took 3,521 s and the three planted faults 265 s. filter_ook
-sets the wall time: it starts about 3.5 minutes into the spec check, once a slot is free, and ends last. That is
-within the 100 minutes, and over the aim of 60. Without the two whole-circuit benches, before the merged kit
+a fresh clone of the commit that added these run times, with the same circuits and benches as the first run that
+held both whole-circuit benches) took 65.9 minutes of wall time on eight cores (3,955 s as `.ci/run` prints it)
+and 361.6 core-minutes of CPU (21,696 s, user and system, from `/usr/bin/time`), with no other simulation on the
+machine, in which the spec check took 3,380 s and the three planted faults 288 s. filter_ook sets the wall time:
+signoff starts it about 2 minutes into the spec check, once the first ota_settle run frees a slot, and it ends
+last. That is within the 100 minutes, and over the aim of 60. Every figure of the first such run (67.8 minutes,
+374.5 core-minutes, with three startup runs beside it in its last 25 minutes) was the same. Without the two whole-circuit benches, before the merged kit
 cells, the same run took 34.9 minutes and 183.3 core-minutes with the machine to itself.
 
 ## Alias bands
