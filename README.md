@@ -256,8 +256,8 @@ run of `.ci/run` below, with the machine to itself, so up to eight simulations s
 | signoff/reeve_ota.toml (drc, lvs, pex, core_pm, the via fault) | about 1.5 minutes |
 
 The clean-clone run of `.ci/run` (`env -i PATH="$PATH" PDK_ROOT=/opt/pdk PDK=sky130A HOME= CI=true bash .ci/run` on
-a fresh clone of the commit that added these run times, with the same circuits and benches as the first run that
-held both whole-circuit benches) took 65.9 minutes of wall time on eight cores (3,955 s as `.ci/run` prints it)
+a fresh clone of the last commit before these run times were written in, with the same circuits and benches as
+the first run that held both whole-circuit benches) took 65.9 minutes of wall time on eight cores (3,955 s as `.ci/run` prints it)
 and 361.6 core-minutes of CPU (21,696 s, user and system, from `/usr/bin/time`), with no other simulation on the
 machine, in which the spec check took 3,380 s and the three planted faults 288 s. filter_ook sets the wall time:
 signoff starts it about 2 minutes into the spec check, once the first ota_settle run frees a slot, and it ends
