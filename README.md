@@ -261,8 +261,8 @@ the first run that held both whole-circuit benches) took 65.9 minutes of wall ti
 and 361.6 core-minutes of CPU (21,696 s, user and system, from `/usr/bin/time`), with no other simulation on the
 machine, in which the spec check took 3,380 s and the three planted faults 288 s. filter_ook sets the wall time:
 signoff starts it about 2 minutes into the spec check, once the first ota_settle run frees a slot, and it ends
-last. That is within the 100 minutes, and over the aim of 60. Every figure of the first such run (67.8 minutes,
-374.5 core-minutes, with three startup runs beside it in its last 25 minutes) was the same. Without the two whole-circuit benches, before the merged kit
+last. That is within the 100 minutes, and over the aim of 60. The first such run gave the same row figures in
+67.8 minutes and 374.5 core-minutes, with three startup runs beside it in its last 25 minutes. Without the two whole-circuit benches, before the merged kit
 cells, the same run took 34.9 minutes and 183.3 core-minutes with the machine to itself.
 
 ## Alias bands
