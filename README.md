@@ -229,8 +229,8 @@ startup deck at tt, so the fixture uses KLU.
 | startup, tt | 16.75 us | 9.7 min (582.7 s), against 14.9 min (892.0 s) before the merged kit cells | `/usr/bin/time signoff sim signoff/reeve.toml startup --corner tt -j 1 --samples 0`, beside one other simulation |
 | seq_gap, tt | 16.42 us | 9.5 min (570.3 s), against 13.3 min (795.5 s) before the merged kit cells | `/usr/bin/time signoff sim signoff/reeve.toml seq_gap --corner tt -j 1`, the two side by side |
 
-In CI each whole run has a core of its own beside up to seven other simulations, so its wall time is its CPU
-time. Before the merged kit cells, filter_step took 57.2 minutes of one core at tt and filter_ook 73.4 minutes
+In CI each whole run, one ngspice thread, has a core of its own beside up to seven other simulations, so its wall
+time stands for its CPU time. Before the merged kit cells, filter_step took 57.2 minutes of one core at tt and filter_ook 73.4 minutes
 (beside up to seven other simulations), and with the window's delay chains 94.9 and 133.8 minutes. filter_step
 is still over its aim of 30 minutes of one core and filter_ook over its aim of 45, which whole_cpu_time in
 signoff/pending keeps open. The clear is not shorter: a preset of the CMFB in reset was tried and not kept
