@@ -169,6 +169,9 @@ class Copy:
     def add(self, text=""):
         self.lines.append(text)
 
+    def add_lines(self, lines):
+        self.lines.extend(lines)
+
     def switch(self, name, a, b, line, units):
         if self.drawn and units > 1:
             for k in range(units):
@@ -629,15 +632,13 @@ def loop_text(table, table_path=TABLE_PATH):
     control = [
         "",
         ".control",
-        "save v(rs_gp) v(rs_gn) v(rs_sump) v(rs_sumn) v(up_gp) v(up_gn) v(up_sump) v(up_sumn)",
+    ] + differential_saves(DIFFERENTIAL_COPIES) + [
         "save v(gh_gp) v(gh_gn) v(gh_outp) v(gh_outn) v(gz_gp) v(gz_gn) v(gz_outp) v(gz_outn)",
         "save v(gl_gp) v(gl_gn) v(gl_outp) v(gl_outn)",
     ]
     for prefix in CM_COPIES:
         control.append(f"save v({prefix}_cmc) i(v{prefix}_probe)")
-    control += DIFFERENTIAL_LOOP + [
-        "let pm = min(180 + ph_rs, 180 + ph_up)",
-        "echo \"pm_deg = $&pm\"",
+    control += [AC_SWEEP, ""] + differential_voltage_run(DIFFERENTIAL_COPIES) + [
         "",
         "* open-loop gain at 10 kHz, far above the 1 Gohm networks and below the first pole",
     ]
@@ -647,14 +648,15 @@ def loop_text(table, table_path=TABLE_PATH):
         "let gain = min(min(g_gh[0], g_gz[0]), g_gl[0])",
         "echo \"dc_gain_db = $&gain\"",
         "",
-        "* voltage injection at the Tian probes",
+        "* common-mode loop, voltage injection at the Tian probes",
     ]
     for prefix in CM_COPIES:
         control += [f"let vv_{prefix} = v({prefix}_cmc)", f"let iv_{prefix} = i(v{prefix}_probe)"]
-    control += ["", "* current injection"]
+    control += [""] + differential_to_current(DIFFERENTIAL_COPIES) + ["", "* common-mode loop, current injection"]
     for prefix in CM_COPIES:
         control += [f"alter v{prefix}_probe acmag=0", f"alter i{prefix}_probe acmag=1"]
-    control.append("ac dec 40 10k 10g")
+    control += [AC_SWEEP, ""] + differential_loop_gain(DIFFERENTIAL_COPIES) + [
+    ] + DIFFERENTIAL_FIGURES + [""]
     worst = []
     for prefix in CM_COPIES:
         control += [
@@ -691,8 +693,7 @@ def differential_copies(table, drawn=False):
 
     reset = Copy("rs", table, ("on", "off"), drawn)
     reset.core("off", "on", gates=("gp", "gn"))
-    reset.add("vrs_injp rs_gp rs_sump dc 0 ac 0.5")
-    reset.add("vrs_injn rs_gn rs_sumn dc 0 ac -0.5")
+    reset.add_lines(differential_probe("rs"))
     reset.feedback(1, "on", "on")
     reset.cmc_aid()
     reset.add("vrs_cmlink rs_cmfb rs_cmc 0")
@@ -701,8 +702,7 @@ def differential_copies(table, drawn=False):
 
     update = Copy("up", table, ("on", "off"), drawn)
     update.core("off", "on", gates=("gp", "gn"))
-    update.add("vup_injp up_gp up_sump dc 0 ac 0.5")
-    update.add("vup_injn up_gn up_sumn dc 0 ac -0.5")
+    update.add_lines(differential_probe("up"))
     update.feedback(light - 5, "on", "off")
     for cap in update_phase_caps(table, light):
         update.sampled(cap, "on", "on", "off", "off")
@@ -753,20 +753,90 @@ def loop_copies(table):
     return copies
 
 
-DIFFERENTIAL_LOOP = [
-    "ac dec 40 10k 10g",
-    "",
-    "* differential loop gain by voltage injection at the OTA gates",
-    "let lrs = -(v(rs_sump) - v(rs_sumn)) / (v(rs_gp) - v(rs_gn))",
-    "let lup = -(v(up_sump) - v(up_sumn)) / (v(up_gp) - v(up_gn))",
-    "let mrs = db(lrs)",
-    "let mup = db(lup)",
-    "let prs = 180 / pi * cph(lrs)",
-    "let pup = 180 / pi * cph(lup)",
-    "meas ac ugf_rs when mrs=0 fall=1",
-    "meas ac ugf_up when mup=0 fall=1",
-    "meas ac ph_rs find prs at=$&ugf_rs",
-    "meas ac ph_up find pup at=$&ugf_up",
+DIFFERENTIAL_COPIES = ("rs", "up")
+AC_SWEEP = "ac dec 40 10k 10g"
+
+
+def differential_probe(prefix):
+    """Tian's probe in each side of the loop at the OTA gates, the two sides in antiphase: a voltage
+    source from the summing node to the gate and a current source into the gate, both 0.5 a side."""
+    return [
+        f"* {prefix}: loop broken at the OTA gates by a voltage and a current probe a side",
+        f"v{prefix}_injp {prefix}_gp {prefix}_sump dc 0 ac 0.5",
+        f"v{prefix}_injn {prefix}_gn {prefix}_sumn dc 0 ac 0.5 180",
+        f"i{prefix}_injp 0 {prefix}_gp dc 0 ac 0",
+        f"i{prefix}_injn 0 {prefix}_gn dc 0 ac 0 180",
+    ]
+
+
+def differential_saves(prefixes):
+    nets = []
+    for p in prefixes:
+        nets += [f"v({p}_gp)", f"v({p}_gn)", f"i(v{p}_injp)", f"i(v{p}_injn)"]
+    return ["save " + " ".join(nets)]
+
+
+def differential_voltage_run(prefixes):
+    """After the first AC run, with the voltage probes driven: the differential gate voltage and
+    probe current, kept for the second run by the plot's name."""
+    lines = ["* differential loop, voltage injection"]
+    for p in prefixes:
+        lines += [f"let dvv_{p} = v({p}_gp) - v({p}_gn)", f"let div_{p} = i(v{p}_injp) - i(v{p}_injn)"]
+    return lines
+
+
+def differential_to_current(prefixes):
+    lines = ["* differential loop, current injection"]
+    for p in prefixes:
+        lines += [
+            f"alter v{p}_injp acmag=0",
+            f"alter v{p}_injn acmag=0",
+            f"alter i{p}_injp acmag=0.5",
+            f"alter i{p}_injn acmag=0.5",
+            f"alter i{p}_injn acphase=180",
+        ]
+    return lines
+
+
+def differential_loop_gain(prefixes):
+    """After the second AC run: the loop gain of each copy by Tian's formula, its crossover and its
+    phase there (ph_PREFIX, degrees; the margin is 180 more)."""
+    lines = []
+    for p in prefixes:
+        lines += [
+            f"let dvi_{p} = v({p}_gp) - v({p}_gn)",
+            f"let dii_{p} = i(v{p}_injp) - i(v{p}_injn)",
+            f"let l{p} = -1 / (1 - 1 / (2 * (ac1.div_{p} * dvi_{p} - ac1.dvv_{p} * dii_{p})"
+            f" + ac1.dvv_{p} + dii_{p}))",
+            f"let unbal_{p} = vecmax(abs(i(v{p}_injp) + i(v{p}_injn))) / vecmax(abs(dii_{p}))",
+            f"let m{p} = db(l{p})",
+            f"let p{p} = 180 / pi * cph(l{p})",
+            f"meas ac ugf_{p} when m{p}=0 fall=1",
+            f"meas ac ph_{p} find p{p} at=$&ugf_{p}",
+        ]
+    return lines
+
+
+# The formula holds for antiphase injection only, so a probe side that is missing or driven in phase
+# leaves the margins unprinted. The slicer's thresholds and the drawn cells leave up to about 1% of
+# common-mode current in the probes, a missing side about 87%.
+DIFFERENTIAL_FIGURES = [
+    "let unbalance = max(unbal_rs, unbal_up)",
+    "echo \"probe_unbalance = $&unbalance\"",
+    "if unbalance > 0.2",
+    "echo \"error: the differential probes are not in antiphase\"",
+    "quit 1",
+    "end",
+    "let pm_clear = 180 + ph_rs",
+    "let pm_update = 180 + ph_up",
+    "echo \"pm_clear_deg = $&pm_clear\"",
+    "echo \"pm_update_deg = $&pm_update\"",
+    "let ugf_clear = ugf_rs / 1e6",
+    "let ugf_update = ugf_up / 1e6",
+    "echo \"ugf_clear_mhz = $&ugf_clear\"",
+    "echo \"ugf_update_mhz = $&ugf_update\"",
+    "let pm = min(pm_clear, pm_update)",
+    "echo \"pm_deg = $&pm\"",
 ]
 
 
@@ -784,18 +854,11 @@ def core_text(table, table_path=TABLE_PATH):
     control = [
         "",
         ".control",
-        "save v(rs_gp) v(rs_gn) v(rs_sump) v(rs_sumn) v(up_gp) v(up_gn) v(up_sump) v(up_sumn)",
-    ] + DIFFERENTIAL_LOOP + [
-        "let pm_clear = 180 + ph_rs",
-        "let pm_update = 180 + ph_up",
-        "echo \"pm_clear_deg = $&pm_clear\"",
-        "echo \"pm_update_deg = $&pm_update\"",
-        "let ugf_clear = ugf_rs / 1e6",
-        "let ugf_update = ugf_up / 1e6",
-        "echo \"ugf_clear_mhz = $&ugf_clear\"",
-        "echo \"ugf_update_mhz = $&ugf_update\"",
-        "let pm = min(pm_clear, pm_update)",
-        "echo \"pm_deg = $&pm\"",
+    ] + differential_saves(DIFFERENTIAL_COPIES) + [AC_SWEEP, ""] + differential_voltage_run(DIFFERENTIAL_COPIES) + [
+        "",
+    ] + differential_to_current(DIFFERENTIAL_COPIES) + [AC_SWEEP, ""] + differential_loop_gain(DIFFERENTIAL_COPIES) + [
+        "",
+    ] + DIFFERENTIAL_FIGURES + [
         ".endc",
         ".end",
         "",
