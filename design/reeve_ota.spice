@@ -43,12 +43,13 @@ xcmfn sinkb cmc vss vss sky130_fd_pr__nfet_01v8 w=76 l=2 nf=19 ad=22.04 as=22.04
 * matches xcmfp
 
 * output compensation
-xrzp outp compp vss sky130_fd_pr__res_high_po_1p41 l=5.3
-* 1.5 kohm at tt, a zero near the crossover of the clear configuration
-xcompp compp vss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-* 1.2 pF, holds the clear configuration's crossover below the folding-node pole
-xrzn outn compn vss sky130_fd_pr__res_high_po_1p41 l=5.3
+xrzp outp compp vss sky130_fd_pr__res_high_po_1p41 l=2
+* 0.74 kohm at tt, a zero near the crossover of the clear configuration; above the zero the
+* output sees this resistor, so a longer one raises the crossover and costs margin
+xcompp compp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* 3.2 pF, holds the clear configuration's crossover near 60 MHz, below the folding-node pole
+xrzn outn compn vss sky130_fd_pr__res_high_po_1p41 l=2
 * matches xrzp
-xcompn compn vss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+xcompn compn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * matches xcompp
 .ends reeve_ota

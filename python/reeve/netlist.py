@@ -13,8 +13,11 @@ R_UNIT_SS_COLD_OHM = 1464.0
 SETTLE_RC_MAX_S = 5e-9
 
 # In clear the OTA sits in unity feedback. A direct switch from the output to the summing node
-# keeps the three switches of the C1 path (fb1, its short, fb1e) out of the loop's pole.
-CLEAR_UNITS = 2
+# keeps the three switches of the C1 path (fb1, its short, fb1e) out of the loop's pole. Its
+# on-resistance against the 1.8 pF of the summing node is a pole beyond the probe at the OTA gates.
+# Four units (0.34 kohm at ss_cold with the C1 path) put it near 260 MHz, four times the crossover,
+# and the summing node's switch and wire budget has room for no more.
+CLEAR_UNITS = 4
 
 # Estimates per unit switch on a node: junction and overlap of one LVT pair (off, from the
 # switch's own bench), and wiring

@@ -207,18 +207,20 @@ class Copy:
         side = mim_side_um(value_f)
         self.add(f"xc{self.prefix}_{name} {self.net(node)} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}")
 
-    def loads(self):
+    def loads(self, pin_f=PIN_LOAD_F):
         summing_units, output_units = filter_units(self.table)
         p = self.prefix
         if self.drawn:
             self.add(f"* {p}: MIM capacitors for the pin loads and the slicer's inputs")
             for side in ("outp", "outn"):
-                self.mim(f"pin{side[-1]}", side, PIN_LOAD_F)
+                if pin_f > 0:
+                    self.mim(f"pin{side[-1]}", side, pin_f)
                 self.mim(f"slicer{side[-1]}", side, SLICER_INPUT_F)
         else:
             self.add(f"* {p}: pin loads and the slicer")
             for side in ("outp", "outn"):
-                self.add(f"c{p}_pin{side[-1]} {self.net(side)} 0 {PIN_LOAD_F * 1e12:g}p")
+                if pin_f > 0:
+                    self.add(f"c{p}_pin{side[-1]} {self.net(side)} 0 {pin_f * 1e12:g}p")
             self.add(f"x{p}_slicer {self.net('outp')} {self.net('outn')} thp thn 0 {self.net('q')} {self.net('q_b')}"
                      f" {self.net('vbs')} vdd 0 reeve_slicer")
 
@@ -687,7 +689,8 @@ GAIN_COPIES = ("gh", "gz", "gl")
 
 
 def differential_copies(table, drawn=False):
-    """The clear configuration and the lightest update phase, each with its loop broken at the OTA gates."""
+    """The clear configuration and the lightest update phase, each with its loop broken at the OTA gates
+    and nothing on the output pins, the lightest load that they allow."""
     light = lightest_update_phase(table)
     copies = []
 
@@ -697,7 +700,7 @@ def differential_copies(table, drawn=False):
     reset.feedback(1, "on", "on")
     reset.cmc_aid()
     reset.add("vrs_cmlink rs_cmfb rs_cmc 0")
-    reset.loads()
+    reset.loads(pin_f=0)
     copies.append(reset)
 
     update = Copy("up", table, ("on", "off"), drawn)
@@ -709,7 +712,7 @@ def differential_copies(table, drawn=False):
     update.summing_aid()
     update.cmc_aid()
     update.add("vup_cmlink up_cmfb up_cmc 0")
-    update.loads()
+    update.loads(pin_f=0)
     copies.append(update)
     return copies
 
