@@ -106,6 +106,15 @@ def test_worst_copy_in_either_order(tmp_path):
     assert figures["pm_deg"] == pytest.approx(clear_pm, abs=0.3)
 
 
-def test_missing_current_probe_gives_no_margin(tmp_path):
-    lines = [line for line in deck(CLEAR, UPDATE) if not line.startswith("irs_injn")]
+@pytest.mark.parametrize("probe", ["irs_injn", "iup_injp"])
+def test_missing_current_probe_gives_no_margin(tmp_path, probe):
+    lines = [line for line in deck(CLEAR, UPDATE) if not line.startswith(probe)]
+    figures = run(tmp_path, lines)
+    assert figures["probe_unbalance"] > 0.5
+    assert "pm_deg" not in figures and "pm_clear_deg" not in figures
+
+
+def test_probe_in_phase_gives_no_margin(tmp_path):
+    lines = [line.replace(" ac 0.5 180", " ac 0.5") if line.startswith("vrs_injn") else line
+             for line in deck(CLEAR, UPDATE)]
     assert "pm_deg" not in run(tmp_path, lines)

@@ -784,7 +784,8 @@ def differential_voltage_run(prefixes):
     probe current, kept for the second run by the plot's name."""
     lines = ["* differential loop, voltage injection"]
     for p in prefixes:
-        lines += [f"let dvv_{p} = v({p}_gp) - v({p}_gn)", f"let div_{p} = i(v{p}_injp) - i(v{p}_injn)"]
+        lines += [f"let dvv_{p} = v({p}_gp) - v({p}_gn)", f"let div_{p} = i(v{p}_injp) - i(v{p}_injn)",
+                  f"let vunbal_{p} = vecmax(abs(i(v{p}_injp) + i(v{p}_injn))) / vecmax(abs(div_{p}))"]
     return lines
 
 
@@ -811,7 +812,7 @@ def differential_loop_gain(prefixes):
             f"let dii_{p} = i(v{p}_injp) - i(v{p}_injn)",
             f"let l{p} = -1 / (1 - 1 / (2 * (ac1.div_{p} * dvi_{p} - ac1.dvv_{p} * dii_{p})"
             f" + ac1.dvv_{p} + dii_{p}))",
-            f"let unbal_{p} = vecmax(abs(i(v{p}_injp) + i(v{p}_injn))) / vecmax(abs(dii_{p}))",
+            f"let unbal_{p} = max(ac1.vunbal_{p}, vecmax(abs(i(v{p}_injp) + i(v{p}_injn))) / vecmax(abs(dii_{p})))",
             f"let m{p} = db(l{p})",
             f"let p{p} = 180 / pi * cph(l{p})",
             f"meas ac ugf_{p} when m{p}=0 fall=1",
@@ -821,7 +822,7 @@ def differential_loop_gain(prefixes):
 
 
 # The formula holds for antiphase injection only, so a probe side that is missing or driven in phase
-# leaves the margins unprinted. The slicer's thresholds and the drawn cells leave up to about 1% of
+# leaves the margins unprinted. The slicer's thresholds and the drawn cells leave up to about 2% of
 # common-mode current in the probes, a missing side about 87%.
 DIFFERENTIAL_FIGURES = [
     "let unbalance = max(unbal_rs, unbal_up)",
