@@ -4,7 +4,7 @@
 * input pair and tail
 xin1 folda inp tail vss sky130_fd_pr__nfet_01v8 w=360 l=0.6 nf=36 ad=104.4 as=104.4 pd=720.58 ps=720.58
 * 120 uA, gm/ID near 19 at ss_hot; L = 0.6 lowers its gds on the folding node for the gain at
-* the swing limits, and its larger gate adds phase margin in the clear configuration
+* the swing limits
 xin2 foldb inn tail vss sky130_fd_pr__nfet_01v8 w=360 l=0.6 nf=36 ad=104.4 as=104.4 pd=720.58 ps=720.58
 * matches xin1
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=192 l=2 nf=48 ad=55.68 as=55.68 pd=384.58 ps=384.58

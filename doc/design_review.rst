@@ -399,8 +399,8 @@ Corners, mismatch and the drawn core
 Review of the landings that drew the core
 -----------------------------------------
 
-These rows are the findings of the review held after the core was drawn, with the review's own
-numbers, 25 to 31, which are not those of the section above.
+These rows are the findings of the reviews held after the core was drawn, with their own
+numbers, 25 to 32, which are not those of the section above.
 
 .. list-table::
    :header-rows: 1
@@ -515,3 +515,8 @@ numbers, 25 to 31, which are not those of the section above.
      - The model bench (``signoff sim signoff/reeve.toml model --samples 0 -j 4``): noise 471.1 to
        521.5 uVrms against 400; filter_step at tt against the model at tt, 1.297 mV (2.373 mV against
        the ideal model of the capacitor table).
+   * - 32
+     - Voltage injection read the clear configuration's margin 15 to 22 degrees high (45.8 degrees at ss_cold).
+     - high
+     - Double injection in both loop benches; 3.2 pF with 0.74 kohm; four-unit clear switch.
+     - ota_pm at least 66.2, core_pm 67.1 degrees.

@@ -165,29 +165,29 @@ twice in the dump phases.
 Results
 -------
 
-The rows at the four corners, from ``signoff sim signoff/reeve.toml model
---samples 0 -j 4`` on the extracted OTA, CMFB and bias:
+The rows at the four corners, from the signoff run of the clean-clone CI run
+(README, Run times) on the extracted OTA, CMFB and bias:
 
 ================== ============== ========= ========= ========= =========
 Row                Limit          tt        ss_cold   ss_hot    ff_cold
 ================== ============== ========= ========= ========= =========
 gain_20k (dB)      +-0.6          -0.017    -0.018    -0.017    -0.022
-gain_90k (dB)      +-0.6          -0.015    -0.043    -0.039    -0.015
+gain_90k (dB)      +-0.6          -0.016    -0.043    -0.039    -0.015
 stopband_yield (%) at least 95    100       100       100       100
 worst draw (dB)                   63.68     64.96     65.04     62.82
-thd (dBc)          at most -60    -105.9    -101.0    -95.9     -111.0
-noise (uVrms)      at most 400    490.3     471.1     521.5     485.2
+thd (dBc)          at most -60    -105.9    -101.0    -95.8     -111.0
+noise (uVrms)      at most 400    452.1     424.3     476.5     447.2
 of it kT/C                        235.8     200.8     238.9     233.9
-of it the OTA                     429.9     426.1     463.6     425.1
+of it the OTA                     385.7     373.8     412.3     381.1
 ook_model (bits)   32             32        32        32        32
 OOK margin (mV)                   97.4      97.6      97.4      97.5
 ================== ============== ========= ========= ========= =========
 
-``signoff sim signoff/reeve.toml model --corner tt -j 6`` ran the ten
-mismatch samples of ook_model_mismatch: 32 of 32 bits in each. Their OTA
-offsets, read where the transfer crosses zero, run from -0.77 to +0.86 mV,
-and the offset bench's deck in the same run gives the same figures with the
-opposite sign (it reads the output in unity feedback) to within 0.04 mV. The
+The same run holds the ten mismatch samples of ook_model_mismatch at tt: 32 of
+32 bits in each. Their OTA offsets, read where the transfer crosses zero, run
+from -0.85 to +0.71 mV, and the offset bench's deck in the same run gives the
+same figures with the opposite sign (it reads the output in unity feedback) to
+within 0.04 mV. The
 largest capacitor error of a draw is 0.13%.
 
 The block figures behind the rows:
@@ -198,26 +198,26 @@ Figure                                tt        ss_cold   ss_hot    ff_cold
 OTA gain at 0 V (dB)                  73.92     72.01     72.31     74.65
 OTA gain at +-0.66 V (dB)             72.99     70.58     68.90     74.11
 OTA output saturation (V)             +-1.72    +-1.56    +-1.51    +-1.85
-settling residual, phase 8            1.6e-6    4.0e-6    1.5e-6    1.9e-6
-summing-node parasitic (fF a side)    1806      1802      1796      1815
+settling residual, phase 8            3.1e-6    6.2e-6    2.8e-6    3.1e-6
+summing-node parasitic (fF a side)    1829      1826      1820      1835
 top-plate charge (aC per unit per V)  -604      -45       -106      -599
-OTA noise at the input, phase 8 (uV)  71.7      80.6      84.9      65.6
+OTA noise at the input, phase 8 (uV)  67.4      74.5      79.4      61.5
 ===================================== ========= ========= ========= =========
 
-The transfer's slope agrees with ota_loop's gain at 100 Hz within 0.05 dB; it
-is 0.4 to 0.9 dB above ota_loop's ``dc_gain_db``, which is read at 10 kHz,
-above the OTA's open-loop pole near 25 kHz, so the ota_gain row is the more
-conservative of the two.
+The transfer's slope is the OTA's static gain. ota_loop's ``dc_gain_db`` is
+read at 10 kHz, near the OTA's open-loop pole, and lies 1.3 to 2.1 dB below the
+transfer's gain at +-0.66 V, so the ota_gain row is the more conservative of the
+two.
 
 The noise row is missed at every corner. kT/C alone is close to its budget
 (258.1 uVrms at 85 C in the synthesis, 238.9 uVrms here at ss_hot, where the
-MIM corner is high), but the OTA's sampled noise is 425 to 464 uVrms against
-the plan's 260. Two things raise it. The summing node carries 1.80 pF a side
+MIM corner is high), but the OTA's sampled noise is 374 to 412 uVrms against
+the plan's 260. Two things raise it. The summing node carries 1.83 pF a side
 instead of the plan's 0.33 pF, 1.27 pF of it the input pair's gates
 (360/0.6), so every phase's noise gain ``(C_f + C_n) / C_f`` is larger than
 planned, and the folding sinks and sources add 1.7 to 1.8 times the input
 pair's noise power at 10 MHz. With kT/C as it is, the OTA's part must fall to
-321 uVrms at ss_hot, 52% less noise power, within the settling and power rows.
+321 uVrms at ss_hot, 39% less noise power, within the settling and power rows.
 
 Agreement with the transistors
 ------------------------------
@@ -225,12 +225,9 @@ Agreement with the transistors
 filter_step compares its strobed samples with this model at its own corner:
 its post script runs the same block benches on the netlists of its run. At
 tt, on the extracted OTA, CMFB and bias, the 24 samples from the first that
-the step reaches lie within 1.297 mV of the model (2.373 mV of the ideal
-model of the capacitor table). The transistor run took 56.2 minutes of one
-core (``signoff sim`` of filter_step at tt with ``-j 1``, from the whole-circuit
-configuration that held the bench then), and its post script, rerun on the run's records after the block benches
-were in place, 76 s. The transistor output sits about 1.1 mV below the model
-once the step has settled, a quarter of a percent of the 0.4 V step.
+the step reaches lie within 1.301 mV of the model (2.385 mV of the ideal
+model of the capacitor table) in the clean-clone CI run, where filter_step at
+tt took 61.8 minutes of one core, its post script's block benches included.
 
 The planted fault cascode_bias_starved draws the PMOS cascode gate's diode at
 six times its length, so vbcp falls by 0.3 to 0.4 V and the PMOS cascodes

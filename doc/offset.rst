@@ -25,14 +25,14 @@ mean plus and minus 3 sigma of 30 samples (seeds 1 to 30), ota_offset and
 slicer_offset at tt and offset_budget at tt, ss_cold and ff_cold. ss_hot is not
 run, because each corner costs 30 samples.
 
-The table gives ``signoff sim signoff/reeve.toml offset -j 1`` with the OTA,
+The table gives ``signoff sim signoff/reeve.toml offset -j 4`` with the OTA,
 CMFB and bias extracted from their layouts and merged, and in brackets the same
 command with ``--schematic``.
 
 ============== ========== ========= ================== ==================
 Row            Limit      Corner    3-sigma range (mV) Sigma (mV)
 ============== ========== ========= ================== ==================
-ota_offset     +-10 mV    tt        -1.49 / 1.44       0.49 (0.42)
+ota_offset     +-10 mV    tt        -1.52 / 1.77       0.55 (0.42)
                                     (-1.29 / 1.24)
 slicer_offset  +-45 mV    tt        -31.40 / 33.44     10.8 (10.7)
                                     (-33.54 / 30.74)
@@ -44,9 +44,9 @@ offset_budget  +-50 mV    ff_cold   -34.05 / 36.46     11.8 (11.1)
                                     (-34.49 / 32.34)
 ============== ========== ========= ================== ==================
 
-Every row is met. The extracted runs took 802 s of CPU for the 90 samples and
-the schematic runs 673 s (user and system, ``/usr/bin/time``, beside other
-simulations). The OTA adds at most 0.02 mV at the output (3 sigma of 1.5 mV at
+Every row is met. The extracted runs took 789 s of CPU for the 90 samples and
+the schematic runs 658 s (user and system, ``/usr/bin/time``, with ``-j 4``
+each, side by side). The OTA adds at most 0.02 mV at the output (3 sigma of 1.8 mV at
 its input times 0.013), so the budget is the slicer's alone. The worst figure
 is on the schematic at ss_cold, where one sample's slicer offset reached
 57.6 mV, larger than any on the extracted bias (34.4 mV). The two runs draw

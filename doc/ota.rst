@@ -26,10 +26,15 @@ in the 0.37 V that is left above an output at 1.25 V at 1.62 V (see Headroom
 below).
 
 The input devices sit near gm/ID 19 at ss_hot. Each output sink is split into a
-fixed part on ``vbn`` and a part on ``cmc``. A 1.2 pF MIM capacitor in series
-with a 1.5 kohm poly resistor from each output to ``vss`` compensates the loop.
-The capacitor holds the crossover of the clear configuration below the
-folding-node pole, and the resistor puts a zero near that crossover.
+fixed part on ``vbn`` and a part on ``cmc``. A 3.2 pF MIM capacitor in series
+with a 0.74 kohm poly resistor from each output to ``vss`` compensates the loop.
+The capacitor holds the crossover of the clear configuration near 60 MHz, below
+the folding-node pole, and the resistor puts a zero near that crossover. Above
+the zero the outputs see the resistor rather than the capacitor, so a longer
+resistor would raise the crossover again. In the clear configuration the
+summing node is driven through the clear switch, and its 1.8 pF a side (mostly
+the input pair's gates) against the switch's on-resistance is a further pole in
+the loop. The clear switch is therefore four units wide (Filter synthesis, Network).
 
 ``reeve_cmfb`` has a 0.4 pF sense capacitor from each output to ``cmc`` and a
 0.1 pF refresh capacitor per side. During ``cm1`` each refresh capacitor is
@@ -78,8 +83,8 @@ PMOS cascodes xpcas         787.5/0.5        210      150 uA, Vdsat 0.08 V at ss
 NMOS cascodes xncas         480/4            72       150 uA, gm/gds near 105 at 0.25 V
 Fixed sinks xfix            48/2             12       60 uA on vbn
 CMFB sinks xcmf             76/2             19       95 uA when cmc equals vbn
-Compensation xcomp          24.5 x 24.5 MIM           1.2 pF per output
-Zero resistors xrz          1.41 x 5.3 poly           1.5 kohm at tt, res_high_po
+Compensation xcomp          40 x 40 MIM               3.2 pF per output
+Zero resistors xrz          1.41 x 2 poly             0.74 kohm at tt, res_high_po
 Sense capacitors            14 x 14 MIM               0.4 pF each
 Refresh capacitors          7 x 7 MIM                 0.1 pF each
 =========================== ================ ======== =========================================
@@ -167,10 +172,11 @@ Benches
 Both benches are generated from the capacitor table by
 ``make ota-benches`` (``python/reeve/otabench.py``). Each configuration is one
 copy of the OTA, its CMFB, its own bias, the slicer and the 0.1 pF pin load per
-side. The switches of the active capacitors are ``reeve_tgate`` instances of the
+side, except the differential loop copies of ``ota_loop``, which carry nothing on
+the pins, the lightest load that they allow. The switches of the active capacitors are ``reeve_tgate`` instances of the
 filter netlist's widths, sampling top plates behind their group's switch as in
 the filter. Every summing node and output is filled up to the filter's width on
-it (25 units on each summing node) by one more switch, open and tied to
+it (27 units on each summing node) by one more switch, open and tied to
 ``vcm``, with the filter netlist's wire estimates.
 
 ``ota_settle`` runs the heaviest update phase, phase 8. C3 is in feedback, and
@@ -257,40 +263,53 @@ A correct CMFB holds ``cm_shift_mv`` to a few mV. A sense capacitor on the wrong
 output makes the CMFB follow half the differential output, which moves by
 nearly 1 V here, and the figure rises far above the 20 mV limit.
 
-The figures below are from ``signoff sim signoff/reeve.toml ota_settle -j 2``
-on the committed deck, with the OTA, CMFB and bias extracted from their layouts.
+The figures below are from the signoff run of the clean-clone CI run (README,
+Run times) on the committed deck, with the OTA, CMFB and bias extracted from
+their layouts.
 
 ======================== ======= ======= ======= =======
 Figure                   tt      ss_cold ss_hot  ff_cold
 ======================== ======= ======= ======= =======
-settle_ns                42.16   41.05   51.01   35.15
-settle_p8_ns             38.55   38.03   47.56   31.76
-settle_p9_ns             42.16   41.05   51.01   35.15
-cm_shift_mv              2.31    0.52    0.63    2.08
-cm_cm2_p8_mv             -4.4    -3.5    -2.7    -8.5
-cm_cm2_p9_mv             -6.8    -4.5    -4.3    -10.4
-fold_low_p8_v            1.536   1.394   1.327   1.743
-fold_low_p9_v            1.522   1.382   1.312   1.731
-fold_drop_mv             92.5    91.2    107.3   81.8
-hold_drift_mv_per_us     0.0005  0.0005  0.0006  0.0006
+settle_ns                60.43   62.64   72.51   50.63
+settle_p8_ns             54.83   55.96   66.51   45.55
+settle_p9_ns             60.43   62.64   72.51   50.63
+cm_shift_mv              3.02    0.31    0.56    2.55
+cm_cm2_p8_mv             -5.4    -4.2    -3.9    -9.0
+cm_cm2_p9_mv             -8.6    -5.5    -6.1    -12.1
+fold_low_p8_v            1.530   1.388   1.320   1.737
+fold_low_p9_v            1.516   1.376   1.305   1.725
+fold_drop_mv             98.8    96.8    114.0   87.5
+hold_drift_mv_per_us     0.0005  0.0005  0.0005  0.0006
 ======================== ======= ======= ======= =======
 
 Phase 9 is the slower case at every corner, because its jump is the larger. Each
 folding source carries more than the whole tail, so the PMOS cascode above the
-side that takes the tail keeps conducting, its folding node falls by only 82 to
-107 mV, and both outputs slew at half the tail. The output common mode stands 4
-to 10 mV below ``vcm`` as ``cm2`` opens, about where the CMFB's own balance holds
+side that takes the tail keeps conducting, its folding node falls by only 76 to
+114 mV, and both outputs slew at half the tail. The output common mode stands 4
+to 12 mV below ``vcm`` as ``cm2`` opens, about where the CMFB's own balance holds
 it. With the folding sources below the tail the same deck, on the schematic and
 before the reset change above, gave folding nodes falling by 546 to 908 mV and
-the common mode 12 to 24 mV above ``vcm``. The four runs took 571 s of CPU time
-(user and system, ``/usr/bin/time``) beside other simulations.
+the common mode 12 to 24 mV above ``vcm``. The compensation capacitors take
+part of the slewing current.
 
-``ota_loop`` runs only AC analyses. The differential loop is broken by voltage
-injection at the OTA gates in the clear configuration (C1 shorted by its clear
-switch, feedback factor 1) and in the lightest update phase from the table
-(phase 6, C1 in feedback, 2.01 pF per side sampled), and ``pm_deg`` is the worse.
+``ota_loop`` runs only AC analyses. The differential loop is broken at the OTA
+gates by a Tian probe on each side, a voltage source from the summing node to
+the gate and a current source into the gate, the two sides in antiphase. One AC
+run drives the voltage sources and a second the current sources, and the loop
+gain follows from the differential gate voltage and probe current of both runs,
+T = -1 / (1 - 1 / (2 (Iv Vi - Vv Ii) + Vv + Ii)), with Vv and Iv from the
+voltage run and Vi and Ii from the current run. Voltage injection alone would
+miss the clear path's on-resistance behind the probe, which meets the input
+pair's gate capacitance in front of it, and read the clear configuration 15 to
+22 degrees too high (see the note on the clear configuration's margin). If the
+two sides' probe currents are not in antiphase (``probe_unbalance`` over 0.2; a
+missing side gives about 0.87), the deck stops before it prints a margin. The
+loop is measured in the clear configuration (C1 shorted by its clear switch,
+feedback factor 1) and in the lightest update phase from the table (phase 6, C1
+in feedback, 2.01 pF per side sampled), and ``pm_deg`` is the worse, with
+``pm_clear_deg`` and ``pm_update_deg`` and their crossovers printed beside it.
 The common-mode loop is broken between the CMFB's ``cmc`` and the OTA's ``cmc``
-by a Tian probe (a voltage source and a current source, two AC runs). It is run
+by the same kind of probe. It is run
 in the non-overlap gap, with every filter switch open, and in phase 11 (C6 in
 feedback, Cc5 and Cd dumping), each with the CMFB switches held in the ``cm1``
 and the ``cm2`` state, and ``cm_pm_deg`` is the worst of the four.
@@ -342,46 +361,53 @@ of the swing at ss_hot (Headroom), would have left saturation.
 Results
 -------
 
-The figures are from ``signoff sim signoff/reeve.toml BENCH -j 2`` with the OTA,
-CMFB and bias extracted from their layouts and merged (Layout, Merged fingers),
-and in brackets from the same command with ``--schematic -j 1``, on the decks
-generated from the committed capacitor table with the CMFB clocks above. The
-specification's limits are 160 ns for ``settle_ns`` (80 ns stretch), 60 degrees
-for ``pm_deg`` and 45 degrees for ``cm_pm_deg``. The project's own limits are
-20 mV on ``cm_shift_mv`` and ``cm_cm2_mv``, 200 mV on ``fold_drop_mv`` and 66 dB
-on ``dc_gain_db``, each at every corner.
+The figures are from the signoff run of the clean-clone CI run (README, Run
+times), with the OTA, CMFB and bias extracted from their layouts and merged
+(Layout, Merged fingers), and in brackets from ``signoff sim signoff/reeve.toml
+BENCH --schematic``, on the decks generated from the committed capacitor table
+with the CMFB clocks above. ``signoff sim`` of the same benches on the extracted
+core gives the same figures. The specification's limits are 160 ns for
+``settle_ns`` (80 ns stretch), 60 degrees for ``pm_deg`` and 45 degrees for
+``cm_pm_deg``. The project's own limits are 20 mV on ``cm_shift_mv`` and
+``cm_cm2_mv``, 200 mV on ``fold_drop_mv`` and 66 dB on ``dc_gain_db``, each at
+every corner.
 
 =============== ============ =============== =============== =============== =============== =========================
 Figure          Bench        tt              ss_cold         ss_hot          ff_cold         Worst margin, extracted
 =============== ============ =============== =============== =============== =============== =========================
-settle_ns       ota_settle   42.16 (42.49)   41.05 (42.59)   51.01 (51.19)   35.15 (35.31)   109 ns, 29 ns on stretch
-settle_p8_ns    ota_settle   38.55 (39.25)   38.03 (39.64)   47.56 (48.08)   31.76 (32.32)
-cm_shift_mv     ota_settle   2.31 (2.89)     0.52 (0.23)     0.63 (0.66)     2.08 (4.49)     17.7 mV
-cm_cm2_mv       ota_settle   6.76 (3.74)     4.46 (0.82)     4.30 (1.18)     10.37 (0.63)    9.6 mV
-fold_drop_mv    ota_settle   92.5 (93.8)     91.2 (94.2)     107.3 (113.9)   81.8 (80.1)     92.7 mV
-pm_deg          ota_loop     69.89 (75.04)   67.37 (72.56)   70.25 (75.48)   69.57 (74.72)   7.4 degrees
-cm_pm_deg       ota_loop     73.05 (73.37)   73.10 (73.98)   71.85 (72.69)   75.26 (74.80)   26.9 degrees
-dc_gain_db      ota_loop     72.15 (72.26)   69.84 (69.91)   67.30 (67.21)   73.48 (73.58)   1.3 dB
+settle_ns       ota_settle   60.43 (58.99)   62.64 (61.53)   72.51 (70.86)   50.63 (49.12)   87 ns, 7.5 ns on stretch
+settle_p8_ns    ota_settle   54.83 (53.85)   55.96 (55.43)   66.51 (65.36)   45.55 (44.51)
+cm_shift_mv     ota_settle   3.02 (2.45)     0.31 (0.61)     0.56 (0.77)     2.55 (4.41)     17.0 mV
+cm_cm2_mv       ota_settle   8.63 (4.89)     5.52 (1.12)     6.10 (2.27)     12.10 (1.59)    7.9 mV
+fold_drop_mv    ota_settle   98.8 (100.3)    96.8 (100.0)    114.0 (121.1)   87.5 (85.9)     86.0 mV
+pm_deg          ota_loop     70.39 (74.29)   66.20 (69.37)   71.25 (75.10)   68.85 (72.65)   6.2 degrees
+cm_pm_deg       ota_loop     82.06 (81.98)   83.35 (83.82)   81.79 (82.17)   82.97 (82.22)   36.8 degrees
+dc_gain_db      ota_loop     71.38 (71.56)   69.31 (69.42)   66.83 (66.79)   72.83 (73.01)   0.8 dB
 =============== ============ =============== =============== =============== =============== =========================
 
-The drawn OTA settles 0.2 to 1.5 ns faster than its schematic and keeps the same
-gain within 0.1 dB. Its differential margin is 5.2 degrees lower at every corner,
-with the drawn wiring on the folding nodes (955 fF each) and the outputs (about
-400 fF each) in the loop (Layout), and the extracted common mode stands 3 to
-10 mV further below ``vcm`` as ``cm2`` opens. Phase 9 is the slower case at every
-corner. The ota_settle runs took 571 s of CPU time for the four corners
-extracted and 478 s on the schematic, and ota_loop and ota_settle together on
-the previous deck 590 and 466 s (user and system from ``/usr/bin/time``, beside
-other simulations). The gain is lowest at ss_hot with the outputs at the swing
-limits, and highest at ``vcm``. ``ota_loop`` holds the CMFB switches in each
-state, so its deck and figures do not depend on the CMFB clocks.
+The drawn OTA settles 1.1 to 1.7 ns slower than its schematic and keeps the same
+gain within 0.2 dB. Its differential margin is 3.2 to 3.9 degrees lower, with
+the drawn wiring on the folding nodes (955 fF each) and the outputs (about
+400 fF each) in the loop (Layout), and the extracted common mode stands 3.7 to
+10.5 mV further below ``vcm`` as ``cm2`` opens. Phase 9 is the slower case at every
+corner. ``signoff sim signoff/reeve.toml ota_settle -j 2`` took 576 s of CPU time
+for the four corners extracted and 513 s on the schematic, and ``ota_loop -j 1``
+58 and 33 s (user and system from ``/usr/bin/time``, beside other simulations).
+The gain is lowest at ss_hot with the outputs at the swing limits, and highest at
+``vcm``. ``dc_gain_db`` is read at 10 kHz, above the open-loop pole that the
+3.2 pF of compensation sets, so it reads below the static gain of the model
+bench (Behavioural model), and the row is the more conservative. ``ota_loop`` holds the
+CMFB switches in each state, so its deck and figures do not depend on the CMFB
+clocks.
 
 The differential margin is set by the clear configuration at every corner, with
-its crossover between 59 and 92 MHz on the extracted OTA (68 and 109 MHz on the
-schematic), and the lightest update phase keeps 118 to 132 degrees. The worst
-common-mode margin is in the non-overlap gap, 72 to 75 degrees between 13 and
-17 MHz, and phase 11 keeps more than 88 degrees. The common-mode margin was near
-88 degrees with the folding sources below the tail. It is lower now because the
-NMOS cascodes are L = 4, which puts more gate capacitance on the sink node under
-each of them, and the common-mode signal passes that node. With the same sizes
-and L = 2 cascodes the margin was 88 degrees at ss_hot, at 0.4 dB less gain.
+its crossover between 47 and 70 MHz on the extracted OTA (53 and 81 MHz on the
+schematic), and the lightest update phase keeps 76.0 to 82.8 degrees (77.6 to
+84.5 on the schematic). A scratch deck with every phase as its own copy gave 76
+degrees or more in each of the eleven phases at every corner (see the note on
+the clear configuration's margin).
+
+The worst common-mode margin is in the non-overlap gap, 81.8 to 83.4 degrees
+between 8.0 and 10.5 MHz, and phase 11 keeps more than 89 degrees. The NMOS
+cascodes are L = 4, which puts gate capacitance on the sink node under each of
+them, and the common-mode signal passes that node.

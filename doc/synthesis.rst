@@ -190,9 +190,13 @@ are sized together, each switch's resistance times all the capacitance it
 carries, plus the capacitor's signal-side switch (see
 ``notes/dump_series_switch.md``).
 
-Each summing node has 25 switch units. At an estimated 10 fF of junction and
-2 fF of wiring each, that is 300 fF per side before the OTA input, against
-0.33 pF in all. The wiring part is placed in the netlist as plain capacitors,
+Each summing node has 27 switch units. At an estimated 10 fF of junction and
+2 fF of wiring each, that is 324 fF per side before the OTA input, against
+0.33 pF in all, and the generator stops beyond that. Four of the units are the
+clear switch from each summing node straight to its output, which puts the OTA
+in unity feedback during the clear without C1's three switches in series. Its
+on-resistance against the summing node's capacitance is a pole in that loop
+(OTA document, Operation). The wiring part is placed in the netlist as plain capacitors,
 with 50 fF of trunk plus 2 fF a connection on each output.
 
 The generated network was run once in ngspice with stand-ins for the OTA

@@ -28,11 +28,11 @@ leaves 0.20 V on the source and 0.17 V on the cascode at ss_hot. The input pair 
 
 The wider devices load the folding and summing nodes, and the clear configuration fell to 52 degrees
 at ss_cold in ``signoff sim signoff/reeve.toml ota_loop --corner ss_cold``. A 1.5 kohm res_high_po
-resistor in series with each compensation capacitor, now 1.2 pF, puts a zero near that crossover and
+resistor in series with each compensation capacitor, then 1.2 pF, put a zero near that crossover and
 brought it back to 66.4 degrees. Making the compensation capacitor 3.2 pF alone also gave 65 degrees,
 but ota_settle then took 103 ns at ss_hot, so we did not use it.
 
-The same command at every corner now gives 72.80, 69.92, 67.33 and 74.06 dB at +- 0.35 V per side, and
+The same command at every corner then gave 72.80, 69.92, 67.33 and 74.06 dB at +- 0.35 V per side, and
 pm_deg of 69.4, 66.4, 70.5 and 68.3 degrees. ota_settle gives 57.1, 66.3, 72.0 and 47.8 ns, because
 the falling side now slews at the 75 uA branch. The same ss_hot deck with the previous cells, run in
 ngspice outside signoff, gave 65.3 ns.

@@ -29,7 +29,7 @@ Yosys, Verilator, Icarus and the `signoff` command installed):
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, builds the sequencer netlists from RTL, and runs the typical-corner OOK demonstration through the whole transistor circuit (filter_ook; about 55 minutes of one core, see Whole circuit) |
+| `make` | installs the Python packages, builds the sequencer netlists from RTL, and runs the typical-corner OOK demonstration through the whole transistor circuit (filter_ook; 55 to 75 minutes of one core by the machine, see Whole circuit) |
 | `make test` | the same build, then the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws the OTA core (reeve_tgate, reeve_bias, reeve_cmfb, reeve_ota) from the schematics into build/layout, extracts each drawn cell with `signoff extract` and merges its exactly parallel fingers into build/layout/CELL.spice (part of the build) |
 | `make crossings` | the block benches at eight crossings outside CI (doc/crossings.rst) |
@@ -56,7 +56,8 @@ with its reason.
 | data, strobe | out | sliced sample at 500 kS/s and its one-clock marker |
 
 The output pins are wired to the OTA, so whatever loads them also loads every update phase. The settling budget
-and every filter bench include the 0.1 pF per side allowed here.
+and every filter bench include the 0.1 pF per side allowed here, and the loop benches take the differential margin
+with nothing on the pins, the lightest load.
 
 ## Results
 
@@ -69,43 +70,43 @@ cap and res high), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C, cap and res lo
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| ota_settle | at most 160 ns | 42.16 (42.49) | 41.05 (42.59) | 51.01 (51.19) | 35.15 (35.31) | ota_settle |
-| ota_settle_stretch | at most 80 ns | 42.16 (42.49) | 41.05 (42.59) | 51.01 (51.19) | 35.15 (35.31) | ota_settle |
-| ota_pm | at least 60 deg | 69.89 (75.04) | 67.37 (72.56) | 70.25 (75.48) | 69.57 (74.72) | ota_loop |
-| ota_cm_pm | at least 45 deg | 73.05 (73.37) | 73.10 (73.98) | 71.85 (72.69) | 75.26 (74.80) | ota_loop |
-| ota_cm_shift (own) | at most 20 mV | 2.31 (2.89) | 0.52 (0.23) | 0.63 (0.66) | 2.08 (4.49) | ota_settle |
-| ota_cm_cm2 (own) | at most 20 mV | 6.76 (3.74) | 4.46 (0.82) | 4.30 (1.18) | 10.37 (0.63) | ota_settle |
-| ota_fold_drop (own) | at most 200 mV | 92.5 (93.8) | 91.2 (94.2) | 107.3 (113.9) | 81.8 (80.1) | ota_settle |
-| ota_gain (own) | at least 66 dB over vcm +- 0.35 V per side | 72.15 (72.26) | 69.84 (69.91) | 67.30 (67.21) | 73.48 (73.58) | ota_loop |
-| step_agreement | at most 5 mV | 1.296 | 0.876 | 1.203 | 1.577 | filter_step, against the model with the block parameters of the same corner (2.383, 2.024, 2.291 and 2.877 against the ideal model of the capacitor table) |
+| ota_settle | at most 160 ns | 60.43 (58.99) | 62.64 (61.53) | 72.51 (70.86) | 50.63 (49.12) | ota_settle |
+| ota_settle_stretch | at most 80 ns | 60.43 (58.99) | 62.64 (61.53) | 72.51 (70.86) | 50.63 (49.12) | ota_settle |
+| ota_pm | at least 60 deg | 70.39 (74.29) | 66.20 (69.37) | 71.25 (75.10) | 68.85 (72.65) | ota_loop, double injection, clear configuration with nothing on the pins |
+| ota_cm_pm | at least 45 deg | 82.06 (81.98) | 83.35 (83.82) | 81.79 (82.17) | 82.97 (82.22) | ota_loop |
+| ota_cm_shift (own) | at most 20 mV | 3.02 (2.45) | 0.31 (0.61) | 0.56 (0.77) | 2.55 (4.41) | ota_settle |
+| ota_cm_cm2 (own) | at most 20 mV | 8.63 (4.89) | 5.52 (1.12) | 6.10 (2.27) | 12.10 (1.59) | ota_settle |
+| ota_fold_drop (own) | at most 200 mV | 98.8 (100.3) | 96.8 (100.0) | 114.0 (121.1) | 87.5 (85.9) | ota_settle |
+| ota_gain (own) | at least 66 dB over vcm +- 0.35 V per side | 71.38 (71.56) | 69.31 (69.42) | 66.83 (66.79) | 72.83 (73.01) | ota_loop |
+| step_agreement | at most 5 mV | 1.301 | 0.897 | 1.246 | 1.590 | filter_step, against the model with the block parameters of the same corner (2.385, 2.054, 2.343 and 2.916 against the ideal model of the capacitor table) |
 | power | at most 1.2 mW at tt | 1.092 | (0.906) | (0.959) | (1.236) | filter_step, judged at tt; the other corners printed, without the Icarus part of the sequencer |
 | ook_transistor | 4 bits at tt | 4 | | | | filter_ook |
-| startup_cm (own) | at most 20 mV | 11.137 | 6.627 | 8.570 | 15.810 | filter_step, at its first strobe after clear |
-| startup_cm_mismatch (own) | at most 20 mV, each of 2 samples | 5.264, 1.606 | | | | startup, at tt |
-| startup_gap_min (own) | at least 1 ns | 3.085 | 5.684 | 5.475 | 1.887 | filter_step, first running sample |
-| startup_gap_max (own) | at most 8 ns | 3.715 | 6.740 | 6.359 | 2.432 | filter_step |
-| startup_lead (own) | at least 0.5 ns | 2.326 | 4.990 | 3.880 | 1.595 | filter_step |
+| startup_cm (own) | at most 20 mV | 9.516 | 6.737 | 7.652 | 13.825 | filter_step, at its first strobe after clear |
+| startup_cm_mismatch (own) | at most 20 mV, each of 2 samples | 5.151, 3.547 | | | | startup, at tt |
+| startup_gap_min (own) | at least 1 ns | 3.085 | 5.657 | 5.473 | 1.888 | filter_step, first running sample |
+| startup_gap_max (own) | at most 8 ns | 3.715 | 6.730 | 6.388 | 2.432 | filter_step |
+| startup_lead (own) | at least 0.5 ns | 2.326 | 5.004 | 3.880 | 1.595 | filter_step |
 | startup_strobe_lead (own) | at least 0 ns | 0.330 | 0.400 | 0.497 | 0.240 | filter_step |
-| step_gap_min (own) | at least 1 ns | 3.085 | 5.650 | 5.449 | 1.885 | filter_step, sample 4 |
-| step_gap_max (own) | at most 8 ns | 3.718 | 6.766 | 6.376 | 2.428 | filter_step |
-| step_lead (own) | at least 0.5 ns | 2.323 | 5.007 | 3.881 | 1.597 | filter_step |
-| step_strobe_lead (own) | at least 0 ns | 0.330 | 0.399 | 0.497 | 0.240 | filter_step |
-| step_cm_strobe (own) | at most 20 mV | 11.137 | 6.751 | 8.570 | 15.810 | filter_step, every strobe |
-| ook_gap_min, ook_gap_max (own) | at least 1 ns, at most 8 ns | 3.085, 3.721 | | | | filter_ook, sample 4 |
+| step_gap_min (own) | at least 1 ns | 3.085 | 5.663 | 5.462 | 1.885 | filter_step, sample 4 |
+| step_gap_max (own) | at most 8 ns | 3.719 | 6.764 | 6.293 | 2.430 | filter_step |
+| step_lead (own) | at least 0.5 ns | 2.322 | 5.009 | 3.882 | 1.598 | filter_step |
+| step_strobe_lead (own) | at least 0 ns | 0.330 | 0.399 | 0.492 | 0.241 | filter_step |
+| step_cm_strobe (own) | at most 20 mV | 9.516 | 6.737 | 7.709 | 13.825 | filter_step, every strobe |
+| ook_gap_min, ook_gap_max (own) | at least 1 ns, at most 8 ns | 3.085, 3.720 | | | | filter_ook, sample 4 |
 | ook_lead, ook_strobe_lead (own) | at least 0.5 ns, at least 0 ns | 2.325, 0.330 | | | | filter_ook |
-| ook_cm_strobe (own) | at most 20 mV | 11.137 | | | | filter_ook, every strobe |
+| ook_cm_strobe (own) | at most 20 mV | 9.516 | | | | filter_ook, every strobe |
 | seq_gap_min (own) | at least 1 ns | 2.381 | 4.368 | 4.546 | 1.240 | seq_gap |
 | seq_gap_max (own) | at most 8 ns | 4.312 | 7.791 | 7.204 | 2.912 | seq_gap |
 | seq_lead (own) | at least 0.5 ns | 1.417 | 3.277 | 2.711 | 0.772 | seq_gap |
 | seq_strobe_lead (own) | at least 0 ns | 0.270 | 0.319 | 0.425 | 0.176 | seq_gap |
-| ota_offset (own) | within +-10 mV, 3 sigma of 30 samples | -1.49 to 1.44 (-1.29 to 1.24) | | | | offset, at tt |
+| ota_offset (own) | within +-10 mV, 3 sigma of 30 samples | -1.52 to 1.77 (-1.29 to 1.24) | | | | offset, at tt |
 | slicer_offset (own) | within +-45 mV, 3 sigma of 30 samples | -31.40 to 33.44 (-33.54 to 30.74) | | | | offset, at tt |
 | offset_budget (own) | within +-50 mV, signed sum of each sample, 3 sigma of 30 samples | -31.40 to 33.43 (-33.54 to 30.74) | -37.13 to 40.37 (-48.09 to 46.32) | | -34.05 to 36.46 (-34.49 to 32.34) | offset, not run at ss_hot |
 | gain_20k | within +-0.6 dB of the synthesized response | -0.017 | -0.018 | -0.017 | -0.022 | model: the behavioural model with the corner's block parameters |
-| gain_90k | within +-0.6 dB of the synthesized response | -0.015 | -0.043 | -0.039 | -0.015 | model |
+| gain_90k | within +-0.6 dB of the synthesized response | -0.016 | -0.043 | -0.039 | -0.015 | model |
 | stopband_yield | at least 95% of 200 draws with 56 dB from 150 to 250 kHz | 100 (worst draw 63.68 dB) | 100 (64.96) | 100 (65.04) | 100 (62.82) | model |
-| thd | at most -60 dBc, 0.8 Vpp differential at 20 kHz | -105.9 | -101.0 | -95.9 | -111.0 | model |
-| noise | at most 400 uVrms, 0 to 250 kHz | 490.3 | 471.1 | 521.5 | 485.2 | model, an estimate from .noise and kT/C; missed at every corner (pending) |
+| thd | at most -60 dBc, 0.8 Vpp differential at 20 kHz | -105.9 | -101.0 | -95.8 | -111.0 | model |
+| noise | at most 400 uVrms, 0 to 250 kHz | 452.1 | 424.3 | 476.5 | 447.2 | model, an estimate from .noise and kT/C; missed at every corner (pending) |
 | ook_model | 32 bits | 32 | 32 | 32 | 32 | model |
 | ook_model_mismatch | 32 bits in each of 10 samples | 32 in each | | | | model, at tt |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | logic_bench |
@@ -119,12 +120,11 @@ the startup bench at tt.
 The seven model rows come from the behavioural model (doc/model.rst), which the model bench feeds at each corner
 with the block benches it runs there on the extracted OTA, CMFB and bias: the OTA's static transfer, the settling
 residual of the heaviest and lightest update phases, the summing-node capacitance, the switch charge of three
-classes, the OTA's noise in each phase and the OTA and slicer offsets. The figures above are from
-`signoff sim signoff/reeve.toml model --samples 0 -j 4` and, for ook_model_mismatch, `signoff sim
-signoff/reeve.toml model --corner tt -j 6` (10 mismatch samples, each with its own capacitor draw). The noise row is
-missed at every corner: kT/C is 200.8 to 238.9 uVrms and the OTA's sampled noise 425.1 to 463.6 uVrms, because
-the OTA's input pair puts 1.27 pF on each summing node (1.62 to 1.82 pF with the switch units and wires, against
-the 0.33 pF of the plan) and so raises every phase's noise gain; it stands in signoff/pending with its figures.
+classes, the OTA's noise in each phase and the OTA and slicer offsets. ook_model_mismatch runs 10 mismatch samples
+at tt, each with its own capacitor draw. The noise row is missed at every corner: kT/C is 200.8 to 238.9 uVrms and
+the OTA's sampled noise 373.8 to 412.3 uVrms, because the OTA's input pair puts 1.23 to 1.30 pF on each summing
+node (1.64 to 1.84 pF with the switch units and wires, against the 0.33 pF of the plan) and so raises every phase's
+noise gain; it stands in signoff/pending with its figures.
 The planted fault cascode_bias_starved (the PMOS cascode gate's diode drawn at six times its length) takes the
 thd row to -53.2 dBc at ss_hot. The logic flow rows (logic_setup, logic_hold, logic_route) are not built yet and
 stand in signoff/pending.
@@ -147,19 +147,19 @@ Synthesis figures from `make synthesis`: root error 0.000979 against 0.001, kT/C
 width, length and finger count from the schematics (doc/layout.rst), with a common-centroid input pair,
 interdigitated folding sources and mirrors, dummies at the ends and mirrored halves. `signoff/reeve_ota.toml`
 judges them: `signoff run signoff/reeve_ota.toml -j 2` gave SIGNOFF PASS (drc, lvs, pex, the core_pm row and the
-misplaced-via fault, 288 s of CPU).
+misplaced-via fault, 441 s of CPU beside four other simulations).
 
 | Cell | Area | Wiring capacitance | Transistors drawn |
 |---|---|---|---|
 | reeve_tgate | 184 um2 | 23.4 fF | 2 |
 | reeve_bias | 2,335 um2 | 302.2 fF | 75 and 18 dummies |
 | reeve_cmfb | 1,644 um2 | 214.1 fF | 16 |
-| reeve_ota | 34,183 um2 (132.8 x 257.4 um) | 6,085 fF | 2,098 and 104 dummies |
+| reeve_ota | 36,241 um2 (132.8 x 272.9 um) | 6,260 fF | 2,098 and 104 dummies |
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| core_pm, extracted (at least 60 deg) | 69.7 | 66.5 | 69.8 | 69.4 | `signoff sim signoff/reeve_ota.toml ota_core -j 1` |
-| core_pm, schematic | 74.9 | 72.4 | 75.4 | 74.7 | same, `--schematic` |
+| core_pm, extracted (at least 60 deg) | 71.1 | 67.1 | 71.9 | 69.5 | `signoff sim signoff/reeve_ota.toml ota_core -j 1`, the same as in CI |
+| core_pm, schematic | 74.2 | 69.3 | 75.1 | 72.6 | same, `--schematic` |
 
 Magic extracts every drawn finger as a transistor. `make layout` extracts each drawn cell with `signoff extract`
 and merges the fingers that are exactly parallel (same model, gate, body, diffusion nets, finger width and length)
@@ -179,15 +179,15 @@ ss_cold), with each benched phase run between the start and end levels of its la
 
 | Block bench | CPU time for the four corners | Run |
 |---|---|---|
-| ota_settle, extracted | 571 s | `/usr/bin/time signoff sim signoff/reeve.toml ota_settle -j 2` |
-| ota_settle, schematic | 478 s | same, `--schematic -j 1` |
-| ota_settle and ota_loop, extracted | 590 s | `signoff sim signoff/reeve.toml ota_settle ota_loop -j 2`, before the deck's reset change |
-| ota_settle and ota_loop, schematic | 466 s | same, `--schematic -j 1` |
-| offset, extracted (30 samples at each of tt, ss_cold and ff_cold) | 802 s | `signoff sim signoff/reeve.toml offset -j 1` |
-| model, extracted (four corners) | 336 s, 77 to 96 s a corner: settling 36 to 46 s, noise 13 to 14 s, offsets 8 to 10 s, transfer, summing node and switch charge 3 to 5 s each, the model's rows about 10 s | `/usr/bin/time signoff sim signoff/reeve.toml model --samples 0 -j 4`, 98 s of wall time |
-| model, 10 mismatch samples and the nominal run at tt | 948 s | `/usr/bin/time signoff sim signoff/reeve.toml model --corner tt -j 6`, 177 s of wall time |
-| ota_core, extracted | 249 s | `signoff sim signoff/reeve_ota.toml ota_core -j 1` |
-| make crossings (32 runs) | 1,342 s | `make crossings`, and 1,104 s for the 8 ota_settle runs after the reset change |
+| ota_settle, extracted | 576 s | `/usr/bin/time signoff sim signoff/reeve.toml ota_settle -j 2` |
+| ota_settle, schematic | 513 s | same, `--schematic` |
+| ota_loop, extracted | 58 s | `/usr/bin/time signoff sim signoff/reeve.toml ota_loop -j 1` |
+| ota_loop, schematic | 33 s | same, `--schematic` |
+| offset, extracted (30 samples at each of tt, ss_cold and ff_cold) | 789 s | `signoff sim signoff/reeve.toml offset -j 4` |
+| model, extracted (four corners) | 358 s, about 90 s a corner: settling 41 to 48 s, noise 14 s, offsets 9 to 10 s, transfer, summing node and switch charge 3 to 5 s each, the model's rows about 10 s | `/usr/bin/time signoff sim signoff/reeve.toml model --samples 0 -j 4`, 121 s of wall time |
+| model, 10 mismatch samples and the nominal run at tt | 945 s | `/usr/bin/time signoff sim signoff/reeve.toml model --corner tt -j 4`, 267 s of wall time |
+| ota_core, extracted | 416 s | `/usr/bin/time signoff sim signoff/reeve_ota.toml ota_core -j 1`, and 27 s with `--schematic` |
+| make crossings, ota_loop and ota_settle (16 runs) | 1,081 s | `make crossings CROSSING_BENCHES="ota_loop ota_settle" CROSSING_CORES=8`; the tgate_ron and slicer_decide runs took 1,342 s with the others before |
 
 Each is user and system time of the whole command from `/usr/bin/time`, beside other simulations.
 
@@ -219,51 +219,55 @@ startup deck at tt, so the fixture uses KLU.
 
 | Bench | Simulated | Time of one core | Run |
 |---|---|---|---|
-| filter_step, tt | 68.7 us | 46.2 min | CI run below, from the run's deck to its last log, the post script's block benches (75 to 80 s) included |
-| filter_step, ss_cold | 68.7 us | 42.8 min | same |
-| filter_step, ss_hot | 68.7 us | 42.5 min | same |
-| filter_step, ff_cold | 68.7 us | 47.9 min | same |
-| filter_ook, tt | 89.2 us | 54.0 min | same |
-| startup, tt, each of two mismatch samples | 16.75 us | 10.2 and 9.8 min | same |
-| seq_gap, each corner | 16.42 us | 9.1 to 10.1 min | same |
-| startup, tt | 16.75 us | 9.7 min (582.7 s), against 14.9 min (892.0 s) before the merged kit cells | `/usr/bin/time signoff sim signoff/reeve.toml startup --corner tt -j 1 --samples 0`, beside one other simulation |
+| filter_step, tt | 68.7 us | 61.8 min | CI run below, from the run's deck to its last log, the post script's block benches (about 100 s) included |
+| filter_step, ss_cold | 68.7 us | 61.1 min | same |
+| filter_step, ss_hot | 68.7 us | 56.4 min | same |
+| filter_step, ff_cold | 68.7 us | 67.8 min | same |
+| filter_ook, tt | 89.2 us | 74.8 min | same |
+| startup, tt, each of two mismatch samples | 16.75 us | 16.7 and 14.8 min | same |
+| seq_gap, each corner | 16.42 us | 11.3 to 14.1 min | same |
+| startup, tt | 16.75 us | 9.3 min (557.2 s); 9.7 min (582.7 s) with the 1.2 pF compensation and 14.9 min (892.0 s) before the merged kit cells | `/usr/bin/time signoff sim signoff/reeve.toml startup --corner tt -j 1 --samples 0`, beside up to seven other simulations |
 | seq_gap, tt | 16.42 us | 9.5 min (570.3 s), against 13.3 min (795.5 s) before the merged kit cells | `/usr/bin/time signoff sim signoff/reeve.toml seq_gap --corner tt -j 1`, the two side by side |
 
 In CI each whole run, one ngspice thread, has a core of its own beside up to seven other simulations, so its wall
-time stands for its CPU time. Before the merged kit cells, filter_step took 57.2 minutes of one core at tt and filter_ook 73.4 minutes
-(beside up to seven other simulations), and with the window's delay chains 94.9 and 133.8 minutes. filter_step
-is still over its aim of 30 minutes of one core and filter_ook over its aim of 45, which whole_cpu_time in
-signoff/pending keeps open. The clear is not shorter: a preset of the CMFB in reset was tried and not kept
+time stands for its CPU time. Every run of this CI run took longer than in the one before it: seq_gap, which
+holds no analog block, took 11.3 to 14.1 minutes a corner against 9.1 to 10.1, and filter_step at tt took 61.8
+minutes for 106,517 time points (about 1,550 a microsecond, against some 1,580 before), so the cost of a point
+grew and not their count. startup at tt, the whole circuit through its clear, took 557.2 s of one core on its own
+after the run against 582.7 s before, so the loss lies in running eight simulations at once on this machine, not
+in the circuit. In the run before, filter_step took 42.5 to 47.9 minutes a corner and filter_ook 54.0, with the
+OTA's 1.2 pF of compensation. filter_step is over its aim of 30 minutes of one core and filter_ook
+over its aim of 45, which whole_cpu_time in signoff/pending keeps open. The clear is not shorter: a preset of the CMFB in reset was tried and not kept
 (note: A CMFB preset, and the bias start-up that sets the clear), and start-up devices in the bias, which bring
 the output common mode within 5 mV after at most 5.2 us, would still need six samples to cover it twice; they
 are not in the design yet (note: Start-up of the bias). The six-sample clear is shorter than twice the present
 start-up of 10.4 to 11.1 us, which clear_length in signoff/pending keeps open.
 
 The CI figures below are wall times from the run's own files (each run's deck to its last log) in the clean-clone
-run of `.ci/run` below, with the machine to itself, so up to eight simulations shared the eight cores.
+run of `.ci/run` below, so up to eight simulations shared the eight cores.
 
 | Bench in CI | Time a corner |
 |---|---|
-| filter_step | 42.5 to 47.9 min |
-| filter_ook (tt) | 54.0 min |
-| ota_settle (two phases, extracted OTA) | 2.2 to 2.5 min |
-| ota_loop | 0.1 to 0.2 min |
-| offset (30 mismatch samples at each of tt, ss_cold and ff_cold) | 8 to 10 s each |
-| seq_gap (16.42 us, through the six-sample clear) | 9.1 to 10.1 min |
-| startup (two mismatch samples at tt) | 10.2 and 9.8 min |
-| model (four corners and ten mismatch samples at tt) | 82 to 106 s |
+| filter_step | 56.4 to 67.8 min |
+| filter_ook (tt) | 74.8 min |
+| ota_settle (two phases, extracted OTA) | 2.5 to 2.9 min |
+| ota_loop | 12 to 17 s |
+| offset (30 mismatch samples at each of tt, ss_cold and ff_cold) | 9 to 13 s each |
+| seq_gap (16.42 us, through the six-sample clear) | 11.3 to 14.1 min |
+| startup (two mismatch samples at tt) | 16.7 and 14.8 min |
+| model (four corners and ten mismatch samples at tt) | 95 to 124 s |
 | logic_bench | under 1 minute |
-| signoff/reeve_ota.toml (drc, lvs, pex, core_pm, the via fault) | about 1.5 minutes |
+| signoff/reeve_ota.toml (drc, lvs, pex, core_pm, the via fault) | about 2.5 minutes |
 
 The clean-clone run of `.ci/run` (`env -i PATH="$PATH" PDK_ROOT=/opt/pdk PDK=sky130A HOME= CI=true bash .ci/run` on
-a fresh clone of the last commit before these run times were written in, with the same circuits and benches as
-the first run that held both whole-circuit benches) took 65.9 minutes of wall time on eight cores (3,955 s as `.ci/run` prints it)
-and 361.6 core-minutes of CPU (21,696 s, user and system, from `/usr/bin/time`), with no other simulation on the
-machine, in which the spec check took 3,380 s and the three planted faults 288 s. filter_ook sets the wall time:
-signoff starts it about 2 minutes into the spec check, once the first ota_settle run frees a slot, and it ends
-last. That is within the 100 minutes, and over the aim of 60. The first such run gave the same row figures in
-67.8 minutes and 374.5 core-minutes, with three startup runs beside it in its last 25 minutes. Without the two whole-circuit benches, before the merged kit
-cells, the same run took 34.9 minutes and 183.3 core-minutes with the machine to itself.
+a fresh clone of the last commit that changes code before these figures were written in) took 87.8 minutes of wall
+time on eight cores (5,268 s as `.ci/run` prints it) and 482.9 core-minutes of CPU (28,975 s, user and system,
+from `/usr/bin/time`), in which the spec check took 4,646 s and the three planted faults 297 s. The block benches
+for the documents (ota_settle, ota_loop and ota_core, each extracted and on the schematics) ran beside it in its last
+12 minutes, while filter_ook and the faults were still running. filter_ook sets the wall time: signoff starts it
+about 2 minutes into the spec check, once the first ota_settle run frees a slot, and it ends last. That is within
+the 100 minutes, and over the aim of 60. The run before took 65.9 minutes and 361.6 core-minutes with the 1.2 pF
+compensation, and 34.9 minutes and 183.3 core-minutes before the two whole-circuit benches.
 
 ## Alias bands
 
