@@ -657,20 +657,14 @@ def loop_text(table, table_path=TABLE_PATH):
     control += [""] + differential_to_current(DIFFERENTIAL_COPIES) + ["", "* common-mode loop, current injection"]
     for prefix in CM_COPIES:
         control += [f"alter v{prefix}_probe acmag=0", f"alter i{prefix}_probe acmag=1"]
-    control += [AC_SWEEP, ""] + differential_loop_gain(DIFFERENTIAL_COPIES) + [
-    ] + DIFFERENTIAL_FIGURES + [""]
+    control += [AC_SWEEP, ""] + differential_loop_gain(DIFFERENTIAL_COPIES) + DIFFERENTIAL_FIGURES + [""]
     worst = []
     for prefix in CM_COPIES:
         control += [
             f"let vi_{prefix} = v({prefix}_cmc)",
             f"let ii_{prefix} = i(v{prefix}_probe)",
-            f"let t_{prefix} = -1 / (1 - 1 / (2 * (ac1.iv_{prefix} * vi_{prefix} - ac1.vv_{prefix} * ii_{prefix})"
-            f" + ac1.vv_{prefix} + ii_{prefix}))",
-            f"let m_{prefix} = db(t_{prefix})",
-            f"let p_{prefix} = 180 / pi * cph(t_{prefix})",
-            f"meas ac ugf_{prefix} when m_{prefix}=0 fall=1",
-            f"meas ac ph_{prefix} find p_{prefix} at=$&ugf_{prefix}",
-        ]
+        ] + crossing(f"t_{prefix}", f"m_{prefix}", f"p_{prefix}", prefix,
+                     tian(f"ac1.vv_{prefix}", f"ac1.iv_{prefix}", f"vi_{prefix}", f"ii_{prefix}"))
         worst.append(f"180 + ph_{prefix}")
     control += [
         f"let cmpm = min({worst[0]}, {worst[1]})",
@@ -756,6 +750,23 @@ def loop_copies(table):
     return copies
 
 
+def tian(vv, iv, vi, ii):
+    """Tian's loop gain from the probe's node voltage and current with the voltage source driven
+    (vv, iv) and with the current source driven (vi, ii)."""
+    return f"-1 / (1 - 1 / (2 * ({iv} * {vi} - {vv} * {ii}) + {vv} + {ii}))"
+
+
+def crossing(gain, magnitude, phase, name, formula):
+    """The loop gain as a vector, its 0 dB crossing ugf_NAME and its phase there ph_NAME (degrees)."""
+    return [
+        f"let {gain} = {formula}",
+        f"let {magnitude} = db({gain})",
+        f"let {phase} = 180 / pi * cph({gain})",
+        f"meas ac ugf_{name} when {magnitude}=0 fall=1",
+        f"meas ac ph_{name} find {phase} at=$&ugf_{name}",
+    ]
+
+
 DIFFERENTIAL_COPIES = ("rs", "up")
 AC_SWEEP = "ac dec 40 10k 10g"
 
@@ -810,14 +821,8 @@ def differential_loop_gain(prefixes):
         lines += [
             f"let dvi_{p} = v({p}_gp) - v({p}_gn)",
             f"let dii_{p} = i(v{p}_injp) - i(v{p}_injn)",
-            f"let l{p} = -1 / (1 - 1 / (2 * (ac1.div_{p} * dvi_{p} - ac1.dvv_{p} * dii_{p})"
-            f" + ac1.dvv_{p} + dii_{p}))",
             f"let unbal_{p} = max(ac1.vunbal_{p}, vecmax(abs(i(v{p}_injp) + i(v{p}_injn))) / vecmax(abs(dii_{p})))",
-            f"let m{p} = db(l{p})",
-            f"let p{p} = 180 / pi * cph(l{p})",
-            f"meas ac ugf_{p} when m{p}=0 fall=1",
-            f"meas ac ph_{p} find p{p} at=$&ugf_{p}",
-        ]
+        ] + crossing(f"l{p}", f"m{p}", f"p{p}", p, tian(f"ac1.dvv_{p}", f"ac1.div_{p}", f"dvi_{p}", f"dii_{p}"))
     return lines
 
 
