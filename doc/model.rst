@@ -227,7 +227,7 @@ its post script runs the same block benches on the netlists of its run. At
 tt, on the extracted OTA, CMFB and bias, the 24 samples from the first that
 the step reaches lie within 1.301 mV of the model (2.385 mV of the ideal
 model of the capacitor table) in the clean-clone CI run, where filter_step at
-tt took 61.8 minutes of one core, its post script's block benches included.
+tt took 49.8 minutes of one core, its post script's block benches included.
 
 The planted fault cascode_bias_starved draws the PMOS cascode gate's diode at
 six times its length, so vbcp falls by 0.3 to 0.4 V and the PMOS cascodes

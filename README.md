@@ -29,7 +29,7 @@ Yosys, Verilator, Icarus and the `signoff` command installed):
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, builds the sequencer netlists from RTL, and runs the typical-corner OOK demonstration through the whole transistor circuit (filter_ook; 55 to 75 minutes of one core by the machine, see Whole circuit) |
+| `make` | installs the Python packages, builds the sequencer netlists from RTL, and runs the typical-corner OOK demonstration through the whole transistor circuit (filter_ook; about 65 minutes of one core, see Whole circuit) |
 | `make test` | the same build, then the pytest suite and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws the OTA core (reeve_tgate, reeve_bias, reeve_cmfb, reeve_ota) from the schematics into build/layout, extracts each drawn cell with `signoff extract` and merges its exactly parallel fingers into build/layout/CELL.spice (part of the build) |
 | `make crossings` | the block benches at eight crossings outside CI (doc/crossings.rst) |
@@ -219,24 +219,23 @@ startup deck at tt, so the fixture uses KLU.
 
 | Bench | Simulated | Time of one core | Run |
 |---|---|---|---|
-| filter_step, tt | 68.7 us | 61.8 min | CI run below, from the run's deck to its last log, the post script's block benches (about 100 s) included |
-| filter_step, ss_cold | 68.7 us | 61.1 min | same |
-| filter_step, ss_hot | 68.7 us | 56.4 min | same |
-| filter_step, ff_cold | 68.7 us | 67.8 min | same |
-| filter_ook, tt | 89.2 us | 74.8 min | same |
-| startup, tt, each of two mismatch samples | 16.75 us | 16.7 and 14.8 min | same |
-| seq_gap, each corner | 16.42 us | 11.3 to 14.1 min | same |
+| filter_step, tt | 68.7 us | 49.8 min | CI run below, from the run's deck to its last log, the post script's block benches (about 100 s) included |
+| filter_step, ss_cold | 68.7 us | 50.3 min | same |
+| filter_step, ss_hot | 68.7 us | 47.8 min | same |
+| filter_step, ff_cold | 68.7 us | 57.5 min | same |
+| filter_ook, tt | 89.2 us | 64.2 min | same |
+| startup, tt, each of two mismatch samples | 16.75 us | 12.0 and 12.9 min | same |
+| seq_gap, each corner | 16.42 us | 9.0 to 11.8 min | same |
 | startup, tt | 16.75 us | 9.3 min (557.2 s); 9.7 min (582.7 s) with the 1.2 pF compensation and 14.9 min (892.0 s) before the merged kit cells | `/usr/bin/time signoff sim signoff/reeve.toml startup --corner tt -j 1 --samples 0`, beside up to seven other simulations |
 | seq_gap, tt | 16.42 us | 9.5 min (570.3 s), against 13.3 min (795.5 s) before the merged kit cells | `/usr/bin/time signoff sim signoff/reeve.toml seq_gap --corner tt -j 1`, the two side by side |
 
 In CI each whole run, one ngspice thread, has a core of its own beside up to seven other simulations, so its wall
-time stands for its CPU time. Every run of this CI run took longer than in the one before it: seq_gap, which
-holds no analog block, took 11.3 to 14.1 minutes a corner against 9.1 to 10.1, and filter_step at tt took 61.8
-minutes for 106,517 time points (about 1,550 a microsecond, against some 1,580 before), so the cost of a point
-grew and not their count. startup at tt, the whole circuit through its clear, took 557.2 s of one core on its own
-after the run against 582.7 s before, so the loss lies in running eight simulations at once on this machine, not
-in the circuit. In the run before, filter_step took 42.5 to 47.9 minutes a corner and filter_ook 54.0, with the
-OTA's 1.2 pF of compensation. filter_step is over its aim of 30 minutes of one core and filter_ook
+time stands for its CPU time. The same times vary between runs on this machine: an earlier clean-clone run of the
+same circuits and benches gave filter_step 56.4 to 67.8 minutes a corner, filter_ook 74.8 and seq_gap, which holds
+no analog block, 11.3 to 14.1. filter_step at tt takes 106,517 time points (about 1,550 a microsecond, against
+some 1,580 with the OTA's 1.2 pF of compensation), and startup at tt, the whole circuit through its clear, took
+557.2 s of one core on its own against 582.7 s with the 1.2 pF, so the larger compensation costs no simulation
+time. With the 1.2 pF, filter_step took 42.5 to 47.9 minutes a corner in CI and filter_ook 54.0. filter_step is over its aim of 30 minutes of one core and filter_ook
 over its aim of 45, which whole_cpu_time in signoff/pending keeps open. The clear is not shorter: a preset of the CMFB in reset was tried and not kept
 (note: A CMFB preset, and the bias start-up that sets the clear), and start-up devices in the bias, which bring
 the output common mode within 5 mV after at most 5.2 us, would still need six samples to cover it twice; they
@@ -248,26 +247,26 @@ run of `.ci/run` below, so up to eight simulations shared the eight cores.
 
 | Bench in CI | Time a corner |
 |---|---|
-| filter_step | 56.4 to 67.8 min |
-| filter_ook (tt) | 74.8 min |
-| ota_settle (two phases, extracted OTA) | 2.5 to 2.9 min |
-| ota_loop | 12 to 17 s |
-| offset (30 mismatch samples at each of tt, ss_cold and ff_cold) | 9 to 13 s each |
-| seq_gap (16.42 us, through the six-sample clear) | 11.3 to 14.1 min |
-| startup (two mismatch samples at tt) | 16.7 and 14.8 min |
-| model (four corners and ten mismatch samples at tt) | 95 to 124 s |
+| filter_step | 47.8 to 57.5 min |
+| filter_ook (tt) | 64.2 min |
+| ota_settle (two phases, extracted OTA) | 2.2 to 2.5 min |
+| ota_loop | 11 to 15 s |
+| offset (30 mismatch samples at each of tt, ss_cold and ff_cold) | 8 to 14 s each |
+| seq_gap (16.42 us, through the six-sample clear) | 9.0 to 11.8 min |
+| startup (two mismatch samples at tt) | 12.0 and 12.9 min |
+| model (four corners and ten mismatch samples at tt) | 76 to 94 s |
 | logic_bench | under 1 minute |
 | signoff/reeve_ota.toml (drc, lvs, pex, core_pm, the via fault) | about 2.5 minutes |
 
 The clean-clone run of `.ci/run` (`env -i PATH="$PATH" PDK_ROOT=/opt/pdk PDK=sky130A HOME= CI=true bash .ci/run` on
-a fresh clone of the last commit that changes code before these figures were written in) took 87.8 minutes of wall
-time on eight cores (5,268 s as `.ci/run` prints it) and 482.9 core-minutes of CPU (28,975 s, user and system,
-from `/usr/bin/time`), in which the spec check took 4,646 s and the three planted faults 297 s. The block benches
-for the documents (ota_settle, ota_loop and ota_core, each extracted and on the schematics) ran beside it in its last
-12 minutes, while filter_ook and the faults were still running. filter_ook sets the wall time: signoff starts it
-about 2 minutes into the spec check, once the first ota_settle run frees a slot, and it ends last. That is within
-the 100 minutes, and over the aim of 60. The run before took 65.9 minutes and 361.6 core-minutes with the 1.2 pF
-compensation, and 34.9 minutes and 183.3 core-minutes before the two whole-circuit benches.
+a fresh clone of the last commit before these run times were written in) took 78.9 minutes of wall time on eight
+cores (4,732 s as `.ci/run` prints it) and 414.1 core-minutes of CPU (24,849 s, user and system, from
+`/usr/bin/time`), with no other simulation on the machine, in which the spec check took 3,998 s and the three
+planted faults 387 s. Every row figure equals that of the earlier run, which took 87.8 minutes and 482.9
+core-minutes with the documents' block benches beside it in its last 12 minutes. filter_ook sets the wall time:
+signoff starts it a few minutes into the spec check, once an earlier run frees a slot, and it ends last. That is
+within the 100 minutes, and over the aim of 60. With the 1.2 pF compensation the same run took 65.9 minutes and
+361.6 core-minutes, and 34.9 minutes and 183.3 core-minutes before the two whole-circuit benches.
 
 ## Alias bands
 
