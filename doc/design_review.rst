@@ -56,8 +56,8 @@ First review
      - A one-hot ring that cycles in reset starts as X in Icarus and can hold two or no hot bits after
        power-up.
      - high
-     - Mod-11 counter that recovers from any state, two-flop release synchronizer, clear held 8 samples
-       with the OTA in unity feedback, CMFB clocks running throughout.
+     - Mod-11 counter that recovers from any state, two-flop release synchronizer, clear held for six samples
+       after reset (row 16) with the OTA in unity feedback, CMFB clocks running throughout.
      - Rows logic_bench and logic_reset, and filter_step from a supply ramp (logic_bench: no failure and no unknown output, and the phase-swap fault gives 1008 failures; the supply-ramp start in filter_step has not finished a run yet).
    * - 7
      - In reset the feedback factor is 1 with a lighter load than any update phase, and the common-mode

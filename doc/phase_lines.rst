@@ -19,7 +19,7 @@ Line           High during                 Drives
 fb1e .. fb5e   p_i or p_(5+i), fb1e in clr summing-node side of integrating capacitor C_i
 fb1 .. fb5     p_i or p_(5+i), fb1 in clr  OTA-output side of C_i
 fb6e, fb6      p11                         both sides of C6
-clr            reset and 8 samples after   shorts across C1 to C5, input plates to vcm
+clr            reset and 6 samples after   shorts across C1 to C5, input plates to vcm
 sh6            p1 to p5, and clr           both plates of C6 to vcm
 smp6 .. smp10  p6 .. p10                   signal plates of the caps of state j to the OTA output,
                                            smp6 also the input plates of Cb and Cd to inp, inn

@@ -48,12 +48,19 @@ with its reason.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | in | 5.5 MHz master clock |
 | rst_n | in | reset, low clears the states |
-| inp, inn | in | input, 0.4 V peak differential full scale, common mode vcm +- 0.1 V |
+| inp, inn | in | input, 0.4 V peak differential full scale, common mode vcm +- 0.1 V; driven from 2 kohm or less per side |
 | vcm | in | 0.9 V common-mode reference, independent of vdd |
 | iref | in | 10 uA reference current into the IP, from a source to vdd |
 | thp, thn | in | slicer threshold V(thp) - V(thn); thp = vcm + Vth/2 and thn = vcm - Vth/2, common mode from 0.75 to 1.05 V |
 | outp, outn | out | filter output, valid during phase 11; at most 0.1 pF of load per side |
 | data, strobe | out | sliced sample at 500 kS/s and its one-clock marker |
+
+The inputs are sampled: in phase 6 each input pin charges 2.83 pF (Cb1 to Cb5 and Cd of the filter netlist)
+through a switch for one clock period of 182 ns less its gaps, from input plates that were shorted in pairs in
+their dump phase of the sample before. The whole-circuit rows (step agreement, the OOK pattern, power) were
+measured with 2 kohm per side (filter_step and filter_ook). By that capacitance and time alone, a source of more
+than about 14 kohm per side leaves over 5 mV of a 0.4 V step unsampled in every sample, so a source such as an
+envelope detector with an output of tens of kilohms needs a buffer before these pins.
 
 The output pins are wired to the OTA, so whatever loads them also loads every update phase. The settling budget
 and every filter bench include the 0.1 pF per side allowed here, and the loop benches take the differential margin
