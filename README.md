@@ -275,6 +275,15 @@ signoff starts it a few minutes into the spec check, once an earlier run frees a
 within the 100 minutes, and over the aim of 60. With the 1.2 pF compensation the same run took 65.9 minutes and
 361.6 core-minutes, and 34.9 minutes and 183.3 core-minutes before the two whole-circuit benches.
 
+A later clean-clone run of the same circuits and benches on the same machine, with no other simulation on it
+(the commit after these run times, which changes documents alone), gave every row figure the same (values.csv
+compared) but took 103.7 minutes of wall time (6,221 s as `.ci/run` prints it) and 579.3 core-minutes (34,758 s):
+filter_step 69.2 to 80.7 minutes a corner, filter_ook 88.0, seq_gap 15.0 to 17.4, the startup samples 16.8 and
+17.3, ota_settle 3.5 to 3.7, spec 5,500 s and faults 328 s. On that day eight ota_settle runs at tt side by side
+took 167 to 211 s each and one alone 143 s, against 140 s side by side in the 78.9-minute run, so the machine
+gave less to each of eight simulations than before. These circuits therefore take 79 to 104 minutes of CI on
+this machine, and the limit of 100 minutes is not held on every run (whole_cpu_time in signoff/pending).
+
 ## Alias bands
 
 The filter samples at 500 kS/s, so tones within 150 kHz of every multiple of 500 kHz, from 350 kHz upward, fold
