@@ -58,7 +58,9 @@ First review
      - high
      - Mod-11 counter that recovers from any state, two-flop release synchronizer, clear held for six samples
        after reset (row 16) with the OTA in unity feedback, CMFB clocks running throughout.
-     - Rows logic_bench and logic_reset, and filter_step from a supply ramp (logic_bench: no failure and no unknown output, and the phase-swap fault gives 1008 failures; the supply-ramp start in filter_step has not finished a run yet).
+     - Rows logic_bench and logic_reset, and filter_step from a supply ramp (logic_bench: no failure and no unknown output, and the phase-swap fault gives 1008 failures; filter_step starts from a supply ramp at every corner of the signoff run, and in the clean-clone CI run the
+       output common mode at its first strobe after the clear was 9.516, 6.737, 7.652 and 13.825 mV from vcm at tt,
+       ss_cold, ss_hot and ff_cold, row startup_cm, at most 20).
    * - 7
      - In reset the feedback factor is 1 with a lighter load than any update phase, and the common-mode
        load in the gap is only the output parasitics.
