@@ -284,6 +284,19 @@ took 167 to 211 s each and one alone 143 s, against 140 s side by side in the 78
 gave less to each of eight simulations than before. These circuits therefore take 79 to 104 minutes of CI on
 this machine, and the limit of 100 minutes is not held on every run (whole_cpu_time in signoff/pending).
 
+A third clean-clone run of the same circuits and benches (commit a73f270), on a new machine of the same kind with
+no other simulation on it, gave for every row the figure of the row table under Results, to within a unit of its
+last digit, and took 81.0 minutes of wall time (4,861 s as `.ci/run` prints it) and 418.4 core-minutes (25,102 s):
+filter_step 47.9 to 55.5 minutes a corner, filter_ook 64.5, seq_gap 10.0 to 11.3, the startup samples 11.4 and
+12.4, ota_settle 2.2 to 2.4, spec 4,013 s and faults 441 s.
+
+The figures were the same on both machines, but a run's time follows the speed of the core that runs it. signoff
+stops a run at its bench's time-out and leaves the run's rows unmeasured, which fails the spec check. The
+time-outs of the whole-circuit benches in signoff/reeve.toml are therefore about 2.5 times their longest runs
+above: 210 minutes for filter_step (80.7) and 220 for filter_ook (88.0). seq_gap and startup keep 60 minutes,
+3.4 times their longest runs (17.4 and 17.3). On a machine with slower cores CI takes longer in proportion, past
+the 100 minutes.
+
 ## Alias bands
 
 The filter samples at 500 kS/s, so tones within 150 kHz of every multiple of 500 kHz, from 350 kHz upward, fold
