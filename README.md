@@ -290,12 +290,19 @@ last digit, and took 81.0 minutes of wall time (4,861 s as `.ci/run` prints it) 
 filter_step 47.9 to 55.5 minutes a corner, filter_ook 64.5, seq_gap 10.0 to 11.3, the startup samples 11.4 and
 12.4, ota_settle 2.2 to 2.4, spec 4,013 s and faults 441 s.
 
-The figures were the same on both machines, but a run's time follows the speed of the core that runs it. signoff
-stops a run at its bench's time-out and leaves the run's rows unmeasured, which fails the spec check. The
-time-outs of the whole-circuit benches in signoff/reeve.toml are therefore about 2.5 times their longest runs
-above: 210 minutes for filter_step (80.7) and 220 for filter_ook (88.0). seq_gap and startup keep 60 minutes,
-3.4 times their longest runs (17.4 and 17.3). On a machine with slower cores CI takes longer in proportion, past
-the 100 minutes.
+A fourth, of the commit that set the time-outs below (d5c6bd2, which changes no circuit, bench or row), on the same
+machine later the same day and again with no other simulation on it, gave the same values.csv as the third and took
+123.8 minutes of wall time (7,427 s as `.ci/run` prints it) and 696.2 core-minutes (41,772 s): filter_step 82.3 to
+94.2 minutes a corner, filter_ook 104.4, seq_gap 20.1 to 23.0, the startup samples 22.2 and 23.3, ota_settle 3.8 to
+4.3, spec 6,503 s and faults 466 s. That is past the 100 minutes, and past the 120 at which a landing stops CI.
+
+The figures were the same in all four runs, on two machines, but a run's time follows the speed of the core that
+runs it, which changed here by up to a factor of two within one day (seq_gap at ff_cold took 10.6 and 23.0
+minutes). signoff stops a run at its bench's time-out and leaves the run's rows unmeasured, which fails the spec
+check. The time-outs of the whole-circuit benches in signoff/reeve.toml are therefore 210 minutes for filter_step
+and 220 for filter_ook, about twice their longest runs above (94.2 and 104.4 minutes). With 90 minutes, filter_step
+at ff_cold would have been stopped in the fourth run. seq_gap and startup keep 60 minutes, 2.6 times their longest
+runs (23.0 and 23.3). On a machine with slower cores CI takes longer in proportion.
 
 ## Alias bands
 
